@@ -1,0 +1,3 @@
+# tdc delay
+kind  tdcdly
+drive x1

@@ -1,0 +1,3 @@
+kind      dcostage
+drive     x1
+trim_bits 4

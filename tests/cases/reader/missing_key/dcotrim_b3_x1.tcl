@@ -1,0 +1,2 @@
+kind  dcostage
+drive x1

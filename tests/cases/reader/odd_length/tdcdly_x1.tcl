@@ -1,0 +1,2 @@
+kind  tdcdly
+drive

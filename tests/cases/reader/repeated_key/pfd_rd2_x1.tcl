@@ -1,0 +1,4 @@
+kind         pfd
+drive        x1
+reset_stages 2
+reset_stages 2

@@ -1,0 +1,2 @@
+kind  vco
+drive x1

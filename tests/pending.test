@@ -1,0 +1,66 @@
+# signoff/pending: every row well formed, and no own row stands over something already built
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests pending_rows.tcl]
+
+test pending-1.1 {the list parses and every row has a reason} -body {
+    llength [pending::rows [file join $root signoff pending]]
+} -match regexp -result {^[1-9][0-9]*$}
+
+test pending-1.2 {a row without a reason is refused} -body {
+    pending::parse "tundra:liberty\n"
+} -returnCodes error -match glob -result {*line 1*no reason*}
+
+test pending-1.3 {a repeated key is refused} -body {
+    pending::parse "plan:cell:bbpd_x1  not built\nplan:cell:bbpd_x1  not built\n"
+} -returnCodes error -match glob -result {*plan:cell:bbpd_x1*twice*}
+
+test pending-1.4 {an unknown own prefix is refused} -body {
+    pending::parse "later:cell:bbpd_x1  not built\n"
+} -returnCodes error -match glob -result {*unknown key*later:cell:bbpd_x1*}
+
+test pending-2.1 {no own row is stale in the project} -body {
+    pending::stale $root [pending::rows [file join $root signoff pending]]
+} -result {}
+
+test pending-2.2 {a cell row goes stale once its dict exists} -body {
+    pending::stale $root {{plan:cell:tdcdly_x1 {not built}} {plan:cell:bbpd_x1 {not built}}}
+} -match glob -result {*plan:cell:tdcdly_x1*cells/tdcdly_x1.tcl exists*}
+
+test pending-2.3 {a spec row must name a row of the locked limits} -body {
+    pending::stale $root {{tundra:spec:pfd_rd2_x1_slope {not built}} {tundra:spec:pfd_rd9_x1_slope {not built}}}
+} -match glob -result {*pfd_rd9_x1_slope*no such row*}
+
+test pending-2.4 {a fault row goes stale once the configuration lists it} -setup {
+    set folder [makeDirectory pending_fault]
+    file mkdir [file join $folder signoff]
+    makeFile "\[\[fault\]\]\nname = \"reset_cut\"\npatch = \"x.patch\"\nfails = \"logic\"\n" tundra.toml [file join $folder signoff]
+} -body {
+    pending::stale $folder {{plan:fault:reset_cut {not built}}}
+} -cleanup {
+    removeDirectory pending_fault
+} -match glob -result {*plan:fault:reset_cut*listed*}
+
+test pending-2.5 {the tool row stands only while report.json names no kit cell} -setup {
+    set folder [makeDirectory pending_report]
+    file mkdir [file join $folder build signoff tundra]
+    makeFile {{"checks": {"abutment": {"items": [{"name": "rows", "text": "sg13g2_inv_1 beside tdcdly_x1"}]}}}} \
+        report.json [file join $folder build signoff tundra]
+} -body {
+    pending::stale $folder {{own:abutment:kit_report {tool: no kit cell named}}}
+} -cleanup {
+    removeDirectory pending_report
+} -match glob -result {*own:abutment:kit_report*names kit cells*}
+
+test pending-2.6 {the tool row fails without a report to read} -setup {
+    set folder [makeDirectory pending_noreport]
+} -body {
+    pending::stale $folder {{own:abutment:kit_report {tool: no kit cell named}}}
+} -cleanup {
+    removeDirectory pending_noreport
+} -returnCodes error -match glob -result {*report.json*}
+
+cleanupTests
