@@ -38,29 +38,32 @@ foreach file $files {
     set status [catch {exec [info nameofexecutable] $file -verbose pfs 2>@1} output options]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set counted 0
+    set failed_here 0
     foreach line [split $output \n] {
         if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
             incr passed
             incr counted
         } elseif {[regexp {^==== (\S+) FAILED} $line -> name]} {
             lappend failed $name
+            incr failed_here
             incr counted
         } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> name]} {
             # no test may be skipped: a skip is a failure
             lappend failed $name
+            incr failed_here
             incr counted
         } elseif {[regexp {^Test file error|^Error in} $line]} {
             lappend broken "$file: $line"
         }
     }
-    if {$status && ![llength $failed]} {
+    if {$status && !$failed_here} {
         lappend broken "$file: exited with an error"
     }
     if {!$counted} {
         lappend broken "$file: ran no test"
     }
     puts [format "%-32s %3d cases %6.1f s" [file tail $file] $counted $seconds]
-    if {$status || [string match *FAILED* $output] || [string match *error* [string tolower $output]]} {
+    if {$status || $failed_here || [llength $broken]} {
         foreach line [split $output \n] {
             if {![regexp {^\+\+\+\+ } $line]} {
                 puts "    $line"

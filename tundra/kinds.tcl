@@ -1,7 +1,7 @@
 # Keys, ranges and names of each kind of cell
 
 namespace eval ::tundra::kinds {
-    # kind -> key -> {type domain}; every kind takes kind and drive
+    # kind -> key -> {type domain}, besides the key kind itself
     variable keys {
         pfd      {drive {word {x1 x2}} reset_stages {even {2 6}}}
         xorpd    {drive {word {x1 x2}}}
@@ -28,6 +28,7 @@ proc ::tundra::kinds::cell_name {cell} {
     switch -- [dict get $cell kind] {
         pfd      {return "pfd_rd[dict get $cell reset_stages]_$drive"}
         dcostage {return "dcotrim_b[dict get $cell trim_bits]_$drive"}
-        default  {return "[dict get $cell kind]_$drive"}
+        xorpd - bbpd - tdcdly - tdcsmp {return "[dict get $cell kind]_$drive"}
+        default  {error "kind [dict get $cell kind] has no naming rule"}
     }
 }

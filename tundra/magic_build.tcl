@@ -46,6 +46,28 @@ cd $env(TUNDRA_MAG)
 save $cell
 cd $here
 gds write [file join $env(TUNDRA_GDS) $cell.gds]
-lef write [file join $env(TUNDRA_LEF) $cell.lef]
+
+# Magic puts the poly under a gate's pin into the LEF; the kit's cells carry
+# only metal there, and a router never uses it, so those shapes are dropped
+set lef [file join $env(TUNDRA_LEF) $cell.lef]
+lef write $lef
+set channel [open $lef]
+set lines [split [read $channel] \n]
+close $channel
+set kept {}
+set dropping 0
+foreach line $lines {
+    if {[regexp {^\s*LAYER\s+(\S+)} $line -> layer]} {
+        set dropping [expr {$layer eq "GatPoly"}]
+    } elseif {[regexp {^\s*(END|PORT|PIN|OBS)\M} $line]} {
+        set dropping 0
+    }
+    if {!$dropping} {
+        lappend kept $line
+    }
+}
+set channel [open $lef w]
+puts -nonewline $channel [join $kept \n]
+close $channel
 puts "magic_build: $cell written"
 quit -noprompt

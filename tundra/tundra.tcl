@@ -18,26 +18,23 @@ proc ::tundra::refuse {message} {
 proc ::tundra::write_file {path text} {
     file mkdir [file dirname $path]
     set temp $path.[pid].tmp
-    set channel [open $temp w]
-    fconfigure $channel -translation lf -encoding utf-8
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temp $path
+    if {[catch {
+        set channel [open $temp w]
+        fconfigure $channel -translation lf -encoding utf-8
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temp $path
+    } message options]} {
+        catch {close $channel}
+        file delete -force $temp
+        return -options $options $message
+    }
 }
 
-foreach part {template.tcl kinds.tcl reader.tcl} {
-    set path [file join $::tundra::home $part]
-    if {[file exists $path]} {
-        source $path
-    }
+foreach part {template.tcl kinds.tcl reader.tcl schematic.tcl layout.tcl verilog.tcl invariants.tcl} {
+    source [file join $::tundra::home $part]
 }
-foreach path [lsort [glob -nocomplain -directory [file join $::tundra::home kinds] *.tcl]] {
+foreach path [lsort [glob -directory [file join $::tundra::home kinds] *.tcl]] {
     source $path
 }
-foreach part {schematic.tcl layout.tcl verilog.tcl lefsite.tcl invariants.tcl} {
-    set path [file join $::tundra::home $part]
-    if {[file exists $path]} {
-        source $path
-    }
-}
-unset -nocomplain part path
+unset part path

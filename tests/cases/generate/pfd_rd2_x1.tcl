@@ -1,0 +1,3 @@
+kind         pfd
+drive        x1
+reset_stages 2

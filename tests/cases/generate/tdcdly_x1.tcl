@@ -1,0 +1,3 @@
+kind  tdcdly
+drive x1
+drive x1

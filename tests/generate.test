@@ -1,0 +1,63 @@
+# The generator's command line and the layout writer's refusals
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases generate]
+lappend auto_path [file join $root tundra]
+package require tundra
+
+proc generate {out args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root tundra generate.tcl] $out {*}$args} output]
+    return [list $status $output [glob -nocomplain -directory $out *]]
+}
+
+test generate-1.1 {a good cell writes its three views and the site LEF} -setup {
+    set out [makeDirectory generate_good]
+} -body {
+    generate $out [file join $root cells tdcdly_x1.tcl]
+    lsort [glob -directory $out -tails */*]
+} -cleanup {
+    removeDirectory generate_good
+} -result {lef/tundra_site.lef magic/tdcdly_x1.tcl verilog/tdcdly_x1.v xschem/tdcdly_x1.sch}
+
+test generate-1.2 {a refused dict exits non-zero and writes nothing, not even for the good cell before it} -setup {
+    set out [makeDirectory generate_bad]
+} -body {
+    generate $out [file join $root cells tdcdly_x1.tcl] [file join $cases tdcdly_x1.tcl]
+} -cleanup {
+    removeDirectory generate_bad
+} -match glob -result {1 {*tdcdly_x1.tcl*drive*} {}}
+
+test generate-1.3 {a kind without a generator yet is refused by name} -setup {
+    set out [makeDirectory generate_kind]
+} -body {
+    generate $out [file join $cases pfd_rd2_x1.tcl]
+} -cleanup {
+    removeDirectory generate_kind
+} -match glob -result {1 {*kind pfd has no generator yet*} {}}
+
+test generate-2.1 {a column whose NMOS and PMOS gates differ is refused} -body {
+    set cell {kind tdcdly drive x1 name tdcdly_x1}
+    set topology [::tundra::tdcdly::topology $cell]
+    set devices [dict get $topology devices]
+    lset devices 1 [dict replace [lindex $devices 1] g mid]
+    ::tundra::layout::write $cell [dict replace $topology devices $devices]
+} -returnCodes error -match glob -result {tdcdly_x1: layout: column N1/P1: the gates are on A and mid*}
+
+test generate-2.2 {the cell is a whole number of sites wide and every rectangle is on the 5 nm grid} -body {
+    set cell {kind tdcdly drive x1 name tdcdly_x1}
+    lassign [::tundra::layout::build $cell [::tundra::tdcdly::topology $cell]] width rects
+    set off {}
+    foreach rect $rects {
+        foreach value [lrange $rect 1 end] {
+            if {abs($value * 200 - round($value * 200)) > 1e-6} {
+                lappend off $rect
+            }
+        }
+    }
+    list [expr {abs($width / $::tundra::template::site_width - round($width / $::tundra::template::site_width)) < 1e-9}] $off
+} -result {1 {}}
+
+cleanupTests
