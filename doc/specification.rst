@@ -1,0 +1,171 @@
+=============================
+tundra-pll cell specification
+=============================
+
+tundra-pll is a library of digital-PLL front-end cells for IHP SG13G2. Each cell is two kit rows tall, so it abuts the kit's sg13g2_stdcell cells in the double-height rows that OpenROAD adds with ``initialize_floorplan -additional_sites TundraSite``. The numeric limits of the specification live in ``signoff/tundra.limits.toml``, which is locked; this document describes the cells and says how each figure is measured.
+
+Cell template
+=============
+
+The bottom half of a cell is an ordinary kit row and the top half is its mirror image, so both outer rails are VSS and the middle rail is VDD. A cell is therefore unchanged under a flip about its middle, and it fits a TundraSite row in either orientation. The template numbers are read from the kit's sg13g2_inv_1 and its technology LEF by ``tundra/make_template.py`` and kept in ``tundra/template.tcl``; nothing else in the project repeats them.
+
+=====================  ================================================================
+item                   value
+=====================  ================================================================
+site                   TundraSite, CLASS CORE, SYMMETRY X Y, 0.48 x 7.56 um
+width                  a whole number of sites
+rails                  Metal1, 0.44 um wide, full width: VSS at y = 0 and 7.56, VDD at 3.78
+ties                   full-width substrate ties under both VSS rails, a well tie under VDD
+NWell                  y = 1.75 to 5.81, 0.24 um past both side edges
+pSD                    over the ties and over the PMOS, 0.07 um past both side edges
+tracks                 0.48 um in x (Metal2 pitch), 0.42 um in y (Metal1 pitch)
+signal pins            Metal1, each with a Via1 landing on a track crossing off the rail tracks
+cross-row wiring       Metal2, vertical
+=====================  ================================================================
+
+Inside a half row the NMOS sits near its VSS rail and the PMOS near VDD, with the gates kept 0.33 um from the tie diffusion as the kit's pSD rules need. Gate contacts sit on the Metal1 track nearest the middle of the channel (y = 1.68 um in the bottom row, 5.88 um in the top row), which is also where pins are reached.
+
+Input
+=====
+
+A cell starts as one Tcl dict in ``cells/NAME.tcl``, for example::
+
+    kind  tdcdly
+    drive x1
+
+============  ==========================================  ==========
+key           values                                      kinds
+============  ==========================================  ==========
+kind          pfd, xorpd, bbpd, dcostage, tdcdly, tdcsmp  every cell
+drive         x1, x2                                      every cell
+reset_stages  2, 4 or 6                                   pfd
+trim_bits     1 to 4                                      dcostage
+============  ==========================================  ==========
+
+The cell's name follows from the dict (``pfd_rd2_x1``, ``dcotrim_b3_x1``, ``tdcdly_x1``) and must equal the file's name. The reader refuses a file that is not a dict, a repeated key (Tcl would keep the last one silently), a missing, unknown or foreign key, a number that is not plain decimal (" 4", "04" and "0x4" are refused), a value out of range, and a name that differs from the file's. A refusal names the file and the key, exits non-zero and writes no view. Views are written through a temporary file and renamed, so an interrupted run never leaves half a view.
+
+Cells of the first release
+==========================
+
+pfd_rd2_x1, dcotrim_b3_x1, tdcdly_x1 and tdcsmp_x1 are the central cells. They pass every check and route in the block before the others are drawn.
+
+tdcdly_x1
+---------
+
+A non-inverting delay of two inverters, the tap of the TDC line. The first inverter is in the bottom row and the output inverter in the top row; the middle node crosses the VDD rail once in Metal2. Both inverters have the same P/N ratio, so the rise and fall delays of the whole cell are close even where one inverter alone is not balanced.
+
+========  =========  ===================================
+port      direction  function
+========  =========  ===================================
+A         input      tap input
+Y         output     Y = A
+VDD, VSS  supply
+========  =========  ===================================
+
+======  ==========  ======
+device  W (um)      L (um)
+======  ==========  ======
+N1, P1  0.50, 0.76  0.13
+N2, P2  0.74, 1.12  0.13
+======  ==========  ======
+
+The cell is 1.44 x 7.56 um (3 sites, 10.886 um2, the figure ``tdcdly_x1.area_um2`` of ``signoff run signoff/tundra.toml``). One tdcdly and one tdcsmp D pin are its nominal load.
+
+tdcsmp_x1
+---------
+
+A static master-slave flip-flop, ports D, CLK and Q: Q takes D at the rising edge of CLK. Its setup and hold window is made as small and as centred as the circuit allows, because the window is part of the TDC's error.
+
+dcotrim_b3_x1 and dcotrim_b3_x2
+-------------------------------
+
+A tri-state inverting stage, ports A, EN, T0, T1, T2 and Y: Y = !A when EN is high and Y floats when EN is low. A main leg and three trim legs of 1, 2 and 4 units are enabled by EN and by T0 (the LSB), T1 and T2; local inverters make the complements. With EN low every leg is off, following the practice of turning unused current trees off (Crossbar switch in SiGe BiCMOS for phased array antenna systems, section 2.3). The x2 cell doubles every leg.
+
+A stopped ring floats, so its nodes settle wherever leakage takes them, possibly near mid-rail. The gate that reads a ring must therefore be a kit NAND2 (sg13g2_nand2_1) whose other input is EN, which holds its output high and draws only leakage while EN is low. The DCO-off figure is measured on the ring together with that gate, with the ring nodes started at mid-rail.
+
+pfd_rd2_x1, pfd_rd2_x2 and pfd_rd4_x1
+-------------------------------------
+
+The three-state phase-frequency detector (Crossbar switch thesis, section 8.2) in static CMOS, ports REF, FB, UP and DN. Two flip-flops with D tied high are clocked by REF and FB, and an AND of UP and DN followed by ``reset_stages`` inverters clears both. The UP flip-flop is in the bottom row and the DN flip-flop is its mirror image in the top row. UP and DN reach the AND through the same kind of Metal2 crossing, and their extracted capacitances must agree within 0.1 fF, because at the slow corner an x1 output moves by about 5 ps per fF. The reset delay is long enough for UP and DN to reach the full rail at the slow corner.
+
+xorpd_x1 and xorpd_x2
+---------------------
+
+An XOR detector, ports REF, FB and Y, with Y = REF ^ FB and both inputs' paths matched. The mismatch figure is taken over four cases: Y rising and Y falling, each with the other input held low and held high. The figure is the signed REF-to-Y minus FB-to-Y delay of the case with the greatest magnitude. A bench that holds the other input low only would judge half of the switching paths, and a detector locked in quadrature uses both states every cycle.
+
+bbpd_x1
+-------
+
+A bang-bang detector, ports REF, FB, EARLY and LATE: at the rising edge of REF, EARLY = FB and LATE = !FB.
+
+Views
+=====
+
+==========  ================================  =========================================
+view        file                              made by
+==========  ================================  =========================================
+schematic   views/xschem/NAME.sch             generator, kit symbols from sg13g2_pr
+netlist     views/spice/NAME.spice            xschem -n -s -q -x with the kit's xschemrc
+layout      views/magic/NAME.tcl              generator, a Magic 8.3 script
+GDS, .mag   build/gds, build/mag              Magic, never committed
+LEF         views/lef/NAME.lef                Magic lef write, with the site's properties
+site LEF    views/lef/tundra_site.lef         generator, from the template
+Verilog     views/verilog/NAME.v              generator, the cell's function
+Liberty     views/lib/CORNER/NAME.lib         characteriser (not written yet)
+datasheet   doc/datasheets/NAME.md            from the Liberty and layout (not written yet)
+==========  ================================  =========================================
+
+The schematic is the source of truth. The build writes every view under ``build/`` first, and ``make views`` copies them into ``views/``; sign-off's rebuilt check holds the committed views equal to a fresh build. Magic puts the poly under a gate's pin into the LEF, and ``tundra/magic_build.tcl`` drops those shapes, because the kit's LEF carries only metal in pins and a router never uses poly. The GDS is the one written by the layout script's own Magic session, because a saved .mag loses the full-width pSD that the MASKHINTS_PSD property adds.
+
+Corners
+=======
+
+================  =======  =====  ===========  =================
+corner            process  VDD    temperature  wiring
+================  =======  =====  ===========  =================
+typ_1p20V_25C     tt       1.20   25 C         nominal
+slow_1p08V_125C   ss       1.08   125 C        nominal in cells
+================  =======  =====  ===========  =================
+
+The kit's res and cap corners select only resistor and MIM models, which these cells do not use, so the cells' extracted wiring is nominal at both corners and the Liberty header will say so. Worst-case wiring is judged in the block, with OpenRCX's maximum rules at the slow corner.
+
+Checks
+======
+
+Sign-off is ``signoff run signoff/tundra.toml``. It judges DRC, abutment with the kit's sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1, LVS, extraction, LEF, originality, the routed block, logic, Liberty, arcs against ngspice, the bench rows, the rebuilt views and the faults. The project adds its own checks where the brief asks for more:
+
+=========================  =====================================================================
+own check                  what it holds
+=========================  =====================================================================
+template invariants        ``tundra/invariants.py`` on every generated cell: size, class, site, symmetry, rails, ties, NWell and pSD at the side edges, pins on Metal1 with a Via1 landing
+kit abutment               ``tundra/abut_kit.py``: the kit's DRC deck on each cell beside sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip, while signoff's report names no kit cell
+pending list               ``tests/pending.test``: every row has a reason, and no project row stands over a part that is built
+UP/DN load                 PFD only: UP and DN capacitance in the extracted netlist within 0.1 fF (not written yet)
+KLayout LVS                every cell's GDS against its xschem netlist with the kit's sg13g2.lvs deck (not written yet)
+bench figures              slope, dead zone, mismatch, tap spread, monotonicity and ratios from the benches' measurements (not written yet)
+block timing               OpenSTA on the routed block at both corners (not written yet)
+=========================  =====================================================================
+
+Benches
+=======
+
+The bench rows and their limits are the locked limits file's. The PFD transfer bench sweeps the phase error from 20 ps to 2 ns of either sign with REF at 100 MHz, fits W = g e + d to the UP minus DN width, and reports the slope g, the offset d and the dead zone, the largest error at which the offset-corrected width W - d is below half the error. The TDC line is 18 tdcdly_x1 with a tdcsmp_x1 on every tap, and only the 16 taps between the driver and the dummy are judged. The DCO ring is five dcotrim_b3 stages, stepped through all eight codes, read through the NAND2 described above.
+
+CI and budgets
+==============
+
+``.ci/run`` installs the Debian packages it needs, runs ``make test`` (clean build, sign-off, tcltest) with each step's wall time, and prints ``signoff/pending``. The chain of views, characterisation, block and sign-off runs in series, because each needs the one before it, so the budgets below must add up to less than 60 minutes on 2 cores.
+
+==========================================  ============  ============
+step                                        8 cores       2 cores
+==========================================  ============  ============
+views of 10 cells                           2 min         3 min
+characterisation, 2 corners                 8 min         20 min
+block                                       5 min         10 min
+KLayout LVS of 10 cells                     1 min         3 min
+signoff run                                 10 min        15 min
+tcltest                                     1 min         2 min
+total                                       27 min        53 min
+==========================================  ============  ============
+
+These are budgets, not measurements, except where the closing note of a piece of work gives the measured time. Characterisation is budgeted at about 4,000 transients for the first release, half of the plan's first estimate, with setup and hold on 3 x 3 grids and one ngspice session per arc.
