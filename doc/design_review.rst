@@ -61,3 +61,33 @@ First review
      - medium
      - The reader refuses a list longer than twice its dict size, numbers not in plain decimal form, and a file whose derived name differs from its file name.
      - ``tests/reader.test``, one case for each refusal, with inputs in ``tests/cases/reader/``.
+
+Second review
+=============
+
+The second review worked from the plan and the specification by reading. Each case was then run in the shortest simulation that shows it, with kit cells standing in for cells that are not built yet. The decks are in ``benches/review`` and run with ``benches/review/run.sh NAME tt`` (or ``ss``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - outcome
+     - fix
+     - covered by
+   * - 1
+     - A stopped ring floats, and a kit inverter reading a node near mid-rail draws 13.4 uA at tt (sg13g2_buf_1 peaks at 23.2 uA), far over the 1 uA off limit, with no defined output (run case1_reader). In a disabled ring of sg13g2_einvn_2 started at mid-rail the nodes drift towards VDD, and an inverter reader stays above 1 uA for 105 us at tt and 3.8 us at ss (run case1_ring). The off row measured the ring alone, so it never saw this.
+     - held
+     - Every ring node that leaves the ring is read by a sg13g2_nand2_1 with EN on its other input, which draws under 0.12 nA at either corner wherever its input sits (run case1_reader). The off figure includes those readers, at a mid-rail start and at the leakage balance, and holds the larger.
+     - The DCO ring bench, with dcotrim_b3_x1. Pending as plan:case:dco_off_reader.
+   * - 2
+     - The plan's CI steps add up to 61 min on 8 cores, not the 35 min it states, the serial chain of views, characterisation, block and sign-off alone is 55 min, and no step had a 2-core budget. One transient of sg13g2_inv_1 costs 0.13 s once the models are loaded and loading costs 0.23 s (runs case2_cost and case2_sweep).
+     - held
+     - Every step has a 2-core budget and the chain sums to 55 min on 2 cores. Characterisation is budgeted from a measured cost per transient on the central cells, with one ngspice session per arc.
+     - ``.ci/run`` prints each step's time on every landing. The characterisation and block times on 2 cores are not measured yet: pending as plan:case:ci_budget_two_cores.
+   * - 3
+     - The XOR mismatch row held the other input low, where both inputs reach Y through the gate's internal NOR node. With the other input high they drive the output stage directly. In sg13g2_xor2_1 at tt the rising-edge difference was -0.19 ps with the other input low and 7.58 ps with it high, so the two-case figure read 6.44 ps and the four-case one 7.58 ps (run case3_xor, 0.1 ps step, reltol 1e-5).
+     - held
+     - The mismatch is taken over Y rising and falling, each with the other input low and high, and the signed difference of greatest magnitude is reported.
+     - The XOR mismatch bench, with xorpd_x1. Pending as plan:case:xorpd_four_edges.

@@ -81,7 +81,7 @@ dcotrim_b3_x1 and dcotrim_b3_x2
 
 A tri-state inverting stage, ports A, EN, T0, T1, T2 and Y: Y = !A when EN is high and Y floats when EN is low. A main leg and three trim legs of 1, 2 and 4 units are enabled by EN and by T0 (the LSB), T1 and T2; local inverters make the complements. With EN low every leg is off, following the practice of turning unused current trees off (Crossbar switch in SiGe BiCMOS for phased array antenna systems, section 2.3). The x2 cell doubles every leg.
 
-A stopped ring floats, so its nodes settle wherever leakage takes them, possibly near mid-rail. The gate that reads a ring must therefore be a kit NAND2 (sg13g2_nand2_1) whose other input is EN, which holds its output high and draws only leakage while EN is low. The DCO-off figure is measured on the ring together with that gate, with the ring nodes started at mid-rail.
+With EN low the ring nodes float, and leakage moves them over microseconds to milliseconds to a level set by the stage's own pull-up and pull-down leakage. A kit inverter reading such a node near mid-rail draws over 10 uA and has no defined output, so every ring node that leaves the ring is read by a sg13g2_nand2_1 whose other input is EN. While EN is low that gate holds its output high and draws only leakage, wherever its input sits. The DCO-off figure is the supply current of the ring together with these readers, taken twice: with every ring node set to VDD/2 at the start of the transient, and at the leakage balance that an operating point without initial conditions gives. The larger of the two is held to the limit.
 
 pfd_rd2_x1, pfd_rd2_x2 and pfd_rd4_x1
 -------------------------------------
@@ -154,18 +154,18 @@ The bench rows and their limits are the locked limits file's. The PFD transfer b
 CI and budgets
 ==============
 
-``.ci/run`` installs the Debian packages it needs, runs ``make test`` (clean build, sign-off, tcltest) with each step's wall time, and prints ``signoff/pending``. The chain of views, characterisation, block and sign-off runs in series, because each needs the one before it, so the budgets below must add up to less than 60 minutes on 2 cores.
+``.ci/run`` installs the Debian packages it needs, runs ``make test`` (clean build, own checks, sign-off, tcltest) with each step's wall time, and prints ``signoff/pending``. Views, characterisation, block and sign-off run one after another, because each needs the one before it, so the total is the sum of the steps and must stay under 60 minutes on 2 cores.
 
 ==========================================  ============  ============
 step                                        8 cores       2 cores
 ==========================================  ============  ============
-views of 10 cells                           2 min         3 min
+views of 10 cells and own checks            3 min         5 min
 characterisation, 2 corners                 8 min         20 min
 block                                       5 min         10 min
 KLayout LVS of 10 cells                     1 min         3 min
-signoff run                                 10 min        15 min
+signoff run                                 8 min         15 min
 tcltest                                     1 min         2 min
-total                                       27 min        53 min
+total                                       26 min        55 min
 ==========================================  ============  ============
 
-These are budgets, not measurements, except where the closing note of a piece of work gives the measured time. Characterisation is budgeted at about 4,000 transients for the first release, half of the plan's first estimate, with setup and hold on 3 x 3 grids and one ngspice session per arc.
+These are budgets, and each landing measures them, because ``.ci/run`` prints every step's time. One transient of a small kit cell costs about 0.13 s of one core once the models are loaded, and loading them costs another 0.23 s (review runs case2_cost and case2_sweep in ``benches/review``), so the characteriser keeps one ngspice session per arc. The characterisation budget is the number of transients times the measured cost of one, divided by the cores. That cost is measured first on the central cells at both corners, and the budget is fixed from it. If the chain does not fit, the transients per arc are cut first, starting with the setup and hold bisection, which makes up about two thirds of them.

@@ -1,0 +1,22 @@
+Review case 2: one transient of sg13g2_inv_1 with the models loaded for it
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param vsup=1.2
+.temp 25
+.param slew=20p cload=5f
+.csparam vhalf={vsup/2}
+
+vdd vdd 0 {vsup}
+va a 0 pulse(0 {vsup} 200p {slew/0.6} {slew/0.6} 800p 2n)
+x1 y a vdd 0 sg13g2_inv_1
+cl y 0 {cload}
+
+.control
+set num_threads=1
+tran 1p 2n
+meas tran seconds trig v(a) val=$&vhalf rise=1 targ v(y) val=$&vhalf fall=1
+echo "inv_1_tphl = $&seconds"
+meas tran seconds trig v(a) val=$&vhalf fall=1 targ v(y) val=$&vhalf rise=1
+echo "inv_1_tplh = $&seconds"
+.endc
+.end
