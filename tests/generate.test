@@ -46,7 +46,17 @@ test generate-2.1 {a column whose NMOS and PMOS gates differ is refused} -body {
     ::tundra::layout::write $cell [dict replace $topology devices $devices]
 } -returnCodes error -match glob -result {tdcdly_x1: layout: column N1/P1: the gates are on A and mid*}
 
-test generate-2.2 {the cell is a whole number of sites wide and every rectangle is on the 5 nm grid} -body {
+test generate-2.2 {a second column whose gate pad would land on the first column's output is refused} -body {
+    set cell {kind tdcdly drive x1 name tdcdly_x1}
+    set topology [::tundra::tdcdly::topology $cell]
+    set devices [dict get $topology devices]
+    lappend devices {name N3 type nmos w 0.5 l 0.13 d VSS g A s mid} {name P3 type pmos w 0.5 l 0.13 d VDD g A s mid}
+    dict set topology devices $devices
+    dict set topology rows bottom columns {{N1 P1} {N3 P3}}
+    ::tundra::layout::write $cell $topology
+} -returnCodes error -match glob -result {tdcdly_x1: layout: the gate pad of column * would sit on the mid strap*}
+
+test generate-2.3 {the cell is a whole number of sites wide and every rectangle is on the 5 nm grid} -body {
     set cell {kind tdcdly drive x1 name tdcdly_x1}
     lassign [::tundra::layout::build $cell [::tundra::tdcdly::topology $cell]] width rects
     set off {}

@@ -8,19 +8,16 @@ namespace eval ::tundra::layout {
         cont_space        0.18
         activ_over_cont   0.07
         cont_to_gate      0.11
-        poly_over_cont    0.07
         poly_endcap       0.18
         poly_to_activ     0.07
         polycont_to_activ 0.14
         gate_to_tie       0.33
         metal1_over_cont  0.05
         activ_margin      0.31
-        activ_space       0.21
         strap_width       0.23
         pad_height        0.33
         via1              0.20
         via1_over         0.045
-        metal2_width      0.20
     }
 }
 
@@ -43,39 +40,45 @@ proc ::tundra::layout::fail {cell message} {
 }
 
 # Columns of a row, each oriented so that neighbours share diffusion. Returns
-# a list of {gate nmos pmos} with d/s swapped as needed, and the diffusion
-# nets {n {net0 net1 ...} p {...}} between and beside the gates.
+# a list of {gate nmos pmos} and the diffusion nets {n {net0 net1 ...} p {...}}
+# beside and between the gates.
 proc ::tundra::layout::chain {cell row devices} {
     set columns [dict get $row columns]
-    set result {}
-    set nets {n {} p {}}
+    set nets {}
     foreach side {n p} index {0 1} {
-        set previous ""
-        set list {}
-        set k 0
+        set names {}
         foreach column $columns {
             set name [lindex $column $index]
-            if {$name eq "-" || $name eq ""} {
+            if {$name in {- ""}} {
                 fail $cell "a column without a [string toupper $side]MOS device is not supported yet"
             }
-            set device [dict get $devices $name]
-            set left [dict get $device s]
-            set right [dict get $device d]
-            if {$previous ne "" && $left ne $previous} {
-                lassign [list $right $left] left right
+            lappend names $name
+        }
+
+        # the first device faces the second with the net they share
+        set first [dict get $devices [lindex $names 0]]
+        set list [list [dict get $first s] [dict get $first d]]
+        if {[llength $names] > 1} {
+            set second [dict get $devices [lindex $names 1]]
+            if {[lindex $list 0] in [list [dict get $second s] [dict get $second d]]} {
+                set list [lreverse $list]
             }
-            if {$previous ne "" && $left ne $previous} {
+        }
+        foreach name [lrange $names 1 end] {
+            set device [dict get $devices $name]
+            set previous [lindex $list end]
+            if {[dict get $device s] eq $previous} {
+                lappend list [dict get $device d]
+            } elseif {[dict get $device d] eq $previous} {
+                lappend list [dict get $device s]
+            } else {
                 fail $cell "$name shares no diffusion net with the device before it (a diffusion break is not supported yet)"
             }
-            if {$previous eq ""} {
-                lappend list $left
-            }
-            lappend list $right
-            set previous $right
-            incr k
         }
         dict set nets $side $list
     }
+
+    set result {}
     foreach column $columns {
         lassign $column nname pname
         set ngate [dict get $devices $nname g]
@@ -111,7 +114,7 @@ proc ::tundra::layout::draw_row {cell columns nets devices} {
     set terminals {}
     set cont [rule cont]
     set half [expr {$cont / 2.0}]
-    set pitch [expr {$cont + 2 * [rule cont_to_gate] + [rule_l $devices $columns]}]
+    set pitch [expr {$cont + 2 * [rule cont_to_gate] + [gate_length $devices $columns]}]
     set activ_end [expr {$half + [rule activ_over_cont]}]
     set x0 [expr {[rule activ_margin] + $activ_end}]
 
@@ -211,6 +214,9 @@ proc ::tundra::layout::draw_row {cell columns nets devices} {
             if {$nnet ne $pnet} {
                 fail $cell "contact column $k joins $nnet below and $pnet above; only a shared output is supported yet"
             }
+            if {$k < $count} {
+                fail $cell "the gate pad of column $k would sit on the $nnet strap; pads beside an output are not supported yet"
+            }
             set strap_half [expr {[rule strap_width] / 2.0}]
             set strap [list m1 [snap [expr {$xc - $strap_half}]] $nlow [snap [expr {$xc + $strap_half}]] $phigh]
             lappend rects $strap
@@ -224,7 +230,7 @@ proc ::tundra::layout::draw_row {cell columns nets devices} {
     return [list $rects $terminals $right $track]
 }
 
-proc ::tundra::layout::rule_l {devices columns} {
+proc ::tundra::layout::gate_length {devices columns} {
     set l 0
     foreach column $columns {
         set l [expr {max($l, [dict get $devices [lindex $column 1] l])}]
