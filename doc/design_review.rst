@@ -78,7 +78,7 @@ The second review worked from the plan and the specification by reading. Each ca
      - covered by
    * - 1
      - A stopped ring floats, and a kit inverter reading a node near mid-rail draws 13.4 uA at tt (sg13g2_buf_1 peaks at 23.2 uA), far over the 1 uA off limit, with no defined output (run case1_reader). In a disabled ring of sg13g2_einvn_2 started at mid-rail the nodes drift towards VDD, and an inverter reader stays above 1 uA for 105 us at tt and 3.8 us at ss (run case1_ring). The off row measured the ring alone, so it never saw this.
-     - held
+     - held in part: the reader's current held, but the kit stand-in's nodes did not stay at mid-rail
      - Every ring node that leaves the ring is read by a sg13g2_nand2_1 with EN on its other input, which draws under 0.12 nA at either corner wherever its input sits (run case1_reader). The off figure includes those readers, at a mid-rail start and at the leakage balance, and holds the larger.
      - The DCO ring bench, with dcotrim_b3_x1. Pending as plan:case:dco_off_reader.
    * - 2

@@ -69,12 +69,14 @@ N1, P1  0.50, 0.76  0.13
 N2, P2  0.74, 1.12  0.13
 ======  ==========  ======
 
-The cell is 1.44 x 7.56 um (3 sites, 10.886 um2, the figure ``tdcdly_x1.area_um2`` of ``signoff run signoff/tundra.toml``). One tdcdly and one tdcsmp D pin are its nominal load.
+The cell is 1.44 x 7.56 um (3 sites, 10.886 um2, the figure ``tdcdly_x1.area_um2`` of ``signoff run signoff/tundra.toml``). One tdcdly and one tdcsmp D pin are its nominal load. In a line of extracted cells loaded by the next tdcdly_x1 alone, a tap takes 53.7 ps rising and 55.6 ps falling at tt and 87.5 and 88.9 ps at ss (probe run tap_load in ``benches/review``).
 
 tdcsmp_x1
 ---------
 
 A static master-slave flip-flop, ports D, CLK and Q: Q takes D at the rising edge of CLK. Its setup and hold window is made as small and as centred as the circuit allows, because the window is part of the TDC's error.
+
+D must load its tap like a plain gate, the same on both edges and in every state of the latch. The kit's sg13g2_dfrbp_1, whose D pin reaches a transmission gate into the transparent master, is no stand-in: on a tdcdly_x1 tap it made the falling delay 92.9 ps and the rising one 46.6 ps at tt, and 192.5 and 76.3 ps at ss (probe run tap_load). D therefore enters tdcsmp_x1 through an inverter.
 
 dcotrim_b3_x1 and dcotrim_b3_x2
 -------------------------------
