@@ -20,6 +20,11 @@ proc listed_misses {path} {
     return $misses
 }
 
+set pending signoff/pending
+if {[lindex $argv 0] eq "-pending"} {
+    set pending [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 set files [lsort [glob -nocomplain -directory tests *.test]]
 if {[llength $argv]} {
     set files $argv
@@ -29,7 +34,7 @@ if {![llength $files]} {
     exit 1
 }
 
-set misses [listed_misses signoff/pending]
+set misses [listed_misses $pending]
 set passed 0
 set failed {}
 set broken {}
