@@ -10,9 +10,11 @@ The design is described in `doc/specification.rst`, and the findings of its desi
 make         # every cell's views under build/
 make test    # from source: clean build, signoff run signoff/tundra.toml, the tcltest suite
 make views   # copy the built views into views/ (commit them with the change that made them)
+make own     # the project's own checks that need a build: kit abutment DRC
+tclsh tundra/check_cell.tcl cells/NAME.tcl   # read a cell's dict and report what is wrong with it
 ```
 
-`make test` is what CI runs (`.ci/run`). It prints the wall time of each step, and CI then prints `signoff/pending`.
+`make test` is what CI runs (`.ci/run`). It prints the wall time of each step, and CI then prints `signoff/pending`. The tcltest suite ends with a line `N passed, N failed`; a failing case that `signoff/pending` lists as `tests:NAME` is counted but does not fail the run.
 
 ## Sign-off
 
