@@ -70,4 +70,60 @@ test generate-2.3 {the cell is a whole number of sites wide and every rectangle 
     list [expr {abs($width / $::tundra::template::site_width - round($width / $::tundra::template::site_width)) < 1e-9}] $off
 } -result {1 {}}
 
+proc overlaps {a b} {
+    lassign $a - ax1 ay1 ax2 ay2
+    lassign $b - bx1 by1 bx2 by2
+    expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}
+}
+
+test generate-3.1 {a bottom row flipped in x keeps pins and vias on their own nets} -body {
+    set cell {kind tdcdly drive x1 name tdcdly_x1}
+    set topology [::tundra::tdcdly::topology $cell]
+    dict set topology rows bottom mirror 1
+    dict set topology rows top mirror 0
+    lassign [::tundra::layout::build $cell $topology] width rects labels
+    set label [lsearch -inline -index 0 $labels A]
+    set found {}
+    foreach rect $rects {
+        if {[lindex $rect 0] eq "pc" && [overlaps [list m1 {*}[lrange $label 2 end]] $rect]} {
+            lappend found gate
+        }
+        if {[lindex $rect 0] eq "via1" && [lindex $rect 2] < 3.78 && [overlaps [list m1 {*}[lrange $label 2 end]] $rect]} {
+            lappend found via
+        }
+    }
+    set found
+} -result gate
+
+test generate-3.2 {rows flipped so that no Metal2 track serves both ends of a net are refused} -body {
+    set cell {kind tdcdly drive x1 name tdcdly_x1}
+    set topology [::tundra::tdcdly::topology $cell]
+    dict set topology rows bottom mirror 1
+    ::tundra::layout::build $cell $topology
+} -returnCodes error -match glob -result {tdcdly_x1: layout: net mid: no Metal2 track*}
+
+test generate-3.3 {the Metal2 crossing sits on a Metal2 track} -body {
+    set cell {kind tdcdly drive x1 name tdcdly_x1}
+    lassign [::tundra::layout::build $cell [::tundra::tdcdly::topology $cell]] width rects
+    set off {}
+    foreach rect [lsearch -all -inline -index 0 $rects m2] {
+        lassign $rect - x1 - x2
+        set centre [expr {($x1 + $x2) / 2.0 / $::tundra::template::track_x}]
+        if {abs($centre - round($centre)) > 1e-9} {
+            lappend off $rect
+        }
+    }
+    list [llength [lsearch -all -index 0 $rects m2]] $off
+} -result {1 {}}
+
+test generate-3.4 {a net with two shapes in one row is refused, not left unjoined} -body {
+    set cell {kind tdcdly drive x1 name tdcdly_x1}
+    set topology [::tundra::tdcdly::topology $cell]
+    set devices [dict get $topology devices]
+    lappend devices {name N0 type nmos w 0.5 l 0.13 d VSS g A s VSS} {name P0 type pmos w 0.76 l 0.13 d VDD g A s VDD}
+    dict set topology devices $devices
+    dict set topology rows bottom columns {{N0 P0} {N1 P1}}
+    ::tundra::layout::build $cell $topology
+} -returnCodes error -match glob -result {tdcdly_x1: layout: net A has several shapes in the bottom row*}
+
 cleanupTests

@@ -18,6 +18,7 @@ namespace eval ::tundra::layout {
         pad_height        0.33
         via1              0.20
         via1_over         0.045
+        via1_side         0.005
     }
 }
 
@@ -238,15 +239,18 @@ proc ::tundra::layout::gate_length {devices columns} {
     return $l
 }
 
-proc ::tundra::layout::transform {rect width mirror_x} {
+# A rectangle of a row's frame in cell coordinates: the top row is the mirror
+# image of the bottom one about the middle rail, and either row can be flipped in x
+proc ::tundra::layout::place {rect row width mirror} {
     lassign $rect layer x1 y1 x2 y2
-    set height [t cell_height]
-    set y1t [snap [expr {$height - $y2}]]
-    set y2t [snap [expr {$height - $y1}]]
-    if {$mirror_x} {
-        return [list $layer [snap [expr {$width - $x2}]] $y1t [snap [expr {$width - $x1}]] $y2t]
+    if {$mirror} {
+        lassign [list [snap [expr {$width - $x2}]] [snap [expr {$width - $x1}]]] x1 x2
     }
-    return [list $layer $x1 $y1t $x2 $y2t]
+    if {$row eq "top"} {
+        set height [t cell_height]
+        lassign [list [snap [expr {$height - $y2}]] [snap [expr {$height - $y1}]]] y1 y2
+    }
+    return [list $layer $x1 $y1 $x2 $y2]
 }
 
 # Full geometry of a cell: {width rects labels}
@@ -274,25 +278,15 @@ proc ::tundra::layout::build {cell topology} {
     foreach name {bottom top} {
         set row [dict get $rows $name]
         set mirror [dict get $row mirror]
-        set track [dict get $row track]
-        dict set tracks $name [expr {$name eq "top" ? [snap [expr {[t cell_height] - $track}]] : $track}]
+        set track [lindex [place [list m1 0 [dict get $row track] 0 [dict get $row track]] $name $width 0] 2]
+        dict set tracks $name $track
         foreach rect [dict get $row rects] {
-            if {$name eq "top"} {
-                set rect [transform $rect $width $mirror]
-            } elseif {$mirror} {
-                lassign $rect layer x1 y1 x2 y2
-                set rect [list $layer [snap [expr {$width - $x2}]] $y1 [snap [expr {$width - $x1}]] $y2]
-            }
-            lappend rects $rect
+            lappend rects [place $rect $name $width $mirror]
         }
         dict for {net shapes} [dict get $row terminals] {
             foreach shape $shapes {
-                set kind [lindex $shape 0]
-                set rect [list m1 {*}[lrange $shape 1 end]]
-                if {$name eq "top"} {
-                    set rect [transform $rect $width $mirror]
-                }
-                dict lappend terminals $net [list $name $kind {*}[lrange $rect 1 end]]
+                set rect [place [list m1 {*}[lrange $shape 1 end]] $name $width $mirror]
+                dict lappend terminals $net [list $name [lindex $shape 0] {*}[lrange $rect 1 end]]
             }
         }
     }
@@ -348,37 +342,53 @@ proc ::tundra::layout::tie_contacts {type width y1 y2} {
     return $rects
 }
 
-# Nets on both rows cross the VDD rail in Metal2 at an x that both rows' Metal1 can take
+# A net on both rows crosses the VDD rail in Metal2, on a Metal2 track that
+# both rows' Metal1 can take a via on
 proc ::tundra::layout::crossings {cell terminals tracks} {
     set rects {}
     set via [rule via1]
     set over [rule via1_over]
+    set side [rule via1_side]
+    set pitch [t track_x]
     dict for {net shapes} $terminals {
-        set bottom {}
-        set top {}
+        set rows {bottom {} top {}}
         foreach shape $shapes {
-            if {[lindex $shape 0] eq "bottom"} {
-                lappend bottom $shape
-            } else {
-                lappend top $shape
+            dict lappend rows [lindex $shape 0] [lrange $shape 2 end]
+        }
+        foreach row {bottom top} {
+            if {[llength [dict get $rows $row]] > 1} {
+                fail $cell "net $net has several shapes in the $row row; joining them is not supported yet"
             }
         }
-        if {![llength $bottom] || ![llength $top]} {
+        if {![llength [dict get $rows bottom]] || ![llength [dict get $rows top]]} {
             continue
         }
-        if {[llength $bottom] > 1 || [llength $top] > 1} {
-            fail $cell "net $net has several shapes in a row; joining them is not supported yet"
-        }
-        lassign [lindex $bottom 0] - bkind bx1 by1 bx2 by2
-        lassign [lindex $top 0] - tkind tx1 ty1 tx2 ty2
-        set x [snap [expr {($bx1 + $bx2) / 2.0}]]
-        set vx1 [snap [expr {$x - $via / 2.0}]]
-        set vx2 [snap [expr {$x + $via / 2.0}]]
-        if {$vx1 < $tx1 - 1e-6 || $vx2 > $tx2 + 1e-6} {
-            fail $cell "net $net: the top row's Metal1 ($tx1 to $tx2) has no room for a via at x = $x"
-        }
+        lassign [lindex [dict get $rows bottom] 0] bx1 by1 bx2 by2
+        lassign [lindex [dict get $rows top] 0] tx1 ty1 tx2 ty2
         set by [dict get $tracks bottom]
         set ty [dict get $tracks top]
+
+        # the Metal2 track nearest the bottom shape's centre that both shapes enclose
+        set low [expr {max($bx1, $tx1) + $side + $via / 2.0}]
+        set high [expr {min($bx2, $tx2) - $side - $via / 2.0}]
+        set centre [expr {($bx1 + $bx2) / 2.0}]
+        set x ""
+        for {set i [expr {int(ceil($low / $pitch - 1e-9))}]} {$i * $pitch <= $high + 1e-9} {incr i} {
+            set candidate [snap [expr {$i * $pitch}]]
+            if {$x eq "" || abs($candidate - $centre) < abs($x - $centre)} {
+                set x $candidate
+            }
+        }
+        if {$x eq ""} {
+            fail $cell "net $net: no Metal2 track between x = [format %g $low] and [format %g $high] where both rows' Metal1 can take a via"
+        }
+        foreach yc [list $by $ty] y1 [list $by1 $ty1] y2 [list $by2 $ty2] {
+            if {$yc - $via / 2.0 - $over < $y1 - 1e-9 || $yc + $via / 2.0 + $over > $y2 + 1e-9} {
+                fail $cell "net $net: its Metal1 ([format %g $y1] to [format %g $y2]) does not reach the via at y = [format %g $yc]"
+            }
+        }
+        set vx1 [snap [expr {$x - $via / 2.0}]]
+        set vx2 [snap [expr {$x + $via / 2.0}]]
         foreach yc [list $by $ty] {
             lappend rects [list via1 $vx1 [snap [expr {$yc - $via / 2.0}]] $vx2 [snap [expr {$yc + $via / 2.0}]]]
         }

@@ -63,9 +63,9 @@ box values 0.16um 3.7um 0.32um 3.86um; paint nsc
 box values 0.64um 3.7um 0.8um 3.86um; paint nsc
 box values 1.12um 3.7um 1.28um 3.86um; paint nsc
 box values -0.24um 1.75um 1.68um 5.81um; paint nwell
-box values 0.87um 1.58um 1.07um 1.78um; paint via1
-box values 0.87um 5.78um 1.07um 5.98um; paint via1
-box values 0.87um 1.535um 1.07um 6.025um; paint m2
+box values 0.86um 1.58um 1.06um 1.78um; paint via1
+box values 0.86um 5.78um 1.06um 5.98um; paint via1
+box values 0.86um 1.535um 1.06um 6.025um; paint m2
 
 # pins
 box values 0.31um 1.515um 0.65um 1.845um
