@@ -7,7 +7,7 @@ tundra-pll is a library of digital-PLL front-end cells for IHP SG13G2. Each cell
 Cell template
 =============
 
-The bottom half of a cell is an ordinary kit row and the top half is its mirror image, so both outer rails are VSS and the middle rail is VDD. A cell is therefore unchanged under a flip about its middle, and it fits a TundraSite row in either orientation. The template numbers are read from the kit's sg13g2_inv_1 and its technology LEF by ``tundra/make_template.py`` and kept in ``tundra/template.tcl``; nothing else in the project repeats them.
+The bottom half of a cell is an ordinary kit row and the top half is its mirror image, so both outer rails are VSS and the middle rail is VDD. A cell is therefore unchanged under a flip about its middle, and it fits a TundraSite row in either orientation. The template numbers are read from the kit's sg13g2_inv_1 and its technology LEF by ``tundra/make_template.py`` and kept in ``tundra/template.tcl``. The generator and the checks read every number from there. The table shows the values that the template holds for the kit installed now.
 
 =====================  ================================================================
 item                   value
@@ -24,6 +24,13 @@ cross-row wiring       Metal2, vertical
 =====================  ================================================================
 
 Inside a half row the NMOS sits near its VSS rail and the PMOS near VDD, with the gates kept 0.33 um from the tie diffusion as the kit's pSD rules need. Gate contacts sit on the Metal1 track nearest the middle of the channel (y = 1.68 um in the bottom row, 5.88 um in the top row), which is also where pins are reached.
+
+Layout writer
+-------------
+
+Each kind describes its cell as devices with their nets and sizes, the devices of each row as columns of an NMOS and a PMOS, the ports, and a Verilog body (``tundra/kinds/tdcdly.tcl`` is the example). The layout writer places each row's columns so that neighbours share diffusion, draws gate pads on the channel track, joins a shared NMOS and PMOS drain with a Metal1 strap, takes the supply contacts to the rails, and carries a net that is on both rows across the VDD rail in Metal2, on a Metal2 track. Either row can be flipped in x. Anything else is refused with a message that says what is not supported yet, so no cell is ever drawn half wired.
+
+That is enough for tdcdly_x1 but not for the next central cells. Before dcotrim_b3_x1, tdcsmp_x1 or pfd_rd2_x1 is drawn, the writer must learn split poly (a column whose NMOS and PMOS gates are on different nets, as in a tri-state leg or a transmission gate), series nodes without contacts, diffusion breaks, gate contacts away from a contact column or on a second channel track, Metal1 wiring inside a row for nets with several gates, and several crossings on distinct Metal2 tracks. The topology format already describes these cells. It does not yet let a kind ask for matched routing, which the PFD needs for UP and DN, so that becomes a property of the PFD's topology.
 
 Input
 =====
@@ -83,17 +90,23 @@ dcotrim_b3_x1 and dcotrim_b3_x2
 
 A tri-state inverting stage, ports A, EN, T0, T1, T2 and Y: Y = !A when EN is high and Y floats when EN is low. A main leg and three trim legs of 1, 2 and 4 units are enabled by EN and by T0 (the LSB), T1 and T2; local inverters make the complements. With EN low every leg is off, following the practice of turning unused current trees off (Crossbar switch in SiGe BiCMOS for phased array antenna systems, section 2.3). The x2 cell doubles every leg.
 
-With EN low the ring nodes float, and leakage moves them over microseconds to milliseconds to a level set by the stage's own pull-up and pull-down leakage. A kit inverter reading such a node near mid-rail draws over 10 uA and has no defined output, so every ring node that leaves the ring is read by a sg13g2_nand2_1 whose other input is EN. While EN is low that gate holds its output high and draws only leakage, wherever its input sits. The DCO-off figure is the supply current of the ring together with these readers, taken twice: with every ring node set to VDD/2 at the start of the transient, and at the leakage balance that an operating point without initial conditions gives. The larger of the two is held to the limit.
+With EN low the ring nodes float, and leakage moves them over microseconds to milliseconds to a level set by the stage's own pull-up and pull-down leakage. A kit inverter reading such a node near mid-rail draws over 10 uA and has no defined output, so a ring is read only through sg13g2_nand2_1 gates whose other input is EN. While EN is low such a gate holds its output high and draws only leakage, wherever its input sits.
+
+A reader on one node alone would load that stage more than the others: in a ring of kit tri-state inverters one reader spread the stage delays from 40.5 to 48.2 ps, which moves the model ratio outside its window. Every ring node therefore carries exactly one nand2_1 A input, as a reader or as a dummy with its output left open, with EN on B and equal wiring, in the bench and in the block. Each stage then drives the next stage's A, one nand2_1 A and the same wire.
+
+The DCO-off figure is the supply current of the ring together with its five nand2_1 gates, taken twice: averaged over the first 10 ns with every ring node set to VDD/2 by initial conditions, and at the leakage balance that an operating point without initial conditions gives. The larger of the two is held to the limit.
 
 pfd_rd2_x1, pfd_rd2_x2 and pfd_rd4_x1
 -------------------------------------
 
 The three-state phase-frequency detector (Crossbar switch thesis, section 8.2) in static CMOS, ports REF, FB, UP and DN. Two flip-flops with D tied high are clocked by REF and FB, and an AND of UP and DN followed by ``reset_stages`` inverters clears both. The UP flip-flop is in the bottom row and the DN flip-flop is its mirror image in the top row. UP and DN reach the AND through the same kind of Metal2 crossing, and their extracted capacitances must agree within 0.1 fF, because at the slow corner an x1 output moves by about 5 ps per fF. The reset delay is long enough for UP and DN to reach the full rail at the slow corner.
 
+The transfer bench needs a fine time step only where the widths are measured. ngspice has one maximum step for a whole transient, and a global 0.1 ps step took 416 s for one phase-error point of the reference PFD, against 6.4 s at 10 ps, which moved UP minus DN by only 0.06 ps (design review of the first changes, finding 2). The benches therefore run with a 10 ps maximum step and reltol 1e-5, with breakpoints of the REF and FB sources every 0.1 ps across each edge window to force small steps there. One run at a global 0.1 ps step is the reference of the step-halving test.
+
 xorpd_x1 and xorpd_x2
 ---------------------
 
-An XOR detector, ports REF, FB and Y, with Y = REF ^ FB and both inputs' paths matched. The mismatch figure is taken over four cases: Y rising and Y falling, each with the other input held low and held high. The figure is the signed REF-to-Y minus FB-to-Y delay of the case with the greatest magnitude. A bench that holds the other input low only would judge half of the switching paths, and a detector locked in quadrature uses both states every cycle.
+An XOR detector, ports REF, FB and Y, with Y = REF ^ FB and both inputs' paths matched. The mismatch figure is taken over four cases: Y rising and Y falling, each with the other input held low and held high. The figure is the signed REF-to-Y minus FB-to-Y delay of the case with the greatest magnitude. Where two cases have the same magnitude and opposite signs, the positive one is reported. A bench that holds the other input low only would judge half of the switching paths, and a detector locked in quadrature uses both states every cycle.
 
 bbpd_x1
 -------
@@ -170,4 +183,4 @@ tcltest                                     1 min         2 min
 total                                       26 min        55 min
 ==========================================  ============  ============
 
-These are budgets, and each landing measures them, because ``.ci/run`` prints every step's time. One transient of a small kit cell costs about 0.13 s of one core once the models are loaded, and loading them costs another 0.23 s (review runs case2_cost and case2_sweep in ``benches/review``), so the characteriser keeps one ngspice session per arc. The characterisation budget is the number of transients times the measured cost of one, divided by the cores. That cost is measured first on the central cells at both corners, and the budget is fixed from it. If the chain does not fit, the transients per arc are cut first, starting with the setup and hold bisection, which makes up about two thirds of them.
+These are budgets, and each landing measures them, because ``.ci/run`` prints every step's time. Loading the kit's models costs about 0.23 s per ngspice session (review runs case2_cost and case2_sweep in ``benches/review``), so the characteriser keeps one session per arc. The cost of a transient depends on the cell and the time step: 0.13 to 0.19 s for sg13g2_inv_1 at a 1 ps step, but 2.3 to 2.8 s for an RC-extracted sg13g2_dfrbp_1 at 1 ps and 0.48 s at 10 ps, where its clock-to-output delay moved by 0.14 ps (design review of the first changes, finding 1). Five of the ten cells are flip-flop sized, so the characteriser runs with a 10 ps maximum step and a stated reltol, with a step-halving test on one arc. At 0.48 s a transient, 20 minutes on 2 cores allow about 5,000 transients, which is what the first release must fit in with setup and hold on 3 x 3 grids. The cost is measured again on the central cells at both corners and the budget is fixed from that. If the chain does not fit, the transients per arc are cut first, starting with the setup and hold bisection, which makes up about two thirds of them.
