@@ -76,7 +76,8 @@ $(B)/invariants/%.txt: $(B)/gds/%.gds $(B)/views/lef/%.lef tundra/invariants.py 
 	mv $@.tmp $@
 
 # own stand-in for signoff's abutment report: the kit's DRC deck on our cells
-# beside sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip
+# beside sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip, and with
+# kit rows above and below
 $(B)/abut/report.txt: $(GDS) tundra/abut_kit.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) tundra/abut_kit.py $(GDS:%=--gds %) --out $(B)/abut/ \

@@ -54,7 +54,7 @@ First review
    * - 8
      - signoff tries kit cells beside a cell only for its own sites unless ``library.abuts`` names them, and kit edges vary (dfrbp_1 starts pSD at 1.66 um and NWell at 1.74 um).
      - medium
-     - ``library.abuts`` names sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1. signoff placed them beside both rows of tdcdly_x1 (seen in its flattened abutment array), but report.json names no kit cell, so a 'tool:' row stands open and ``tundra/abut_kit.py`` runs the kit's DRC deck on every pair in every flip.
+     - ``library.abuts`` names sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1. signoff placed them beside both rows of tdcdly_x1 (seen in its flattened abutment array), but report.json names no kit cell, so a 'tool:' row stands open and ``tundra/abut_kit.py`` runs the kit's DRC deck on every side pair in every flip and on kit rows above and below.
      - signoff's abutment check (15 junctions in 5 rows, no violation) and ``tests/abut_kit.test``; the pending row own:abutment:kit_report.
    * - 9
      - ``{kind pfd drive x1 reset_stages 2 reset_stages 4}`` is a valid Tcl dict that silently keeps 4, and ``string is integer`` accepts " 4", "04" and "0x4".
@@ -91,3 +91,73 @@ The second review worked from the plan and the specification by reading. Each ca
      - held
      - The mismatch is taken over Y rising and falling, each with the other input low and high, and the signed difference of greatest magnitude is reported.
      - The XOR mismatch bench, with xorpd_x1. Pending as plan:case:xorpd_four_edges.
+
+Review of the first changes
+===========================
+
+The first piece of work filled in the plan: the layout of tdcdly_x1, the LEF without poly, the layout writer, the own abutment check, the DCO reader, the four-case XOR figure and the 2-core budgets. A reviewer who had no part in it worked concrete cases against these changes, with short ngspice, OpenROAD and KLayout runs on a copy of the tree. Router access held: a block of eight tdcdly_x1 in all four orientations beside kit flip-flops routed with no violation, and the routed GDS passed the kit's DRC deck. Dropping poly from the LEF lost nothing that a router or signoff uses, and the off bench at the leakage balance converged at both corners with gmin from 1e-9 to 1e-18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The 2-core characterisation budget rested on an inverter. An RC-extracted sg13g2_dfrbp_1 transient costs 2.3 to 2.8 s at a 1 ps step and 0.48 s at 10 ps, where its clock-to-output delay moved by 0.14 ps, so about 8,000 transients would need 157 min on 2 cores at 1 ps.
+     - high
+     - The characteriser runs with a 10 ps maximum step and a stated reltol, with a step-halving test on one arc, and the budget allows about 5,000 transients at 0.48 s.
+     - The characteriser's run count and wall time per cell on the central cells. Pending as plan:case:ci_budget_two_cores.
+   * - 2
+     - ngspice has one maximum step per transient, so "0.1 ps near the edges" became a global step: 416 s for one point of the reference PFD, against 43 s at 1 ps and 6.4 s at 10 ps, where UP minus DN moved by 0.06 ps.
+     - high
+     - A 10 ps maximum step with reltol 1e-5, and breakpoints of the REF and FB sources every 0.1 ps across each edge window. One run at a global 0.1 ps step is the reference of the step-halving test.
+     - The PFD transfer bench's step-halving test, with pfd_rd2_x1. Pending as plan:cell:pfd_rd2_x1.
+   * - 3
+     - A NAND2 reader on the one node that leaves the ring loads that stage alone. In a ring of sg13g2_einvn_2 at tt it spread the stage delays from 40.5 to 48.2 ps and the model ratio from 0.938 to 1.116, depending on the stage timed.
+     - high
+     - Every ring node carries exactly one sg13g2_nand2_1 A input, as a reader or a dummy, with EN on B and equal wiring, in the bench and in the block.
+     - The DCO ring bench, with a test that puts the reader on one node only and must fail the model row. Pending as plan:case:dco_off_reader.
+   * - 4
+     - The layout writer draws one CMOS column per row. A tri-state leg, a transmission gate and a two-finger inverter are all refused, so the plan's claim that the next central cells fit without a rewrite of the writer was wrong.
+     - high
+     - The specification now lists what the writer must learn before the next central cell. The topology format stays.
+     - Generator tests of a tri-state leg and a transmission-gate latch through Magic DRC, LVS, the invariants and the abutment check, with dcotrim_b3_x1. Pending as plan:cell:dcotrim_b3_x1.
+   * - 5
+     - A bottom row flipped in x moved its shapes but not its pins or vias, so pin A landed on the middle node's strap. The generator, Magic's DRC and the invariants passed it and only signoff's LVS failed it.
+     - medium
+     - Both rows place their terminals through the same transform as their shapes, and a net that no Metal2 track can join is refused.
+     - ``tests/generate.test`` cases generate-3.1 and generate-3.2.
+   * - 6
+     - The Metal2 crossing was centred on the strap at x = 0.97 um, 0.01 um off the 0.96 track. A crossing more than 0.07 um off a track blocks two tracks.
+     - low
+     - The crossing takes the Metal2 track nearest the strap on which both rows' Metal1 can hold the via, or the cell is refused. tdcdly_x1's crossing is now at 0.86 to 1.06 um.
+     - ``tests/generate.test`` case generate-3.3, and signoff's drc, lvs and lef on the rebuilt cell.
+   * - 7
+     - The pin-landing invariant looked at Metal1 only, so a landing whose Metal2 pad sits beside the cell's own Metal2 would count.
+     - low
+     - The Metal2 pad of the same via must keep the Metal2 spacing from every other Metal2 shape, with the spacing and pads read into the template from the technology LEF.
+     - ``tests/invariants.test`` cases invariants-metal2-at-space to invariants-metal2-both-blocked.
+   * - 8
+     - The own abutment check tried side neighbours only, with no kit rows above or below.
+     - low
+     - Kit rows now sit below and above each cell, flush and one site over, sharing its outer VSS rails. A cell that carries its own ties cannot break a rule against those rows alone, so the case that shows them is a cell with its bottom tie removed.
+     - ``tests/abut_kit.test`` cases abut-row-pairs, abut-tie-missing and abut-tie-missing-rows.
+   * - 9
+     - The own abutment check took 160 s of one core for ten tdcdly-sized cells.
+     - low
+     - None yet. Splitting the deck with ``--mp=4`` made it slower (65 s against 62 s on tdcdly_x1), because each table then starts its own KLayout, so the deck runs as one part.
+     - The own-check step time that ``.ci/run`` prints.
+   * - 10
+     - "The signed difference of greatest magnitude" is undefined when two cases tie with opposite signs.
+     - low
+     - On a tie the positive one is reported.
+     - A test of the XOR figure with +5 and -5 ps in both orders, with xorpd_x1. Pending as plan:case:xorpd_four_edges.
+   * - 11
+     - The specification's template table repeated the template's numbers while saying that nothing else did, so a kit update would leave it stale unseen.
+     - low
+     - The specification now says that the code reads only the template and that its table shows the present values.
+     - None: the table is documentation, and no test compares it with the template.

@@ -153,7 +153,7 @@ Sign-off is ``signoff run signoff/tundra.toml``. It judges DRC, abutment with th
 own check                  what it holds
 =========================  =====================================================================
 template invariants        ``tundra/invariants.py`` on every generated cell: size, class, site, symmetry, rails, ties, NWell and pSD at the side edges, pins on Metal1 with a Via1 landing
-kit abutment               ``tundra/abut_kit.py``: the kit's DRC deck on each cell beside sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip, while signoff's report names no kit cell
+kit abutment               ``tundra/abut_kit.py``: the kit's DRC deck on each cell beside sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip and with rows of them above and below, while signoff's report names no kit cell
 pending list               ``tests/pending.test``: every row has a reason, and no project row stands over a part that is built
 UP/DN load                 PFD only: UP and DN capacitance in the extracted netlist within 0.1 fF (not written yet)
 KLayout LVS                every cell's GDS against its xschem netlist with the kit's sg13g2.lvs deck (not written yet)

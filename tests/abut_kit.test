@@ -23,8 +23,8 @@ proc gds {shapes {name ""} {cell ""}} {
 }
 
 # Starts the script against sg13g2_inv_1 unless other options are given, once
-# per argument list and kit. The three deck runs are started together below,
-# so they share the half minute each one takes.
+# per argument list and kit. The four deck runs are started together below,
+# so they share the minute or so each one takes.
 proc launch {gds_files args} {
     set key [list $gds_files $args $::env(PDK_ROOT)]
     if {![dict exists $::runs $key]} {
@@ -74,8 +74,9 @@ proc abut {gds_files args} {
     return [list $status $rules]
 }
 
-# Kit root with the real cell library and nothing else, or with one GDS given
-proc fake_kit {{library ""}} {
+# Kit root with the real cell library or the GDS given, and no DRC deck
+# unless a stand-in for run_drc.py is given
+proc fake_kit {{library ""} {deck ""}} {
     set fake [file join $::work kit[incr ::kits]]
     set folder [file join $fake ihp-sg13g2 libs.ref sg13g2_stdcell gds]
     file mkdir $folder
@@ -83,6 +84,11 @@ proc fake_kit {{library ""}} {
         set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
     }
     file copy $library [file join $folder sg13g2_stdcell.gds]
+    if {$deck ne ""} {
+        set drc [file join $fake ihp-sg13g2 libs.tech klayout tech drc]
+        file mkdir $drc
+        file copy $deck [file join $drc run_drc.py]
+    }
     return $fake
 }
 set kits 0
@@ -99,15 +105,16 @@ proc with_kit {fake script} {
 launch [gds clean]
 launch [gds psd_short]
 launch [list [gds nwell_in] [gds nwell_gap]]
+launch [list [gds tie_missing] [gds tie_missing_far]]
 
-test abut-clean {clean cell beside sg13g2_inv_1 and itself in every flip} {
+test abut-clean {clean cell beside, below and above sg13g2_inv_1 and beside itself in every flip} {
     abut [gds clean]
 } {0 {}}
-test abut-clean-pairs {32 kit pairs and 16 self pairs} {
+test abut-clean-pairs {64 kit pairs and 16 self pairs} {
     abut [gds clean]
-    list [regexp -line {^abut_kit: clean \| sg13g2_inv_1: 32 pairs$} $output] \
+    list [regexp -line {^abut_kit: clean \| sg13g2_inv_1: 64 pairs$} $output] \
         [regexp -line {^abut_kit: clean \| clean: 16 pairs$} $output] \
-        [regexp -line {^abut_kit: pass, no violation in 48 pairs$} $output]
+        [regexp -line {^abut_kit: pass, no violation in 80 pairs$} $output]
 } {1 1 1}
 test abut-psd {PMOS pSD 0.30 um inside the left edge} {
     abut [gds psd_short]
@@ -131,6 +138,27 @@ test abut-nwell-joint {NW.b at the joint with the kit cell} {
     abut [list [gds nwell_in] [gds nwell_gap]]
     dict get $first NW.b
 } {nwell_gap R0 | sg13g2_inv_1 R0 left}
+
+# Kit rows below and above. Where our cell keeps its substrate tie strip and
+# its pSD, the kit row only adds the same shapes again and cannot break a rule
+# on its own. Without the tie, NMOS Activ 0.20 um above the strip's place is
+# 0.20 um from the kit's tie Activ (Act.b 0.21) and 0.17 um from its pSD
+# (pSD.d 0.18). With the NMOS 0.01 um higher the deck finds nothing, and a
+# missing tie is left to the invariants check.
+test abut-tie-missing {no bottom substrate tie, NMOS 0.20 um and 0.21 um above its place} {
+    abut [list [gds tie_missing] [gds tie_missing_far]]
+} {1 {Act.b pSD.d}}
+test abut-tie-missing-rows {only the kit rows facing the missing tie, 16 pairs, break the rules} {
+    abut [list [gds tie_missing] [gds tie_missing_far]]
+    list [regexp -line {^abut_kit: Act.b: \d+ markers in 16 pairs$} $output] \
+        [regexp -line {^abut_kit: pSD.d: \d+ markers in 16 pairs$} $output] \
+        [dict get $first Act.b] [dict get $first pSD.d]
+} {1 1 {tie_missing R0 | sg13g2_inv_1 MX below} {tie_missing R0 | sg13g2_inv_1 MX below}}
+test abut-row-pairs {64 pairs per kit cell, 32 beside our cell and 32 in the rows below and above} {
+    abut [list [gds tie_missing] [gds tie_missing_far]]
+    list [regexp -line {^abut_kit: tie_missing \| sg13g2_inv_1: 64 pairs$} $output] \
+        [regexp -line {^abut_kit: wrote 160 pairs to } $output]
+} {1 1}
 
 # Locations from a given result database
 test abut-first-sixth {markers in the first and sixth pair} {
@@ -174,6 +202,18 @@ test abut-no-deck {kit without the DRC deck} {
     set fake [fake_kit]
     with_kit $fake {
         list {*}[abut [gds clean]] [string match "*DRC deck*" $output]
+    }
+} {2 {} 1}
+test abut-deck-unfinished {deck log with a table that started and never finished} {
+    set fake [fake_kit "" [file join $cases deck_unfinished.py]]
+    with_kit $fake {
+        list {*}[abut [gds clean]] [string match "*started tables activ, metal1 but finished activ *" $output]
+    }
+} {2 {} 1}
+test abut-deck-no-extra {deck log without the sg13g2_maximal run} {
+    set fake [fake_kit "" [file join $cases deck_no_extra.py]]
+    with_kit $fake {
+        list {*}[abut [gds clean]] [string match "*did not run its extra rules*" $output]
     }
 } {2 {} 1}
 test abut-rdb-empty {empty result database} {

@@ -134,6 +134,29 @@ test invariants-obs-too-close {OBS 0.01 um inside metal1_space} {
     invariants obs_close good
 } {1 pins}
 
+# Metal2 pad of the landing via
+test invariants-metal2-at-space {Metal2 OBS exactly metal2_space right of the only landing of A} {
+    invariants metal2_clear good
+} {0 {}}
+test invariants-metal2-too-close {Metal2 OBS 0.01 um inside metal2_space right of the only landing of A} {
+    list {*}[invariants metal2_close good] [regexp {pin A } $::output] [regexp {pin Y } $::output]
+} {1 pins 1 0}
+test invariants-metal2-above-at-space {Metal2 OBS metal2_space above the 0.20 um tall Metal2 pad of A} {
+    invariants metal2_above_clear good
+} {0 {}}
+test invariants-metal2-above-too-close {Metal2 OBS 0.01 um inside metal2_space above the Metal2 pad of A} {
+    invariants metal2_above_close good
+} {1 pins}
+test invariants-metal2-other-pin {Metal2 of VDD 0.01 um inside metal2_space of the landing of A} {
+    invariants vdd_metal2 good
+} {1 pins}
+test invariants-metal2-first-blocked {Metal2 OBS beside the first landing of Y only} {
+    list {*}[invariants metal2_y_first good] [regexp -line {^pass pins: .*; Y at \(1.920, 2.940\) Via1_YY$} $::output]
+} {0 {} 1}
+test invariants-metal2-both-blocked {Metal2 OBS beside both landings of Y} {
+    list {*}[invariants metal2_y_both good] [regexp {pin A } $::output] [regexp {pin Y } $::output]
+} {1 pins 0 1}
+
 # Input the script refuses
 test invariants-no-lef {missing LEF} {
     list {*}[invariants missing good] [string match "invariants: *does not exist*" $::output]
@@ -156,6 +179,18 @@ test invariants-gds-cell {GDS without the cell} {
 test invariants-template-key {template without rail_width} {
     invariants good good -template [template_with {^\s*variable rail_width .*$} ""]
 } {2 {}}
+test invariants-template-metal2-space {template without metal2_space} {
+    invariants good good -template [template_with {^\s*variable metal2_space .*$} ""]
+} {2 {}}
+test invariants-template-metal2-pad {template with no Metal2 pad for Via1_YY} {
+    set template [template_with {^(\s*variable via1_metal2_pads) .*$} {\1 {{Via1_XX 0.29 0.2}}}]
+    list {*}[invariants good good -template $template] [string match "*no pad for Via1_YY*" $::output]
+} {2 {} 1}
+test invariants-template-metal2-extra {template with a Metal2 pad for a via that has no landing} {
+    set pads {{Via1_XX 0.29 0.2} {Via1_YY 0.2 0.29} {Via1_XY 0.2 0.29}}
+    set template [template_with {^(\s*variable via1_metal2_pads) .*$} "\\1 {$pads}"]
+    list {*}[invariants good good -template $template] [string match "*Via1_XY is not in via1_landings*" $::output]
+} {2 {} 1}
 test invariants-template-line {template with an unparsed line} {
     invariants good good -template [template_with {^(\s*variable rail_width .*)$} "\\1\n    set rail_width 0"]
 } {2 {}}

@@ -1,8 +1,9 @@
-"""Place tundra cells beside kit standard cells in every flip and run the kit DRC deck on the pairs."""
+"""Place tundra cells beside, below and above kit standard cells in every flip and run the kit DRC deck on the pairs."""
 
 import argparse
 import math
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -15,9 +16,10 @@ import klayout.rdb as rdb
 
 PR_BOUNDARY = (189, 4)
 DBU = 0.001
-# Row heights in nm, set from tundra/template.tcl in main()
+# Row heights and site width in nm, set from tundra/template.tcl in check()
 ROW = None
 DOUBLE_ROW = None
+SITE = None
 TOP = "abut_pairs"
 
 # Pairs sit 25 um apart, not just the 5 um that keeps spacing rules apart,
@@ -30,10 +32,19 @@ KIT_GDS = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gd
 DECK = ("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
 DECK_TIMEOUT = 1800
 
+# KLayout log lines of the main deck, per process, and of sg13g2_maximal
+TABLES_STARTED = re.compile(r": tables selected: (.+)$")
+TABLES_FINISHED = re.compile(r": KLayout DRC run for tables '(.+)' completed in ")
+EXTRA_STARTED = ": IHP-SG13G2 Klayout DRC maximum runset output at: "
+EXTRA_FINISHED = ": KLayout DRC run for maximum ruleSet completed in "
+
 # run_drc.py options: every table of the main deck plus the extra rules of
-# sg13g2_maximal, as in sign-off. Density is left out, antenna is off by
-# default, and threads are pinned because the deck otherwise takes one per CPU.
-DECK_OPTIONS = ["--no_density", "--run_mode=deep", "--mp=1", "--density_thr=1"]
+# sg13g2_maximal, as in sign-off. Density is left out and antenna is off by
+# default. The deck runs as one part: with --mp=4 it starts a KLayout process
+# for each of its 37 tables and took 65 s on tdcdly_x1's pairs, against 62 s
+# as one part.
+DECK_PARTS = 1
+DECK_OPTIONS = ["--no_density", "--run_mode=deep", "--mp=%d" % DECK_PARTS, "--density_thr=%d" % DECK_PARTS]
 
 ORIENTATIONS = {
     "R0": db.Trans.R0,
@@ -41,6 +52,7 @@ ORIENTATIONS = {
     "MY": db.Trans.M90,
     "R180": db.Trans.R180,
 }
+# kit flips with VSS at the bottom edge and at the top edge
 BOTTOM_FLIPS = ("R0", "MY")
 TOP_FLIPS = ("MX", "R180")
 
@@ -136,6 +148,14 @@ def pairs_of(ours, partner, kit):
                     name = "%s %s | %s %s %s" % (ours.name, flip, partner.name, kit_flip, side)
                     yield Pair(name, [base, (partner, partner.trans(kit_flip, x, y))])
 
+        # Kit rows sharing our outer VSS rails, flush with our left edge and
+        # one site to the right so that the tie contacts fall differently
+        for flips, y, side in ((TOP_FLIPS, -ROW, "below"), (BOTTOM_FLIPS, DOUBLE_ROW, "above")):
+            for x, shift in ((0, ""), (SITE, " +1 site")):
+                for kit_flip in flips:
+                    name = "%s %s | %s %s %s%s" % (ours.name, flip, partner.name, kit_flip, side, shift)
+                    yield Pair(name, [base, (partner, partner.trans(kit_flip, x, y))])
+
 
 def place(top, groups):
     """One row of pairs per group, rows stacked upwards."""
@@ -198,8 +218,17 @@ def run_deck(deck, gds, run_dir):
     clean = "Passed" in verdicts[0]
     if status != (0 if clean else 1):
         raise Unusable("DRC deck exit %d does not match its verdict (log %s)" % (status, log))
-    if not any("Completed running Sg13g2_maximal checks" in line for line in lines):
-        raise Unusable("DRC deck did not run its extra rules (log %s)" % log)
+
+    # With --mp above 1 every table runs in a KLayout process of its own and
+    # run_drc.py logs no summary of the extra rules, so each KLayout run's
+    # own start and end lines are matched instead.
+    started = sorted(match.group(1) for match in map(TABLES_STARTED.search, lines) if match)
+    finished = sorted(match.group(1) for match in map(TABLES_FINISHED.search, lines) if match)
+    if not started or started != finished:
+        raise Unusable("DRC deck started tables %s but finished %s (log %s)"
+                       % (", ".join(started) or "none", ", ".join(finished) or "none", log))
+    if sum(EXTRA_STARTED in line for line in lines) != 1 or sum(EXTRA_FINISHED in line for line in lines) != 1:
+        raise Unusable("DRC deck did not run its extra rules exactly once (log %s)" % log)
 
     expected = "%s_%s_full.lyrdb" % (os.path.splitext(os.path.basename(gds))[0], TOP)
     found = sorted(name for name in os.listdir(run_dir) if name.endswith(".lyrdb"))
@@ -296,13 +325,14 @@ def check(arguments):
     kit_names = arguments.kit_cells.split(",")
     if not all(kit_names) or len(set(kit_names)) != len(kit_names):
         raise Unusable("--kit-cells '%s' has an empty or repeated name" % arguments.kit_cells)
-    global ROW, DOUBLE_ROW
+    global ROW, DOUBLE_ROW, SITE
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     from invariants import Template, Unreadable
     try:
         template = Template(arguments.template)
         ROW = int(round(float(template.raw("row_height")) / DBU))
         DOUBLE_ROW = int(round(float(template.raw("cell_height")) / DBU))
+        SITE = int(round(float(template.raw("site_width")) / DBU))
     except (Unreadable, ValueError) as error:
         raise Unusable("template: %s" % error)
     pdk_root = os.environ.get("PDK_ROOT", "")
@@ -344,8 +374,8 @@ def check(arguments):
     if arguments.rdb:
         print("abut_kit: %s in %s" % (counted(rules, "rule"), path))
     else:
-        print("abut_kit: deck checked %s in %.1f s, result database %s"
-              % (counted(rules, "rule"), time.time() - started, path))
+        print("abut_kit: deck checked %s in %.1f s with --mp=%d, result database %s"
+              % (counted(rules, "rule"), time.time() - started, DECK_PARTS, path))
 
     if not found:
         print("abut_kit: pass, no violation in %d pairs" % len(pairs))

@@ -16,6 +16,7 @@ NWELL = (31, 0)
 PR_BOUNDARY = (189, 4)
 
 METAL1_LEF = "Metal1"
+METAL2_LEF = "Metal2"
 SUPPLY_USE = {"VSS": "GROUND", "VDD": "POWER"}
 
 NUMBER = re.compile(r"-?(\d+(\.\d*)?|\.\d+)")
@@ -177,7 +178,7 @@ class Rules:
         self.site_class = template.word("site_class")
         self.site_symmetry = template.words("site_symmetry")
         for key in ("site_width", "cell_height", "tie_contact_size", "tie_contact_offset", "nwell_overhang",
-                    "psd_overhang", "track_x", "track_y", "metal1_space"):
+                    "psd_overhang", "track_x", "track_y", "metal1_space", "metal2_space"):
             setattr(self, key, template.length(key))
         self.rail_width = template.length("rail_width", even=True)
         self.substrate_ties = template.spans("substrate_ties")
@@ -195,15 +196,30 @@ class Rules:
         if not self.rails:
             raise Unreadable("template rails: empty")
 
+        metal1_pads = self.pads(template, "via1_landings")
+        metal2_pads = dict(self.pads(template, "via1_metal2_pads"))
         self.landings = []
-        for item in template.items("via1_landings"):
-            parts = template.items("via1_landings", item)
+        for name, metal1_pad in metal1_pads:
+            if name not in metal2_pads:
+                raise Unreadable("template via1_metal2_pads: no pad for %s" % name)
+            self.landings.append((name, metal1_pad, metal2_pads.pop(name)))
+        if metal2_pads:
+            raise Unreadable("template via1_metal2_pads: %s is not in via1_landings" % ", ".join(sorted(metal2_pads)))
+
+    @staticmethod
+    def pads(template, key):
+        """{name width height} items as (name, (width, height)) in nm, names unique."""
+        pads = []
+        for item in template.items(key):
+            parts = template.items(key, item)
             if len(parts) != 3:
-                raise Unreadable("template via1_landings: expected {name width height}, found {%s}" % item)
-            self.landings.append((parts[0],) + tuple(template.length("via1_landings", part, even=True)
-                                                     for part in parts[1:]))
-        if not self.landings:
-            raise Unreadable("template via1_landings: empty")
+                raise Unreadable("template %s: expected {name width height}, found {%s}" % (key, item))
+            if parts[0] in dict(pads):
+                raise Unreadable("template %s: %s given twice" % (key, parts[0]))
+            pads.append((parts[0], tuple(template.length(key, part, even=True) for part in parts[1:])))
+        if not pads:
+            raise Unreadable("template %s: empty" % key)
+        return pads
 
 
 # LEF
@@ -523,10 +539,22 @@ def distance_squared(first, second):
     return dx * dx + dy * dy
 
 
-def find_landing(metal, others, rules):
-    """An access point in the merged pin metal with a Via1 landing that fits, and the points tried."""
+def centred(x, y, size):
+    width, height = size
+    return db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
+def clear(pad, shapes, space):
+    return all(distance_squared(pad, shape) >= space * space for shape in shapes)
+
+
+def find_landing(metal, others, others_metal2, rules):
+    """An access point in the merged pin metal with a Via1 landing that fits, and the points tried.
+
+    A landing fits when its Metal1 pad lies inside the pin and keeps metal1_space from other Metal1, and
+    the Metal2 pad of the same via keeps metal2_space from every Metal2 shape that is not the pin's own.
+    """
     rail_tracks = {y // rules.track_y for net, y in rules.rails if y % rules.track_y == 0}
-    space = rules.metal1_space
     tried = on_rails = 0
     for polygon in metal.each():
         box = polygon.bbox()
@@ -539,10 +567,10 @@ def find_landing(metal, others, rules):
                     on_rails += 1
                     continue
                 tried += 1
-                for name, pad_width, pad_height in rules.landings:
-                    pad = db.Box(x - pad_width // 2, y - pad_height // 2, x + pad_width // 2, y + pad_height // 2)
-                    if uncovered(metal, pad).is_empty() and \
-                            all(distance_squared(pad, other) >= space * space for other in others):
+                for name, metal1_pad, metal2_pad in rules.landings:
+                    pad = centred(x, y, metal1_pad)
+                    if uncovered(metal, pad).is_empty() and clear(pad, others, rules.metal1_space) \
+                            and clear(centred(x, y, metal2_pad), others_metal2, rules.metal2_space):
                         return "(%s, %s) %s" % (um(x), um(y), name), tried, on_rails
     return None, tried, on_rails
 
@@ -561,17 +589,19 @@ def check_pins(macro, rules):
         if layers:
             problems.append("pin %s has shapes on %s, not only %s" % (pin.name, ", ".join(layers), METAL1_LEF))
             continue
-        others = [box for other in macro.pins.values() if other is not pin
-                  for layer, box in other.shapes if layer == METAL1_LEF]
-        others += [box for layer, box in macro.obstructions if layer == METAL1_LEF]
+        foreign = [shape for other in macro.pins.values() if other is not pin for shape in other.shapes]
+        foreign += macro.obstructions
+        others = [box for layer, box in foreign if layer == METAL1_LEF]
+        others_metal2 = [box for layer, box in foreign if layer == METAL2_LEF]
         metal = db.Region([box for layer, box in pin.shapes]).merged()
-        point, tried, on_rails = find_landing(metal, others, rules)
+        point, tried, on_rails = find_landing(metal, others, others_metal2, rules)
         if point:
             found.append("%s at %s" % (pin.name, point))
         else:
             problems.append("pin %s covers %d access points off the rail tracks and %d on them, none with a Via1 "
-                            "landing inside the pin and %s um clear of other Metal1"
-                            % (pin.name, tried, on_rails, um(rules.metal1_space)))
+                            "landing inside the pin, %s um clear of other Metal1 and with its Metal2 pad "
+                            "%s um clear of other Metal2"
+                            % (pin.name, tried, on_rails, um(rules.metal1_space), um(rules.metal2_space)))
     return problems, "; ".join(found)
 
 

@@ -111,14 +111,17 @@ def main():
         fail("Metal1 is not horizontal or Metal2 not vertical in the tech LEF")
     metal1_width = number(metal1, r"^\s*WIDTH\s+([\d.]+)\s*;", "Metal1 width")
     metal1_space = number(metal1, r"^\s*WIDTH\s+0\.00\s+([\d.]+)", "Metal1 spacing")
+    metal2_space = number(metal2, r"^\s*WIDTH\s+0\.00\s+([\d.]+)", "Metal2 spacing")
     landings = []
+    metal2_pads = []
     for via in ("Via1_XX", "Via1_YY"):
         body = block(tech_lef, "Via", via)
-        pads = rects(body, "Metal1")
-        if len(pads) != 1:
-            fail("%s has no single Metal1 pad" % via)
-        x1, y1, x2, y2 = pads[0]
-        landings.append("%s %g %g" % (via, rounded(x2 - x1), rounded(y2 - y1)))
+        for layer, found in (("Metal1", landings), ("Metal2", metal2_pads)):
+            pads = rects(body, layer)
+            if len(pads) != 1:
+                fail("%s has no single %s pad" % (via, layer))
+            x1, y1, x2, y2 = pads[0]
+            found.append("%s %g %g" % (via, rounded(x2 - x1), rounded(y2 - y1)))
 
     layout = db.Layout()
     layout.read(GDS)
@@ -192,6 +195,8 @@ def main():
         ("metal1_width", metal1_width),
         ("metal1_space", metal1_space),
         ("via1_landings", "{%s}" % " ".join("{%s}" % landing for landing in landings)),
+        ("metal2_space", metal2_space),
+        ("via1_metal2_pads", "{%s}" % " ".join("{%s}" % pad for pad in metal2_pads)),
     ]
 
     lines = [

@@ -26,4 +26,6 @@ namespace eval ::tundra::template {
     variable metal1_width 0.16
     variable metal1_space 0.18
     variable via1_landings {{Via1_XX 0.29 0.21} {Via1_YY 0.21 0.29}}
+    variable metal2_space 0.21
+    variable via1_metal2_pads {{Via1_XX 0.29 0.2} {Via1_YY 0.2 0.29}}
 }
