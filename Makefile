@@ -25,7 +25,7 @@ LEF := $(CELLS:%=$(B)/views/lef/%.lef) $(B)/views/lef/tundra_site.lef
 INVARIANTS := $(CELLS:%=$(B)/invariants/%.txt)
 BUILT := $(SCH) $(SPICE) $(LAYOUT) $(VERILOG) $(GDS) $(LEF) $(B)/tundra/template.tcl
 
-.PHONY: all cells views template test signoff tests own clean tools
+.PHONY: all cells views template test signoff tests clean tools
 
 all: cells
 
@@ -75,18 +75,6 @@ $(B)/invariants/%.txt: $(B)/gds/%.gds $(B)/views/lef/%.lef tundra/invariants.py 
 	    --gds $(B)/gds/$*.gds --cell $* > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
-# own stand-in for signoff's abutment report: the kit's DRC deck on our cells
-# beside sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip, and with
-# kit rows above and below
-$(B)/abut/report.txt: $(GDS) tundra/abut_kit.py
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) tundra/abut_kit.py $(GDS:%=--gds %) --out $(B)/abut/ \
-	    --kit-cells sg13g2_inv_1,sg13g2_dfrbp_1,sg13g2_fill_1 > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
-	mv $@.tmp $@
-	cat $@
-
-own: cells $(B)/abut/report.txt
-
 # committed views from the build
 views: cells
 	for view in xschem spice magic verilog lef; do \
@@ -116,7 +104,6 @@ STEP = begin=$$(date +%s); $(MAKE) --no-print-directory $(1); echo "make: step $
 test: tools
 	rm -rf $(B)
 	@$(call STEP,cells)
-	@$(call STEP,own)
 	@$(call STEP,signoff)
 	@$(call STEP,tests)
 

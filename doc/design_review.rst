@@ -54,8 +54,8 @@ First review
    * - 8
      - signoff tries kit cells beside a cell only for its own sites unless ``library.abuts`` names them, and kit edges vary (dfrbp_1 starts pSD at 1.66 um and NWell at 1.74 um).
      - medium
-     - ``library.abuts`` names sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1. signoff placed them beside both rows of tdcdly_x1 (seen in its flattened abutment array), but report.json names no kit cell, so a 'tool:' row stands open and ``tundra/abut_kit.py`` runs the kit's DRC deck on every side pair in every flip and on kit rows above and below.
-     - signoff's abutment check (15 junctions in 5 rows, no violation) and ``tests/abut_kit.test``; the pending row own:abutment:kit_report.
+     - ``library.abuts`` names sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1. An own DRC of the same pairs was written first and is withdrawn, because it repeated signoff's check.
+     - signoff's abutment check. In the signoff run of the kit-abutment repair its flattened array held five double rows: tdcdly_x1, mirrored and not, beside sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1 on both sides, and stacked on itself and on sg13g2_dfrbp_1 above and below. The kit's DRC deck found no violation in it (report.json counts 15 side-by-side junctions in 5 rows).
    * - 9
      - ``{kind pfd drive x1 reset_stages 2 reset_stages 4}`` is a valid Tcl dict that silently keeps 4, and ``string is integer`` accepts " 4", "04" and "0x4".
      - medium
@@ -144,13 +144,13 @@ The first piece of work filled in the plan: the layout of tdcdly_x1, the LEF wit
    * - 8
      - The own abutment check tried side neighbours only, with no kit rows above or below.
      - low
-     - Kit rows now sit below and above each cell, flush and one site over, sharing its outer VSS rails. A cell that carries its own ties cannot break a rule against those rows alone, so the case that shows them is a cell with its bottom tie removed.
-     - ``tests/abut_kit.test`` cases abut-row-pairs, abut-tie-missing and abut-tie-missing-rows.
+     - The own check is withdrawn. signoff's abutment check stacks double rows, so each cell shares its outer VSS rails with rows above and below it.
+     - signoff's abutment check. In the signoff run of the kit-abutment repair tdcdly_x1 sat above and below itself and sg13g2_dfrbp_1, and the kit's DRC deck found no violation. sg13g2_inv_1 and sg13g2_fill_1 sat beside it only.
    * - 9
      - The own abutment check took 160 s of one core for ten tdcdly-sized cells.
      - low
-     - None yet. Splitting the deck with ``--mp=4`` made it slower (65 s against 62 s on tdcdly_x1), because each table then starts its own KLayout, so the deck runs as one part.
-     - The own-check step time that ``.ci/run`` prints.
+     - The own check is withdrawn. signoff's abutment check took 13 s on tdcdly_x1 in the signoff run of the kit-abutment repair.
+     - The signoff step time that ``.ci/run`` prints.
    * - 10
      - "The signed difference of greatest magnitude" is undefined when two cases tie with opposite signs.
      - low

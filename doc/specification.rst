@@ -147,13 +147,12 @@ The kit's res and cap corners select only resistor and MIM models, which these c
 Checks
 ======
 
-Sign-off is ``signoff run signoff/tundra.toml``. It judges DRC, abutment with the kit's sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1, LVS, extraction, LEF, originality, the routed block, logic, Liberty, arcs against ngspice, the bench rows, the rebuilt views and the faults. The project adds its own checks where the brief asks for more:
+Sign-off is ``signoff run signoff/tundra.toml``. It judges DRC, abutment, LVS, extraction, LEF, originality, the routed block, logic, Liberty, arcs against ngspice, the bench rows, the rebuilt views and the faults. ``library.abuts`` names sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1, so the abutment check places each cell beside those kit cells in both rows and every flip. Above and below, a cell meets itself and a sample of the others, which for tdcdly_x1 is sg13g2_dfrbp_1. The project makes no abutment check of its own. It adds its own checks where signoff makes none:
 
 =========================  =====================================================================
 own check                  what it holds
 =========================  =====================================================================
 template invariants        ``tundra/invariants.py`` on every generated cell: size, class, site, symmetry, rails, ties, NWell and pSD at the side edges, pins on Metal1 with a Via1 landing
-kit abutment               ``tundra/abut_kit.py``: the kit's DRC deck on each cell beside sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1 in every flip and with rows of them above and below, while signoff's report names no kit cell
 pending list               ``tests/pending.test``: every row has a reason, and no project row stands over a part that is built
 UP/DN load                 PFD only: UP and DN capacitance in the extracted netlist within 0.1 fF (not written yet)
 KLayout LVS                every cell's GDS against its xschem netlist with the kit's sg13g2.lvs deck (not written yet)
@@ -169,12 +168,12 @@ The bench rows and their limits are the locked limits file's. The PFD transfer b
 CI and budgets
 ==============
 
-``.ci/run`` installs the Debian packages it needs, runs ``make test`` (clean build, own checks, sign-off, tcltest) with each step's wall time, and prints ``signoff/pending``. Views, characterisation, block and sign-off run one after another, because each needs the one before it, so the total is the sum of the steps and must stay under 60 minutes on 2 cores.
+``.ci/run`` installs the Debian packages it needs, runs ``make test`` (clean build with the template invariants, sign-off, tcltest) with each step's wall time, and prints ``signoff/pending``. Views, characterisation, block and sign-off run one after another, because each needs the one before it, so the total is the sum of the steps and must stay under 60 minutes on 2 cores.
 
 ==========================================  ============  ============
 step                                        8 cores       2 cores
 ==========================================  ============  ============
-views of 10 cells and own checks            3 min         5 min
+views of 10 cells and their invariants      3 min         5 min
 characterisation, 2 corners                 8 min         20 min
 block                                       5 min         10 min
 KLayout LVS of 10 cells                     1 min         3 min

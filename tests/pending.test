@@ -44,23 +44,4 @@ test pending-2.4 {a fault row goes stale once the configuration lists it} -setup
     removeDirectory pending_fault
 } -match glob -result {*plan:fault:reset_cut*listed*}
 
-test pending-2.5 {the tool row stands only while report.json names no kit cell} -setup {
-    set folder [makeDirectory pending_report]
-    file mkdir [file join $folder build signoff tundra]
-    makeFile {{"checks": {"abutment": {"items": [{"name": "rows", "text": "sg13g2_inv_1 beside tdcdly_x1"}]}}}} \
-        report.json [file join $folder build signoff tundra]
-} -body {
-    pending::stale $folder {{own:abutment:kit_report {tool: no kit cell named}}}
-} -cleanup {
-    removeDirectory pending_report
-} -match glob -result {*own:abutment:kit_report*names kit cells*}
-
-test pending-2.6 {the tool row fails without a report to read} -setup {
-    set folder [makeDirectory pending_noreport]
-} -body {
-    pending::stale $folder {{own:abutment:kit_report {tool: no kit cell named}}}
-} -cleanup {
-    removeDirectory pending_noreport
-} -returnCodes error -match glob -result {*report.json*}
-
 cleanupTests

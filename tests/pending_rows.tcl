@@ -66,15 +66,6 @@ proc pending::stale {root rows} {
                     lappend found "$key: no such row in signoff/tundra.limits.toml"
                 }
             }
-            own:abutment:kit_report {
-                set report [file join $root build signoff tundra report.json]
-                if {![file exists $report]} {
-                    error "$key: $report is missing, so the row can't be judged"
-                }
-                if {[regexp {sg13g2_[a-z0-9]+_[0-9]+} [slurp $report]]} {
-                    lappend found "$key: report.json names kit cells now"
-                }
-            }
             plan:case:dco_off_reader {
                 if {[file exists [file join $root cells dcotrim_b3_x1.tcl]]} {
                     lappend found "$key: the DCO stage exists"

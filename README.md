@@ -8,9 +8,8 @@ The design is described in `doc/specification.rst`, and the findings of its desi
 
 ```
 make         # every cell's views under build/
-make test    # from source: clean build, signoff run signoff/tundra.toml, the tcltest suite
+make test    # from source: clean build with the template invariants, signoff run signoff/tundra.toml, the tcltest suite
 make views   # copy the built views into views/ (commit them with the change that made them)
-make own     # the project's own checks that need a build: kit abutment DRC
 tclsh tundra/check_cell.tcl cells/NAME.tcl   # read a cell's dict and report what is wrong with it
 ```
 
@@ -19,6 +18,8 @@ tclsh tundra/check_cell.tcl cells/NAME.tcl   # read a cell's dict and report wha
 ## Sign-off
 
 The project's sign-off is `signoff run signoff/tundra.toml`, from the `signoff` tool (1.6c), which must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that list also holds every cell, bench row and fault of the plan that is not built yet. `signoff/tundra.limits.toml` holds the specification's limits and is a locked copy that must not be edited.
+
+Abutment with the kit's cells is judged by signoff's abutment check. `library.abuts` in `signoff/tundra.toml` names sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1, and signoff places every cell beside them in both rows and in every flip. It also stacks rows above and below, where a cell meets itself and a sample of the others (for tdcdly_x1 today, sg13g2_dfrbp_1). The project has no abutment check of its own.
 
 ## Cells
 
@@ -35,7 +36,7 @@ The other cells of the first release are listed in `signoff/pending` until they 
 | IHP SG13G2 open PDK | as installed under `$PDK_ROOT/ihp-sg13g2` | devices, kit cells, decks |
 | xschem | 3.4.7 | schematics and netlists |
 | Magic | 8.3.629 | layout, GDS and LEF |
-| KLayout (Python module in `$PYTHON_EXE`) | 0.30.8 | template, geometry checks, kit DRC deck |
+| KLayout (Python module in `$PYTHON_EXE`) | 0.30.8 | template and its invariants |
 | ngspice | 45 | characterisation and benches |
 | Netgen | 1.5.321 | LVS inside signoff |
 | OpenROAD and OpenSTA | 26Q2 and 3.1.0 | block (later) |
