@@ -1,5 +1,5 @@
-# tundra-pll: `make` builds every cell's views under build/, `make test` rebuilds
-# from source and runs sign-off and the tcltest suite.
+# tundra-pll: `make` builds every cell's views and Liberty under build/, `make test`
+# rebuilds from source and runs sign-off and the tcltest suite.
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -16,6 +16,12 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 SOURCES := $(wildcard tundra/*.tcl tundra/kinds/*.tcl)
 B := build
 
+# corners of the locked limits; the first is the typical one
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+TYPICAL := typ_1p20V_25C
+WORKERS ?= 8
+KIT_LIBS := $(KIT)/libs.ref/sg13g2_stdcell/lib
+
 SCH := $(CELLS:%=$(B)/views/xschem/%.sch)
 SPICE := $(CELLS:%=$(B)/views/spice/%.spice)
 LAYOUT := $(CELLS:%=$(B)/views/magic/%.tcl)
@@ -23,16 +29,22 @@ VERILOG := $(CELLS:%=$(B)/views/verilog/%.v)
 GDS := $(CELLS:%=$(B)/gds/%.gds)
 LEF := $(CELLS:%=$(B)/views/lef/%.lef) $(B)/views/lef/tundra_site.lef
 INVARIANTS := $(CELLS:%=$(B)/invariants/%.txt)
-BUILT := $(SCH) $(SPICE) $(LAYOUT) $(VERILOG) $(GDS) $(LEF) $(B)/tundra/template.tcl
+BUILT := $(SCH) $(SPICE) $(LAYOUT) $(GDS) $(LEF) $(B)/tundra/template.tcl
+EXTRACTED := $(CELLS:%=$(B)/extracted/%.spice)
+LIBS := $(foreach corner,$(CORNERS),$(CELLS:%=$(B)/views/lib/$(corner)/%.lib))
+DATASHEETS := $(CELLS:%=$(B)/doc/datasheets/%.md) $(CELLS:%=$(B)/doc/datasheets/%.png)
+KLAYOUT_LVS := $(CELLS:%=$(B)/klayout_lvs/%.txt)
 
-.PHONY: all cells views template test signoff tests clean tools
+.PHONY: all cells lib views template test signoff klayout_lvs tests clean tools
 
-all: cells
+all: cells lib
 
 cells: tools $(BUILT) $(INVARIANTS)
 
+lib: cells $(LIBS) $(VERILOG) $(DATASHEETS)
+
 tools:
-	@for tool in tclsh xschem magic ngspice klayout signoff rsync; do \
+	@for tool in tclsh xschem magic ngspice klayout signoff rsync stdbuf; do \
 	    command -v $$tool >/dev/null || { echo "make: $$tool is not installed (see README)"; exit 1; }; \
 	done
 	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "make: PDK_ROOT must hold ihp-sg13g2"; exit 1; }
@@ -42,8 +54,8 @@ tools:
 $(B)/tundra/template.tcl: tundra/make_template.py
 	$(PYTHON_EXE) $< $@
 
-# schematic, layout script and Verilog from the cell's dict
-$(B)/views/xschem/%.sch $(B)/views/magic/%.tcl $(B)/views/verilog/%.v: cells/%.tcl $(SOURCES) tundra/template.tcl
+# schematic and layout script from the cell's dict
+$(B)/views/xschem/%.sch $(B)/views/magic/%.tcl: cells/%.tcl $(SOURCES) tundra/template.tcl
 	tclsh tundra/generate.tcl $(B)/views $<
 
 $(B)/views/lef/tundra_site.lef: $(SOURCES) tundra/template.tcl
@@ -75,14 +87,59 @@ $(B)/invariants/%.txt: $(B)/gds/%.gds $(B)/views/lef/%.lef tundra/invariants.py 
 	    --gds $(B)/gds/$*.gds --cell $* > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
+# RC netlist of the layout, the one that signoff's own decks simulate
+$(B)/extracted/%.spice: $(B)/gds/%.gds views/spice/%.spice signoff/tundra.toml
+	@mkdir -p $(B)/log
+	rm -f $@
+	signoff extract signoff/tundra.toml $* > $(B)/log/extract_$*.log 2>&1 || { cat $(B)/log/extract_$*.log; exit 1; }
+	test -s $@ || { cat $(B)/log/extract_$*.log; echo "make: signoff extract wrote no $@"; exit 1; }
+
+# Liberty of every cell at every corner, one pool for all of them
+$(B)/char/report.txt: $(EXTRACTED) $(LEF) $(SOURCES) signoff/tundra.limits.toml
+	tclsh tundra/characterise.tcl --workers $(WORKERS) --report $@ $(CELLS:%=cells/%.tcl)
+
+$(LIBS): $(B)/char/report.txt
+	@test -s $@ || { echo "make: the characteriser wrote no $@"; exit 1; }
+
+# Verilog with specify delays from the typical Liberty
+$(B)/views/verilog/%.v: cells/%.tcl $(SOURCES) $(B)/views/lib/$(TYPICAL)/%.lib
+	tclsh tundra/write_verilog.tcl $@ $< $(B)/views/lib/$(TYPICAL)/$*.lib
+
+# datasheet: figures from the Liberty, picture from the GDS
+$(B)/doc/datasheets/%.png: $(B)/gds/%.gds tundra/render_layout.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) tundra/render_layout.py --gds $< --cell $* --out $@
+
+$(B)/doc/datasheets/%.md: cells/%.tcl $(SOURCES) $(foreach corner,$(CORNERS),$(B)/views/lib/$(corner)/%.lib) $(B)/views/lef/%.lef $(B)/char/report.txt
+	tclsh tundra/datasheet.tcl --cell $< --libs $(B)/views/lib --lef $(B)/views/lef/$*.lef --report $(B)/char/report.txt \
+	    --limits signoff/tundra.limits.toml --kit-libs $(KIT_LIBS) --picture $*.png --out $@
+
+# the kit's KLayout LVS deck on every cell, against its committed netlist
+$(B)/klayout_lvs/%.txt: $(B)/gds/%.gds views/spice/%.spice tundra/klayout_lvs.py
+	@mkdir -p $(@D)
+	rm -f $@
+	$(PYTHON_EXE) tundra/klayout_lvs.py --gds $< --netlist views/spice/$*.spice --cell $* \
+	    --out $(B)/klayout_lvs/$* > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+klayout_lvs: $(KLAYOUT_LVS)
+
 # committed views from the build
-views: cells
+views: lib
 	for view in xschem spice magic verilog lef; do \
 	    mkdir -p views/$$view; \
 	    rm -f views/$$view/*; \
 	    cp $(B)/views/$$view/* views/$$view/; \
 	done
 	rm -f views/spice/*.log
+	for corner in $(CORNERS); do \
+	    mkdir -p views/lib/$$corner; \
+	    rm -f views/lib/$$corner/*; \
+	    cp $(B)/views/lib/$$corner/*.lib views/lib/$$corner/; \
+	done
+	mkdir -p doc/datasheets
+	rm -f doc/datasheets/*
+	cp $(DATASHEETS) doc/datasheets/
 	cp $(B)/tundra/template.tcl tundra/template.tcl
 
 template: $(B)/tundra/template.tcl
@@ -104,6 +161,8 @@ STEP = begin=$$(date +%s); $(MAKE) --no-print-directory $(1); echo "make: step $
 test: tools
 	rm -rf $(B)
 	@$(call STEP,cells)
+	@$(call STEP,lib)
+	@$(call STEP,klayout_lvs)
 	@$(call STEP,signoff)
 	@$(call STEP,tests)
 

@@ -30,7 +30,7 @@ First review
      - About 8,000 transients at 0.5 to 1 s each fill 57 minutes on 2 cores before sign-off starts.
      - high
      - Setup and hold on 3 x 3 grids, one ngspice session per arc stepping with alterparam, budgets for 2 cores, and every CI step's wall time printed.
-     - ``.ci/run`` prints each step's time (this work: see the closing note). The characteriser's run count and time per cell come with the characteriser.
+     - ``.ci/run`` prints each step's time. The characteriser keeps one ngspice session per job and steps its grid with ``alterparam`` (``tundra/char.tcl``), and each run reports its analyses and wall time per cell. For tdcdly_x1 at both corners that is 54 analyses in 3.2 s on 8 workers and 3.0 s on 2 workers with 2 cores (``doc/runs``). Setup and hold come with tdcsmp_x1.
    * - 4
      - With W = e + d and no dead zone, the first rule read exactly 2 abs(d) as dead zone, so an offset at its 1 ps limit failed the 2 ps dead-zone row.
      - medium
@@ -50,7 +50,7 @@ First review
      - The kit's res and cap corners only choose resistor and MIM models, so the slow Liberty would carry nominal wiring under a worst-RC label.
      - medium
      - Cell wiring is stated as nominal at both corners, and worst wiring is judged in the block with OpenRCX's maximum rules.
-     - The Liberty header, with the characteriser, and the block's slow-corner timing. Pending until then; the specification says it now.
+     - The header of every Liberty file that ``tundra/characterise.tcl`` writes says so (``views/lib``). The block's slow-corner timing with OpenRCX's maximum rules is pending as plan:block:tundra_fe.
    * - 8
      - signoff tries kit cells beside a cell only for its own sites unless ``library.abuts`` names them, and kit edges vary (dfrbp_1 starts pSD at 1.66 um and NWell at 1.74 um).
      - medium
@@ -110,7 +110,7 @@ The first piece of work filled in the plan: the layout of tdcdly_x1, the LEF wit
      - The 2-core characterisation budget rested on an inverter. An RC-extracted sg13g2_dfrbp_1 transient costs 2.3 to 2.8 s at a 1 ps step and 0.48 s at 10 ps, where its clock-to-output delay moved by 0.14 ps, so about 8,000 transients would need 157 min on 2 cores at 1 ps.
      - high
      - The characteriser runs with a 10 ps maximum step and a stated reltol, with a step-halving test on one arc, and the budget allows about 5,000 transients at 0.48 s.
-     - The characteriser's run count and wall time per cell on the central cells. Pending as plan:case:ci_budget_two_cores.
+     - The characteriser runs at a 10 ps maximum step with reltol 1e-4, both stated in each Liberty header, and ``tests/characterise.test`` case characterise-1.2 runs the typical arc of tdcdly_x1 again at 5 ps: no delay moved by more than 1 %, no slew by more than 3 % or 0.5 ps, no energy by more than 3 %. tdcdly_x1 takes 54 analyses and 3.2 s at both corners (``doc/runs``). The flip-flop-sized central cells are measured with their cells, pending as plan:cell:tdcsmp_x1 and plan:cell:pfd_rd2_x1.
    * - 2
      - ngspice has one maximum step per transient, so "0.1 ps near the edges" became a global step: 416 s for one point of the reference PFD, against 43 s at 1 ps and 6.4 s at 10 ps, where UP minus DN moved by 0.06 ps.
      - high

@@ -76,7 +76,7 @@ N1, P1  0.50, 0.76  0.13
 N2, P2  0.74, 1.12  0.13
 ======  ==========  ======
 
-The cell is 1.44 x 7.56 um (3 sites, 10.886 um2, the figure ``tdcdly_x1.area_um2`` of ``signoff run signoff/tundra.toml``). One tdcdly and one tdcsmp D pin are its nominal load. In a line of extracted cells loaded by the next tdcdly_x1 alone, a tap takes 53.7 ps rising and 55.6 ps falling at tt and 87.5 and 88.9 ps at ss (probe run tap_load in ``benches/review``).
+The cell is 1.44 x 7.56 um (3 sites, 10.886 um2, the figure ``tdcdly_x1.area_um2`` of ``signoff run signoff/tundra.toml``). One tdcdly and one tdcsmp D pin are its nominal load. In a line of extracted cells loaded by the next tdcdly_x1 alone, a tap takes 53.7 ps rising and 55.6 ps falling at tt and 87.5 and 88.9 ps at ss (probe run tap_load in ``benches/review``). Its datasheet, ``doc/datasheets/tdcdly_x1.md``, gives the characterised figures at both corners beside sg13g2_buf_1, the kit cell that a TDC line of kit cells would use.
 
 tdcsmp_x1
 ---------
@@ -125,12 +125,35 @@ layout      views/magic/NAME.tcl              generator, a Magic 8.3 script
 GDS, .mag   build/gds, build/mag              Magic, never committed
 LEF         views/lef/NAME.lef                Magic lef write, with the site's properties
 site LEF    views/lef/tundra_site.lef         generator, from the template
-Verilog     views/verilog/NAME.v              generator, the cell's function
-Liberty     views/lib/CORNER/NAME.lib         characteriser (not written yet)
-datasheet   doc/datasheets/NAME.md            from the Liberty and layout (not written yet)
+Verilog     views/verilog/NAME.v              generator, the cell's function with specify delays from the typical Liberty
+Liberty     views/lib/CORNER/NAME.lib         characteriser, one whole library a cell and a corner
+datasheet   doc/datasheets/NAME.md            from the Liberty, the LEF and a KLayout picture of the GDS
 ==========  ================================  =========================================
 
 The schematic is the source of truth. The build writes every view under ``build/`` first, and ``make views`` copies them into ``views/``; sign-off's rebuilt check holds the committed views equal to a fresh build. Magic puts the poly under a gate's pin into the LEF, and ``tundra/magic_build.tcl`` drops those shapes, because the kit's LEF carries only metal in pins and a router never uses poly. The GDS is the one written by the layout script's own Magic session, because a saved .mag loses the full-width pSD that the MASKHINTS_PSD property adds.
+
+Characterisation
+================
+
+The characteriser, ``tundra/characterise.tcl``, simulates the netlist that ``signoff extract`` writes from the layout (Magic, RC), which is also the netlist that signoff's own decks simulate. Each corner's ngspice header has the same model sections, seed, temperature and supply as those decks. A fixed pool of workers shares the cores, each with its own run folder and one ngspice thread. A job is one arc at one corner, or the leakage of a cell at one corner. Its worker keeps one ngspice session for the whole job and steps through the grid with ``alterparam``, so the models are loaded once per arc. Every transient runs with a 10 ps maximum step, reltol 1e-4 and gear integration, and the Liberty header states them.
+
+Each grid point is one transient: the input rises, the output settles, the input falls and the output settles again, so one run gives both edges. Waveforms come back through ``wrdata`` and are measured in Tcl (``tundra/measure.tcl``).
+
+====================  ==================================================================
+figure                definition
+====================  ==================================================================
+delay                 50 % of VDD at the input to 50 % at the output
+slew                  20 % to 80 % of VDD at the output, and 20 % to 80 % of the input ramp, which is straight
+energy                what VDD gives over the edge's window, less leakage over the window and, on a rising output, the load's CV2
+pin capacitance       charge over swing from the input's source at 40 ps and 3 fF (x1), the larger of rise and fall over the side states
+leakage               the power of every source at an operating point, for each input state
+====================  ==================================================================
+
+The index grid for x1 has input slews of 15, 40, 100, 250 and 600 ps and loads of 1, 3, 8, 20 and 50 fF. One tdcdly_x1 and one tdcsmp_x1 load a tap with about 3 fF, and the largest load covers a routed net in the block. x2 cells double the loads. max_transition is the largest slew and max_capacitance the largest load. Each output edge's window lasts 1 ns plus three input ramps plus 40 ps per fF of load, and the output must sit within 1 % of VDD of its rail when the window ends, or the job fails.
+
+Where a side input can sensitise an arc in more than one state, every state is simulated, and each table entry takes the delay, slew and energy of the slowest state at that point. An arc with a ``when`` is a job of its own, so a cell can be timed at one state. Three-state outputs, flip-flops and setup and hold are planned with the cells that need them. Until then the characteriser refuses such a cell by name.
+
+The Verilog model takes its specify delays from the typical Liberty at 40 ps and 3 fF, and the datasheet reads both Liberty files at the same point, beside the kit cell that is placed instead, read from the kit's own Liberty.
 
 Corners
 =======
@@ -142,7 +165,7 @@ typ_1p20V_25C     tt       1.20   25 C         nominal
 slow_1p08V_125C   ss       1.08   125 C        nominal in cells
 ================  =======  =====  ===========  =================
 
-The kit's res and cap corners select only resistor and MIM models, which these cells do not use, so the cells' extracted wiring is nominal at both corners and the Liberty header will say so. Worst-case wiring is judged in the block, with OpenRCX's maximum rules at the slow corner.
+The kit's res and cap corners select only resistor and MIM models, which these cells do not use, so the cells' extracted wiring is nominal at both corners and the Liberty header says so. Worst-case wiring is judged in the block, with OpenRCX's maximum rules at the slow corner.
 
 Checks
 ======
@@ -155,7 +178,7 @@ own check                  what it holds
 template invariants        ``tundra/invariants.py`` on every generated cell: size, class, site, symmetry, rails, ties, NWell and pSD at the side edges, pins on Metal1 with a Via1 landing
 pending list               ``tests/pending.test``: every row has a reason, and no project row stands over a part that is built
 UP/DN load                 PFD only: UP and DN capacitance in the extracted netlist within 0.1 fF (not written yet)
-KLayout LVS                every cell's GDS against its xschem netlist with the kit's sg13g2.lvs deck (not written yet)
+KLayout LVS                ``tundra/klayout_lvs.py``: every cell's GDS against its committed xschem netlist with the kit's sg13g2.lvs deck, failing on any mismatch, warning or unreadable report
 bench figures              slope, dead zone, mismatch, tap spread, monotonicity and ratios from the benches' measurements (not written yet)
 block timing               OpenSTA on the routed block at both corners (not written yet)
 =========================  =====================================================================

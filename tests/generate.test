@@ -13,14 +13,14 @@ proc generate {out args} {
     return [list $status $output [glob -nocomplain -directory $out *]]
 }
 
-test generate-1.1 {a good cell writes its three views and the site LEF} -setup {
+test generate-1.1 {a good cell writes its schematic, its layout script and the site LEF} -setup {
     set out [makeDirectory generate_good]
 } -body {
     generate $out [file join $root cells tdcdly_x1.tcl]
     lsort [glob -directory $out -tails */*]
 } -cleanup {
     removeDirectory generate_good
-} -result {lef/tundra_site.lef magic/tdcdly_x1.tcl verilog/tdcdly_x1.v xschem/tdcdly_x1.sch}
+} -result {lef/tundra_site.lef magic/tdcdly_x1.tcl xschem/tdcdly_x1.sch}
 
 test generate-1.2 {a refused dict exits non-zero and writes nothing, not even for the good cell before it} -setup {
     set out [makeDirectory generate_bad]

@@ -81,11 +81,6 @@ proc pending::stale {root rows} {
                     lappend found "$key: block/ holds a flow"
                 }
             }
-            plan:view:liberty - plan:own:klayout_lvs {
-                if {[file isdirectory [file join $root views lib]]} {
-                    lappend found "$key: views/lib exists"
-                }
-            }
         }
     }
     return [join $found \n]

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh tundra/generate.tcl OUT_DIR cells/NAME.tcl ...
-# Writes OUT_DIR/{xschem,magic,verilog}/NAME.* and OUT_DIR/lef/tundra_site.lef
+# Writes OUT_DIR/{xschem,magic}/NAME.* and OUT_DIR/lef/tundra_site.lef
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require tundra
@@ -23,8 +23,7 @@ foreach path [lrange $argv 1 end] {
         set topology [::tundra::${kind}::topology $cell]
         set views [dict create \
             xschem/[dict get $cell name].sch [::tundra::schematic::write $cell $topology] \
-            magic/[dict get $cell name].tcl [::tundra::layout::write $cell $topology] \
-            verilog/[dict get $cell name].v [::tundra::verilog_model $cell $topology]]
+            magic/[dict get $cell name].tcl [::tundra::layout::write $cell $topology]]
         lappend jobs $views
     } message options]} {
         if {[dict get $options -errorcode] eq {TUNDRA REFUSED}} {

@@ -31,7 +31,31 @@ proc ::tundra::write_file {path text} {
     }
 }
 
-foreach part {template.tcl kinds.tcl reader.tcl schematic.tcl layout.tcl verilog.tcl invariants.tcl} {
+# Whole text of a file; a missing one is refused with the caller's words
+proc ::tundra::read_text {path missing} {
+    if {![file exists $path]} {
+        return -code error -errorcode {TUNDRA MISSING} "$path: $missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs a command-line tool's body: our own refusals print as one line, any
+# other error with its trace, and both exit 1
+proc ::tundra::command_line {name body} {
+    if {[catch {uplevel #0 $body} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "TUNDRA"} {
+            puts stderr "$name: $message"
+        } else {
+            puts stderr [dict get $options -errorinfo]
+        }
+        exit 1
+    }
+}
+
+foreach part {template.tcl kinds.tcl reader.tcl schematic.tcl layout.tcl verilog.tcl invariants.tcl measure.tcl corners.tcl session.tcl char.tcl liberty.tcl} {
     source [file join $::tundra::home $part]
 }
 foreach path [lsort [glob -directory [file join $::tundra::home kinds] *.tcl]] {

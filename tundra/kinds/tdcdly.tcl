@@ -31,5 +31,11 @@ proc ::tundra::tdcdly::topology {cell} {
             bottom {mirror 0 columns {{N1 P1}}}
             top    {mirror 1 columns {{N2 P2}}}
         } \
-        verilog {assign Y = A;}]
+        timing {
+            outputs {Y {function A}}
+            arcs {{from A to Y}}
+        } \
+        verilog {assign Y = A;} \
+        about {Non-inverting delay element, the tap of the TDC line: two inverters, with Y = A.} \
+        kit {cells {sg13g2_buf_1} pins {A A Y X}}]
 }

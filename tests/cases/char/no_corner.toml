@@ -1,0 +1,5 @@
+kind = "cells"
+kit = "nokit"
+
+[[spec]]
+name = "row"

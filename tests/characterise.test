@@ -1,0 +1,174 @@
+# The characteriser against ngspice: a second simulation of one grid point,
+# the step-halving run of one arc, and runs that must fail
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases characterise]
+lappend auto_path [file join $root tundra]
+package require tundra
+
+set netlist [file join $root build extracted tdcdly_x1.spice]
+set typical [file join $root views lib typ_1p20V_25C tdcdly_x1.lib]
+set limits [file join $root signoff tundra.limits.toml]
+set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+set env(PDK) ihp-sg13g2
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc within {value reference share} {
+    expr {abs($value - $reference) <= $share * abs($reference)}
+}
+
+# A folder with the kit's .spiceinit, as every ngspice run here needs
+proc run_folder {name} {
+    set folder [makeDirectory $name]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+    return $folder
+}
+
+proc library_table {library group kind} {
+    set cell [::tundra::liberty::child $library cell tdcdly_x1]
+    set pin [::tundra::liberty::child $cell pin Y]
+    ::tundra::liberty::read_table [::tundra::liberty::child [::tundra::liberty::child $pin $group] $kind]
+}
+
+# Delays within 1 %, slews, energies and the pin capacitance within 3 %. Rise
+# and fall differ by 9 % in delay and by a factor of 1.8 in energy at this
+# point, so swapped edges fail too.
+test characterise-1.1 {the typical Liberty at 0.6 ns and 50 fF agrees with ngspice's own measures at a 1 ps step} -setup {
+    set folder [run_folder second_sim]
+} -body {
+    if {![file exists $netlist]} {
+        error "$netlist is missing: the test suite runs after `make lib`"
+    }
+    set corner [::tundra::corners::find [::tundra::corners::read $limits] typ_1p20V_25C]
+    set deck [string map [list HEADER [::tundra::corners::header $corner $models] NETLIST $netlist] [slurp [file join $cases second_sim.sp]]]
+    ::tundra::write_file [file join $folder second_sim.sp] $deck
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b second_sim.sp 2>@1} output]
+    cd $here
+    set measured {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict set measured $name $value
+        }
+    }
+    foreach name {rise_delay fall_delay rise_slew fall_slew rise_charge fall_charge rise_input fall_input low_current high_current end_current} {
+        if {![dict exists $measured $name]} {
+            error "ngspice printed no $name (exit $status)"
+        }
+    }
+
+    # energy beyond leakage and the load's CV2, in pJ; input charge over swing, in pF
+    set vdd 1.2
+    dict with measured {
+        set rise_energy [expr {(-$vdd * $rise_charge - 0.5 * $vdd * (-$low_current - $high_current) * 8e-9 - 50e-15 * $vdd * $vdd) * 1e12}]
+        set fall_energy [expr {(-$vdd * $fall_charge - 0.5 * $vdd * (-$high_current - $end_current) * 8e-9) * 1e12}]
+        set capacitance [expr {0.5 * (-$rise_input + $fall_input) / $vdd * 1e12}]
+    }
+
+    set library [::tundra::liberty::parse [slurp $typical]]
+    set at {0.6 0.05}
+    set cell [::tundra::liberty::child $library cell tdcdly_x1]
+    list \
+        [within [::tundra::liberty::lookup [library_table $library timing cell_rise] {*}$at] [expr {[dict get $measured rise_delay] * 1e9}] 0.01] \
+        [within [::tundra::liberty::lookup [library_table $library timing cell_fall] {*}$at] [expr {[dict get $measured fall_delay] * 1e9}] 0.01] \
+        [within [::tundra::liberty::lookup [library_table $library timing rise_transition] {*}$at] [expr {[dict get $measured rise_slew] * 1e9}] 0.03] \
+        [within [::tundra::liberty::lookup [library_table $library timing fall_transition] {*}$at] [expr {[dict get $measured fall_slew] * 1e9}] 0.03] \
+        [within [::tundra::liberty::lookup [library_table $library internal_power rise_power] {*}$at] $rise_energy 0.03] \
+        [within [::tundra::liberty::lookup [library_table $library internal_power fall_power] {*}$at] $fall_energy 0.03] \
+        [within [::tundra::liberty::attribute [::tundra::liberty::child $cell pin A] capacitance] $capacitance 0.03]
+} -cleanup {
+    removeDirectory second_sim
+} -result {1 1 1 1 1 1 1}
+
+test characterise-1.2 {halving the maximum step moves no figure of the typical arc by more than its bound} -setup {
+    set folder [run_folder halved]
+    set saved $::tundra::char::max_step
+} -body {
+    set cell [::tundra::reader::read_cell [file join $root cells tdcdly_x1.tcl]]
+    set description [::tundra::char::description $cell [::tundra::tdcdly::topology $cell]]
+    set corner [::tundra::corners::find [::tundra::corners::read $limits] typ_1p20V_25C]
+    set grid [::tundra::char::grid x1]
+    set arc [lindex [dict get $description arcs] 0]
+    set job [dict create id halved type arc vdd 1.2 arc $arc \
+        deck [::tundra::char::deck $description $corner [::tundra::corners::header $corner $models] $netlist A] \
+        points [::tundra::char::arc_points $arc $grid]]
+    set ::tundra::char::max_step [expr {$saved / 2.0}]
+    set tables [::tundra::char::arc_tables $arc $grid [dict get [::tundra::char::run_job $folder $job] results]]
+
+    # delays within 1 %, slews within 3 % or 0.5 ps, energies within 3 %
+    set library [::tundra::liberty::parse [slurp $typical]]
+    set moved {}
+    foreach {edge figure group kind share floor} {
+        rise delay timing cell_rise 0.01 0
+        fall delay timing cell_fall 0.01 0
+        rise slew timing rise_transition 0.03 0.0005
+        fall slew timing fall_transition 0.03 0.0005
+        rise energy internal_power rise_power 0.03 0
+        fall energy internal_power fall_power 0.03 0
+    } {
+        set committed [lindex [library_table $library $group $kind] 2]
+        set halved [dict get $tables $edge $figure]
+        foreach committed_row $committed halved_row $halved {
+            foreach a $committed_row b $halved_row {
+                if {abs($a - $b) > max($share * abs($b), $floor)} {
+                    lappend moved "$kind: $a at the library's step, $b at half of it"
+                }
+            }
+        }
+    }
+    set moved
+} -cleanup {
+    set ::tundra::char::max_step $saved
+    removeDirectory halved
+} -result {}
+
+test characterise-2.1 {a netlist that ngspice cannot simulate fails the job with ngspice's message} -setup {
+    set folder [run_folder broken_job]
+} -body {
+    set cell [::tundra::reader::read_cell [file join $root cells tdcdly_x1.tcl]]
+    set description [::tundra::char::description $cell [::tundra::tdcdly::topology $cell]]
+    set corner [::tundra::corners::find [::tundra::corners::read $limits] typ_1p20V_25C]
+    set job [dict create id broken type leakage vdd 1.2 \
+        deck [::tundra::char::deck $description $corner [::tundra::corners::header $corner $models] [file join $cases broken tdcdly_x1.spice]] \
+        points [::tundra::char::leakage_points $description]]
+    ::tundra::char::run_job $folder $job
+} -cleanup {
+    removeDirectory broken_job
+} -returnCodes error -match glob -result {ngspice:*}
+
+test characterise-2.2 {a failed job fails the whole run, names the job and writes no Liberty} -setup {
+    set out [makeDirectory broken_run]
+} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root tundra characterise.tcl] --workers 2 \
+        --extracted [file join $cases broken] --out [file join $out lib] --runs [file join $out runs] \
+        --report [file join $out report.txt] [file join $root cells tdcdly_x1.tcl]} output]
+    list $status [string match {*characterisation failed:*tdcdly_x1_*: ngspice:*} $output] \
+        [file exists [file join $out lib]] [file exists [file join $out report.txt]]
+} -cleanup {
+    removeDirectory broken_run
+} -result {1 1 0 0}
+
+test characterise-2.3 {a missing netlist is refused before any job starts} -setup {
+    set out [makeDirectory no_netlist]
+} -body {
+    exec [info nameofexecutable] [file join $root tundra characterise.tcl] --extracted [file join $out nowhere] \
+        --out [file join $out lib] --runs [file join $out runs] --report [file join $out report.txt] [file join $root cells tdcdly_x1.tcl]
+} -cleanup {
+    removeDirectory no_netlist
+} -returnCodes error -match glob -result {characterise: *nowhere/tdcdly_x1.spice: no extracted netlist}
+
+test characterise-2.4 {a pool of no workers is refused} -body {
+    exec [info nameofexecutable] [file join $root tundra characterise.tcl] --workers 0 [file join $root cells tdcdly_x1.tcl]
+} -returnCodes error -result {characterise: --workers must be a whole number of at least 1, not '0'}
+
+cleanupTests

@@ -7,13 +7,21 @@ The design is described in `doc/specification.rst`, and the findings of its desi
 ## Use
 
 ```
-make         # every cell's views under build/
-make test    # from source: clean build with the template invariants, signoff run signoff/tundra.toml, the tcltest suite
-make views   # copy the built views into views/ (commit them with the change that made them)
+make         # every cell's views, its Liberty at both corners, Verilog and datasheet under build/
+make test    # from source: clean build, characterisation, KLayout LVS, signoff run signoff/tundra.toml, the tcltest suite
+make views   # copy the built views, Liberty and datasheets into views/ and doc/datasheets/ (commit them with the change)
 tclsh tundra/check_cell.tcl cells/NAME.tcl   # read a cell's dict and report what is wrong with it
 ```
 
 `make test` is what CI runs (`.ci/run`). It prints the wall time of each step, and CI then prints `signoff/pending`. The tcltest suite ends with a line `N passed, N failed`; a failing case that `signoff/pending` lists as `tests:NAME` is counted but does not fail the run.
+
+## Characterisation
+
+`make lib` extracts each cell's layout with `signoff extract` (Magic, RC) and characterises that netlist with `tundra/characterise.tcl` at the two corners of the locked limits. A pool of workers (`WORKERS`, 8 by default) shares the cores. Each worker has its own run folder under `build/char/` and keeps one ngspice session for a whole arc, stepping through the grid with `alterparam`, so the models load once per arc. ngspice runs one thread with seed 1, a 10 ps maximum step and reltol 1e-4, and the model sections, temperature and supply are those of signoff's own decks. Each cell and corner prints a progress line, and `build/char/report.txt` gives the analyses and wall time of each cell.
+
+The grid has five input slews (15 to 600 ps, 20 to 80 %) and five loads (1 to 50 fF for x1), and max_transition is the largest slew. Delays are taken at 50 % of VDD. Energy is what the supplies give beyond leakage and, on a rising output, the load's CV2. Pin capacitance is the charge over the swing at 40 ps and 3 fF, and leakage is the power of every source at each input state. Where side inputs can sensitise an arc in several ways, each table entry is taken from the slowest state. The typical Liberty gives the Verilog specify delays at 40 ps and 3 fF, and both Liberty files give the datasheet in `doc/datasheets/`.
+
+`make klayout_lvs` runs the kit's KLayout LVS deck (`sg13g2.lvs`) on each cell's GDS against its committed xschem netlist with `tundra/klayout_lvs.py`. Any mismatch, warning or unreadable report fails it.
 
 ## Sign-off
 
@@ -25,7 +33,7 @@ Abutment with the kit's cells is judged by signoff's abutment check. `library.ab
 
 | cell | function | state |
 |---|---|---|
-| tdcdly_x1 | TDC delay element, Y = A | layout, LVS, LEF; Liberty not yet |
+| tdcdly_x1 | TDC delay element, Y = A | layout, LVS, LEF, Liberty at both corners, Verilog with delays, [datasheet](doc/datasheets/tdcdly_x1.md) |
 
 The other cells of the first release are listed in `signoff/pending` until they are drawn.
 
@@ -36,14 +44,14 @@ The other cells of the first release are listed in `signoff/pending` until they 
 | IHP SG13G2 open PDK | as installed under `$PDK_ROOT/ihp-sg13g2` | devices, kit cells, decks |
 | xschem | 3.4.7 | schematics and netlists |
 | Magic | 8.3.629 | layout, GDS and LEF |
-| KLayout (Python module in `$PYTHON_EXE`) | 0.30.8 | template and its invariants |
-| ngspice | 45 | characterisation and benches |
+| KLayout (Python module in `$PYTHON_EXE`) | 0.30.8 | template and its invariants, KLayout LVS, datasheet pictures |
+| ngspice | 45 | characterisation and benches (with `stdbuf` from coreutils for its pipe) |
 | Netgen | 1.5.321 | LVS inside signoff |
-| OpenROAD and OpenSTA | 26Q2 and 3.1.0 | block (later) |
-| Yosys | 0.69 | code register (later) |
+| OpenROAD and OpenSTA | 26Q2 and 3.1.0 | block (later); signoff reads the Liberty with OpenSTA |
+| Yosys | 0.69 | code register (later); signoff reads the Liberty with Yosys |
 | Tcl and tcltest | 8.6.16 and 2.5.9 | generator and tests |
 | signoff | 1.6c | sign-off |
 
-The kit's `versions.txt` names older releases of these tools (xschem 3.4.6, Magic 8.3.589, ngspice 43, KLayout 0.30.3). We use the newer ones installed here, because those are what the machine serves and the kit's decks and models load in them unchanged. `.ci/run` installs the Debian packages it needs (Tcl, tcllib, make, rsync, patch) and stops with a message if one of the EDA tools above is missing, since those are not served by a package registry.
+The kit's `versions.txt` names older releases of these tools (xschem 3.4.6, Magic 8.3.589, ngspice 43, KLayout 0.30.3). We use the newer ones installed here, because those are what the machine serves and the kit's decks and models load in them unchanged. `.ci/run` installs the Debian packages it needs (Tcl, tcllib, make, rsync, patch, coreutils) and stops with a message if one of the EDA tools above is missing, since those are not served by a package registry.
 
 The environment must set `PDK_ROOT` to the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` to a Python with the `klayout` module. The Makefile sets `PDK=ihp-sg13g2` itself.
