@@ -19,7 +19,7 @@ B := build
 # corners of the locked limits; the first is the typical one
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 TYPICAL := typ_1p20V_25C
-WORKERS ?= 8
+WORKERS ?= $(shell nproc)
 KIT_LIBS := $(KIT)/libs.ref/sg13g2_stdcell/lib
 
 SCH := $(CELLS:%=$(B)/views/xschem/%.sch)

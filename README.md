@@ -17,7 +17,7 @@ tclsh tundra/check_cell.tcl cells/NAME.tcl   # read a cell's dict and report wha
 
 ## Characterisation
 
-`make lib` extracts each cell's layout with `signoff extract` (Magic, RC) and characterises that netlist with `tundra/characterise.tcl` at the two corners of the locked limits. A pool of workers (`WORKERS`, 8 by default) shares the cores. Each worker has its own run folder under `build/char/` and keeps one ngspice session for a whole arc, stepping through the grid with `alterparam`, so the models load once per arc. ngspice runs one thread with seed 1, a 10 ps maximum step and reltol 1e-4, and the model sections, temperature and supply are those of signoff's own decks. Each cell and corner prints a progress line, and `build/char/report.txt` gives the analyses and wall time of each cell.
+`make lib` extracts each cell's layout with `signoff extract` (Magic, RC) and characterises that netlist with `tundra/characterise.tcl` at the two corners of the locked limits. A pool of workers (`WORKERS`, by default one for each core that `nproc` reports) shares the cores. Each worker has its own run folder under `build/char/` and keeps one ngspice session for a whole arc, stepping through the grid with `alterparam`, so the models load once per arc. ngspice runs one thread with seed 1, a 10 ps maximum step and reltol 1e-4, and the model sections, temperature and supply are those of signoff's own decks. Each cell and corner prints a progress line, and `build/char/report.txt` gives the analyses and wall time of each cell.
 
 The grid has five input slews (15 to 600 ps, 20 to 80 %) and five loads (1 to 50 fF for x1), and max_transition is the largest slew. Delays are taken at 50 % of VDD. Energy is what the supplies give beyond leakage and, on a rising output, the load's CV2. Pin capacitance is the charge over the swing at 40 ps and 3 fF, and leakage is the power of every source at each input state. Where side inputs can sensitise an arc in several ways, each table entry is taken from the slowest state. The typical Liberty gives the Verilog specify delays at 40 ps and 3 fF, and both Liberty files give the datasheet in `doc/datasheets/`.
 
