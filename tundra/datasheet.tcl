@@ -97,8 +97,14 @@ proc ::datasheet::run {argv} {
     }
 
     # ours and the kit's at every corner
+    if {![dict exists $topology kit cells] || ![dict exists $topology kit pins]} {
+        ::tundra::refuse "$name: its kind names no kit cell to compare with"
+    }
     set kit [dict get $topology kit]
     set kit_cells [dict get $kit cells]
+    if {[llength $kit_cells] != 1} {
+        ::tundra::refuse "$name: a comparison with [llength $kit_cells] kit cells is not written yet, only with one"
+    }
     set ours [dict create]
     set theirs [dict create]
     set identity [dict create]
@@ -109,12 +115,10 @@ proc ::datasheet::run {argv} {
         set corner_name [dict get $corner name]
         set library [::tundra::liberty::parse [slurp [file join [dict get $options --libs] $corner_name $name.lib]]]
         dict set ours $corner_name [figures $library $name $arcs $identity $slew $load]
-        if {[llength $kit_cells] == 1} {
-            set text [slurp [file join [dict get $options --kit-libs] sg13g2_stdcell_$corner_name.lib]]
-            set kit_cell [lindex $kit_cells 0]
-            set part [::tundra::liberty::parse [::tundra::liberty::cell_text $text $kit_cell]]
-            dict set theirs $corner_name [figures $part $kit_cell $arcs [dict get $kit pins] $slew $load]
-        }
+        set text [slurp [file join [dict get $options --kit-libs] sg13g2_stdcell_$corner_name.lib]]
+        set kit_cell [lindex $kit_cells 0]
+        set part [::tundra::liberty::parse [::tundra::liberty::cell_text $text $kit_cell]]
+        dict set theirs $corner_name [figures $part $kit_cell $arcs [dict get $kit pins] $slew $load]
     }
     set typical [dict get [lindex $corners 0] name]
 

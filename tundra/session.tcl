@@ -41,7 +41,6 @@ proc ::tundra::session::open {folder deck} {
 # Sends commands and returns ngspice's output up to the marker
 proc ::tundra::session::run {session commands} {
     variable counter
-    variable faults
     set channel [dict get $session channel]
     set marker "@@tundra [incr counter]"
     foreach command [split $commands \n] {
