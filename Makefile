@@ -13,6 +13,9 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
+# cells whose Liberty is not made yet, each with its row in signoff/pending
+UNCHARACTERISED := tdcsmp_x1
+LIB_CELLS := $(filter-out $(UNCHARACTERISED),$(CELLS))
 SOURCES := $(wildcard tundra/*.tcl tundra/kinds/*.tcl)
 B := build
 
@@ -31,8 +34,8 @@ LEF := $(CELLS:%=$(B)/views/lef/%.lef) $(B)/views/lef/tundra_site.lef
 INVARIANTS := $(CELLS:%=$(B)/invariants/%.txt)
 BUILT := $(SCH) $(SPICE) $(LAYOUT) $(GDS) $(LEF) $(B)/tundra/template.tcl
 EXTRACTED := $(CELLS:%=$(B)/extracted/%.spice)
-LIBS := $(foreach corner,$(CORNERS),$(CELLS:%=$(B)/views/lib/$(corner)/%.lib))
-DATASHEETS := $(CELLS:%=$(B)/doc/datasheets/%.md) $(CELLS:%=$(B)/doc/datasheets/%.png)
+LIBS := $(foreach corner,$(CORNERS),$(LIB_CELLS:%=$(B)/views/lib/$(corner)/%.lib))
+DATASHEETS := $(LIB_CELLS:%=$(B)/doc/datasheets/%.md) $(LIB_CELLS:%=$(B)/doc/datasheets/%.png)
 KLAYOUT_LVS := $(CELLS:%=$(B)/klayout_lvs/%.txt)
 
 .PHONY: all cells lib views template test signoff klayout_lvs tests clean tools
@@ -96,14 +99,17 @@ $(B)/extracted/%.spice: $(B)/gds/%.gds views/spice/%.spice signoff/tundra.toml
 
 # Liberty of every cell at every corner, one pool for all of them
 $(B)/char/report.txt: $(EXTRACTED) $(LEF) $(SOURCES) signoff/tundra.limits.toml
-	tclsh tundra/characterise.tcl --workers $(WORKERS) --report $@ $(CELLS:%=cells/%.tcl)
+	tclsh tundra/characterise.tcl --workers $(WORKERS) --report $@ $(LIB_CELLS:%=cells/%.tcl)
 
 $(LIBS): $(B)/char/report.txt
 	@test -s $@ || { echo "make: the characteriser wrote no $@"; exit 1; }
 
-# Verilog with specify delays from the typical Liberty
-$(B)/views/verilog/%.v: cells/%.tcl $(SOURCES) $(B)/views/lib/$(TYPICAL)/%.lib
+# Verilog with specify delays from the typical Liberty, or the function alone
+$(LIB_CELLS:%=$(B)/views/verilog/%.v): $(B)/views/verilog/%.v: cells/%.tcl $(SOURCES) $(B)/views/lib/$(TYPICAL)/%.lib
 	tclsh tundra/write_verilog.tcl $@ $< $(B)/views/lib/$(TYPICAL)/$*.lib
+
+$(UNCHARACTERISED:%=$(B)/views/verilog/%.v): $(B)/views/verilog/%.v: cells/%.tcl $(SOURCES)
+	tclsh tundra/write_verilog.tcl $@ $<
 
 # datasheet: figures from the Liberty, picture from the GDS
 $(B)/doc/datasheets/%.png: $(B)/gds/%.gds tundra/render_layout.py

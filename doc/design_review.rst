@@ -110,7 +110,7 @@ The first piece of work filled in the plan: the layout of tdcdly_x1, the LEF wit
      - The 2-core characterisation budget rested on an inverter. An RC-extracted sg13g2_dfrbp_1 transient costs 2.3 to 2.8 s at a 1 ps step and 0.48 s at 10 ps, where its clock-to-output delay moved by 0.14 ps, so about 8,000 transients would need 157 min on 2 cores at 1 ps.
      - high
      - The characteriser runs with a 10 ps maximum step and a stated reltol, with a step-halving test on one arc, and the budget allows about 5,000 transients at 0.48 s.
-     - The characteriser runs at a 10 ps maximum step with reltol 1e-4, both stated in each Liberty header, and ``tests/characterise.test`` case characterise-1.2 runs the typical arc of tdcdly_x1 again at 5 ps: no delay moved by more than 1 %, no slew by more than 3 % or 0.5 ps, no energy by more than 3 %. tdcdly_x1 takes 54 analyses and 3.2 s at both corners (``doc/runs``). The flip-flop-sized central cells are measured with their cells, pending as plan:cell:tdcsmp_x1 and plan:cell:pfd_rd2_x1.
+     - The characteriser runs at a 10 ps maximum step with reltol 1e-4, both stated in each Liberty header, and ``tests/characterise.test`` case characterise-1.2 runs the typical arc of tdcdly_x1 again at 5 ps: no delay moved by more than 1 %, no slew by more than 3 % or 0.5 ps, no energy by more than 3 %. tdcdly_x1 takes 54 analyses and 3.2 s at both corners (``doc/runs``). The flip-flop-sized central cells are measured with their Liberty, pending as tundra:liberty:tdcsmp_x1/* and plan:cell:pfd_rd2_x1.
    * - 2
      - ngspice has one maximum step per transient, so "0.1 ps near the edges" became a global step: 416 s for one point of the reference PFD, against 43 s at 1 ps and 6.4 s at 10 ps, where UP minus DN moved by 0.06 ps.
      - high
@@ -125,17 +125,17 @@ The first piece of work filled in the plan: the layout of tdcdly_x1, the LEF wit
      - The layout writer draws one CMOS column per row. A tri-state leg, a transmission gate and a two-finger inverter are all refused, so the plan's claim that the next central cells fit without a rewrite of the writer was wrong.
      - high
      - The specification now lists what the writer must learn before the next central cell. The topology format stays.
-     - Generator tests of a tri-state leg and a transmission-gate latch through Magic DRC, LVS, the invariants and the abutment check, with dcotrim_b3_x1. Pending as plan:cell:dcotrim_b3_x1.
+     - The transmission-gate latch is drawn: tdcsmp_x1 passes Magic's DRC, the invariants, KLayout LVS and signoff's drc, lvs and abutment checks in ``make test``. The tri-state leg comes with dcotrim_b3_x1, pending as plan:cell:dcotrim_b3_x1.
    * - 5
      - A bottom row flipped in x moved its shapes but not its pins or vias, so pin A landed on the middle node's strap. The generator, Magic's DRC and the invariants passed it and only signoff's LVS failed it.
      - medium
-     - Both rows place their terminals through the same transform as their shapes, and a net that no Metal2 track can join is refused.
-     - ``tests/generate.test`` cases generate-3.1 and generate-3.2.
+     - Rows are no longer flipped. A stick plan places every column, wire, via and pin of a row in cell coordinates, and a net that its wires leave in pieces is refused.
+     - ``tests/layout.test`` case layout-5.1 (a contact that no wire reaches), and signoff's lvs of both cells.
    * - 6
      - The Metal2 crossing was centred on the strap at x = 0.97 um, 0.01 um off the 0.96 track. A crossing more than 0.07 um off a track blocks two tracks.
      - low
      - The crossing takes the Metal2 track nearest the strap on which both rows' Metal1 can hold the via, or the cell is refused. tdcdly_x1's crossing is now at 0.86 to 1.06 um.
-     - ``tests/generate.test`` case generate-3.3, and signoff's drc, lvs and lef on the rebuilt cell.
+     - ``tests/generate.test`` case generate-3.1 and ``tests/layout.test`` case layout-7.2, and signoff's drc, lvs and lef on the rebuilt cells.
    * - 7
      - The pin-landing invariant looked at Metal1 only, so a landing whose Metal2 pad sits beside the cell's own Metal2 would count.
      - low
@@ -161,3 +161,43 @@ The first piece of work filled in the plan: the layout of tdcdly_x1, the LEF wit
      - low
      - The specification now says that the code reads only the template and that its table shows the present values.
      - None: the table is documentation, and no test compares it with the template.
+
+Review of the stick plans
+=========================
+
+The first cell showed that a writer which draws one CMOS column per row cannot draw a flip-flop, a tri-state leg or the PFD. The plan gained stick plans: each kind plans the placement and wiring of its cells by hand, and the writer turns the plan into shapes without routing. A reviewer who had no part in the plan worked tdcsmp_x1, dcotrim_b3_x1 and pfd_rd2_x1 through it with the kit's rule values. The writer now follows the fixed plan, and tdcsmp_x1 is drawn with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 10
+     - In the master latch the transmission gate (NMOS on ckn, PMOS on CLK) and the clocked feedback (NMOS on CLK, PMOS on ckn) share the node m, so the two clocks change places between their split columns, and the plan had no wire that could cross them. An output's strap covers y = 0.55 to 3.21 um, so no Metal1 wire passes it.
+     - high
+     - Poly runs and poly jogs are wires, a net may have several wires, Metal1 jogs join tracks of one net, and a plan takes a net past an output in poly or in Metal2. One clock crosses in poly and the other jogs in Metal1. Nodes that the crossing traps (m, s, dn) join their NMOS and PMOS contacts in Metal2 instead of a strap, so the clocks pass over them.
+     - tdcsmp_x1's plan: both latches cross their clocks this way, and the cell passes Magic's DRC in the build, KLayout LVS, and signoff's drc, lvs, abutment, logic and lef at both corners in ``make test``.
+   * - 11
+     - Two straps at the 0.51 um contacted pitch leave 0.28 um of Metal1 between them, and a gate contact pad needs 0.52 um with its spacing. tdcsmp_x1 has such gates.
+     - high
+     - Each column carries its own width (and may place its gate off centre with ``left``), at least what its contacts and gate need, and a gate contact may be shifted off its gate.
+     - ``tests/layout.test`` case layout-6.2 refuses a column narrower than its nodes need. The widened and shifted columns of tdcsmp_x1 pass Magic's DRC and the kit's deck in signoff.
+   * - 12
+     - A split column with its two contacts on neighbouring tracks leaves 0.12 um of poly where Gat.b asks 0.18 um. A contact on 1.26 um needs the NMOS top at 1.04 um or lower, and one on 2.10 um needs the PMOS bottom at 2.32 um or higher.
+     - medium
+     - A split column puts its NMOS contact on track 3 (1.26 um) and its PMOS contact on track 5 (2.10 um), or leaves a half without contact, and the writer refuses any other track, an NMOS over 0.56 um and a PMOS over 0.98 um.
+     - ``tests/layout.test`` cases layout-2.1 (contacts on 1.26 and 1.68 um, refused), layout-2.2 (NMOS of 0.565 um, refused), layout-2.3 (NMOS of 0.56 um, drawn) and layout-7.3 (every split column of tdcsmp_x1 within both widths).
+   * - 13
+     - The plan's checks compared wires on one track only. A wire on track 1 or 8 is 0.12 um from a rail, one on track 2 runs through every NMOS contact it spans, and two Via1_XX pads on neighbouring Metal2 tracks leave 0.19 um where M2.b asks 0.21 um.
+     - medium
+     - Metal1 wires use tracks 2 to 7. Every Via1 in a cell is drawn as Via1_YY. Before drawing, the writer builds every shape of the plan with its net and refuses two nets whose shapes touch on one layer, poly that crosses diffusion outside a planned gate, and a terminal that its net's wires do not reach. Spacing is left to Magic's DRC in the build and to the kit's deck in signoff.
+     - ``tests/layout.test`` cases layout-1.1 and layout-1.2 (tracks 1 and 8), layout-4.1 (a Metal1 wire through another net's contact), layout-4.2 (poly across diffusion), layout-5.1 (an unreached contact), and ``tests/generate.test`` case generate-2.2 (a gate contact on a strap).
+   * - 14
+     - Metal2 on track 0 is drawn from -0.10 to 0.10 um and shorts to the last track of an abutted neighbour, in a TDC line or a ring.
+     - medium
+     - Metal2 runs only on tracks 1 to n - 1 of a cell n sites wide.
+     - ``tests/layout.test`` cases layout-3.1 and layout-3.2 (tracks 0 and n, refused) and layout-7.2 (every Metal2 of tdcsmp_x1 on tracks 1 to 8), and signoff's abutment check of tdcsmp_x1 beside itself and the kit's cells.

@@ -23,14 +23,39 @@ signal pins            Metal1, each with a Via1 landing on a track crossing off 
 cross-row wiring       Metal2, vertical
 =====================  ================================================================
 
-Inside a half row the NMOS sits near its VSS rail and the PMOS near VDD, with the gates kept 0.33 um from the tie diffusion as the kit's pSD rules need. Gate contacts sit on the Metal1 track nearest the middle of the channel (y = 1.68 um in the bottom row, 5.88 um in the top row), which is also where pins are reached.
+Inside a half row the NMOS sits near its VSS rail and the PMOS near VDD, with the gates kept 0.33 um from the tie diffusion as the kit's pSD rules need. Between them lies the channel, where gate contacts and wires run on the Metal1 tracks counted in 0.42 um steps from the row's VSS rail. The top row is drawn in the same frame and mirrored about the middle rail.
 
 Layout writer
 -------------
 
-Each kind describes its cell as devices with their nets and sizes, the devices of each row as columns of an NMOS and a PMOS, the ports, and a Verilog body (``tundra/kinds/tdcdly.tcl`` is the example). The layout writer places each row's columns so that neighbours share diffusion, draws gate pads on the channel track, joins a shared NMOS and PMOS drain with a Metal1 strap, takes the supply contacts to the rails, and carries a net that is on both rows across the VDD rail in Metal2, on a Metal2 track. Either row can be flipped in x. Anything else is refused with a message that says what is not supported yet, so no cell is ever drawn half wired.
+Each kind gives its cell as devices with their nets and sizes, the ports, a Verilog body and a stick plan (``tundra/kinds/tdcdly.tcl`` is the smallest example, ``tundra/kinds/tdcsmp.tcl`` the largest). The plan says where every device sits and how every net is wired, and the writer turns it into shapes on the template. It does not route: a library designer reads the plan as a stick diagram and reviews it.
 
-That is enough for tdcdly_x1 but not for the next central cells. Before dcotrim_b3_x1, tdcsmp_x1 or pfd_rd2_x1 is drawn, the writer must learn split poly (a column whose NMOS and PMOS gates are on different nets, as in a tri-state leg or a transmission gate), series nodes without contacts, diffusion breaks, gate contacts away from a contact column or on a second channel track, Metal1 wiring inside a row for nets with several gates, and several crossings on distinct Metal2 tracks. The topology format already describes these cells. It does not yet let a kind ask for matched routing, which the PFD needs for UP and DN, so that becomes a property of the PFD's topology.
+A row of the plan is a list of columns from left to right. Neighbouring devices share diffusion, so the nodes between columns follow from the devices' source and drain nets. A node between two series devices whose net has no other terminal gets no contact. Every other node gets a column of contacts, and a supply contact is taken to its rail.
+
+=========  ==================================================================================
+column     meaning
+=========  ==================================================================================
+gate       one poly line with an NMOS and a PMOS on the same net, either of which may be left out
+split      one poly position cut between the NMOS and the PMOS, each half on its own net
+break      a diffusion break between two nets
+=========  ==================================================================================
+
+A column is as wide as its contacts and gate need (0.51 um between two contacts, 0.31 um between two series gates), and ``width`` makes it wider. ``left`` puts the gate that far from the column's left node. A gate column takes its contact on the channel track that ``pad`` names, moved by ``shift`` along the row. A split column puts its NMOS contact on track 3 (1.26 um) and its PMOS contact on track 5 (2.10 um), because contacts on neighbouring tracks would leave 0.12 um of poly between them; its NMOS is therefore at most 0.56 um wide and its PMOS at most 0.98 um. ``pad {3 -}`` leaves the PMOS half without a contact, to be joined in poly.
+
+Positions in the wires are counted in columns: 2 is the gate of the second column, 2.5 the node after it, and ``t4`` the fourth Metal2 track (1.92 um).
+
+=================================  ==========================================================
+wire                               drawn as
+=================================  ==========================================================
+``m1 NET TRACK FROM TO``           Metal1 along a track, tracks 2 to 7 only
+``jog NET AT FROM TO``             Metal1 across tracks at one position; ``n`` and ``p`` are the NMOS and PMOS contacts of a node, so ``jog Y 1.5 n p`` is an output's strap
+``poly NET TRACK FROM TO``         a poly run in the channel, under the Metal1
+``polyjog NET AT FROM TO``         poly across tracks at one position
+=================================  ==========================================================
+
+A net may have several wires. A net that crosses the middle rail, or has to get past an output's strap, uses Metal2: ``metal2`` lists for each such net its track K (at 0.48 K um, with 1 <= K <= n - 1 for a cell n sites wide) and the rows and tracks where a Via1 lands on it (``n`` or ``p`` lands on a node's contact). Vias are drawn as Via1_YY. ``pins`` gives each signal port a Via1 landing on an access point (0.48 K, 0.42 J). A pin's net that also runs in Metal2 has that Metal2 written as an obstruction in the LEF, because a router must reach the pin on Metal1.
+
+Before it draws, the writer builds every shape of the plan with its net and refuses a plan in which two nets' shapes touch on one layer, poly crosses diffusion outside a planned gate, a terminal is not reached by its net's wires, a track or a width breaks the rules above, or a device is left out. The refusal names the row, the column and the net, exits non-zero and writes no view. Spacing is left to Magic's DRC, which the build runs on every cell, and to the kit's deck in sign-off. ``tundra/generate.tcl --topology FILE`` draws a cell with the devices and plan of FILE instead of its kind's, to try a plan before it goes into the kind's file.
 
 Input
 =====
@@ -59,7 +84,7 @@ pfd_rd2_x1, dcotrim_b3_x1, tdcdly_x1 and tdcsmp_x1 are the central cells. They p
 tdcdly_x1
 ---------
 
-A non-inverting delay of two inverters, the tap of the TDC line. The first inverter is in the bottom row and the output inverter in the top row; the middle node crosses the VDD rail once in Metal2. Both inverters have the same P/N ratio, so the rise and fall delays of the whole cell are close even where one inverter alone is not balanced.
+A non-inverting delay of two inverters, the tap of the TDC line. The first inverter is in the bottom row and the output inverter in the top row, turned so that its gate sits over the middle node's strap, and the middle node crosses the VDD rail once in Metal2. Both inverters have the same P/N ratio, so the rise and fall delays of the whole cell are close even where one inverter alone is not balanced.
 
 ========  =========  ===================================
 port      direction  function
@@ -76,14 +101,52 @@ N1, P1  0.50, 0.76  0.13
 N2, P2  0.74, 1.12  0.13
 ======  ==========  ======
 
-The cell is 1.44 x 7.56 um (3 sites, 10.886 um2, the figure ``tdcdly_x1.area_um2`` of ``signoff run signoff/tundra.toml``). One tdcdly and one tdcsmp D pin are its nominal load. In a line of extracted cells loaded by the next tdcdly_x1 alone, a tap takes 53.7 ps rising and 55.6 ps falling at tt and 87.5 and 88.9 ps at ss (probe run tap_load in ``benches/review``). Its datasheet, ``doc/datasheets/tdcdly_x1.md``, gives the characterised figures at both corners beside sg13g2_buf_1, the kit cell that a TDC line of kit cells would use.
+The cell is 1.44 x 7.56 um (3 sites, 10.886 um2, the figure ``tdcdly_x1.area_um2`` of ``signoff run signoff/tundra.toml``). One tdcdly and one tdcsmp D pin are its nominal load. In a line of extracted cells loaded by the next tdcdly_x1 alone, a tap takes 54.3 ps rising and 56.1 ps falling at tt and 88.5 and 89.8 ps at ss (probe run tap_load in ``benches/review``, on the layout of the stick-plan writer). Its datasheet, ``doc/datasheets/tdcdly_x1.md``, gives the characterised figures at both corners beside sg13g2_buf_1, the kit cell that a TDC line of kit cells would use.
 
 tdcsmp_x1
 ---------
 
 A static master-slave flip-flop, ports D, CLK and Q: Q takes D at the rising edge of CLK. Its setup and hold window is made as small and as centred as the circuit allows, because the window is part of the TDC's error.
 
-D must load its tap like a plain gate, the same on both edges and in every state of the latch. The kit's sg13g2_dfrbp_1, whose D pin reaches a transmission gate into the transparent master, is no stand-in: on a tdcdly_x1 tap it made the falling delay 92.9 ps and the rising one 46.6 ps at tt, and 192.5 and 76.3 ps at ss (probe run tap_load). D therefore enters tdcsmp_x1 through an inverter.
+D must load its tap like a plain gate, the same on both edges and in every state of the latch. The kit's sg13g2_dfrbp_1, whose D pin reaches a transmission gate into the transparent master, is no stand-in: on a tdcdly_x1 tap it made the falling delay 93.5 ps and the rising one 47.1 ps at tt, and 193.7 and 77.1 ps at ss (probe run tap_load). D therefore enters tdcsmp_x1 through an inverter. In the same run a tap loaded by tdcsmp_x1's D pin takes 64.0 ps rising and 64.2 ps falling with CLK low and 64.5 and 64.6 ps with CLK high at tt, and 103.3, 102.7, 104.2 and 103.5 ps at ss, so edge and latch state move the tap by at most 0.7 ps at tt and 1.5 ps at ss.
+
+=========  =========  ======================================
+port       direction  function
+=========  =========  ======================================
+D          input      data, through an inverter
+CLK        input      Q takes D at the rising edge
+Q          output     buffered from the slave latch
+VDD, VSS   supply
+=========  =========  ======================================
+
+One clock inverter makes ckn, and CLK itself is the other phase. The master latch is a transmission gate (NMOS on ckn, PMOS on CLK) into node m, the inverter M to mb, and a clocked feedback from mb that holds m while CLK is high. The slave is the same with the clocks exchanged, from mb into node s, with the inverter S to sb and the output inverter Q. L is 0.13 um for every device.
+
+===========================================  =========================  ================
+devices                                      role                       W, NMOS and PMOS (um)
+===========================================  =========================  ================
+ND, PD                                       input inverter, D to dn    0.30, 0.80
+NC, PC                                       clock inverter, CLK to ckn 0.40, 0.84
+NTM, PTM                                     master transmission gate   0.56, 0.84
+NM, PM                                       master inverter, m to mb   0.74, 1.12
+NF1, NF2, PF1, PF2                           master feedback            0.30
+NTS, PTS                                     slave transmission gate    0.42, 0.64
+NS, PS                                       slave inverter, s to sb    0.42, 0.56
+NB1, NB2, PB1, PB2                           slave feedback             0.30
+NQ, PQ                                       output inverter, sb to Q   0.56, 0.84
+===========================================  =========================  ================
+
+The widths come from a sizing study of the schematic in ngspice (``doc/runs/tdcsmp_x1_sizing.txt``) that bisected setup and hold on a 10 % clock-to-output push-out for each D edge at both corners, and chose the widths that made the window narrow and put its middle at the same time for D rising and falling. At those widths the window is 54 and 50 ps wide at tt, with its middles 6 ps apart, and 100 and 84 ps at ss, 1 ps apart. A second clock inverter, so that neither phase is CLK itself, narrowed the window to 31 and 55 ps at tt, but needs another column that the bottom row has no room for. These are schematic figures: the characterised ones come with the cell's Liberty.
+
+The bottom row holds the master and the two inverters that feed it, and the top row the slave and the output.
+
+======  =================================================================  ========  =======
+row     columns from left to right                                         devices   columns
+======  =================================================================  ========  =======
+bottom  M, F1, F2 (split), TM (split), D, C                                12        6
+top     TS (split), B2 (split), B1, break, S, Q                            10        6
+======  =================================================================  ========  =======
+
+In each latch the transmission gate and the clock device of the feedback share the storage node, and their clocks change sides there. ckn crosses in poly and CLK jogs in Metal1 in the master, and the other way round in the slave. Clocks, dn and the storage nodes reach the top row and their far contacts on Metal2 tracks 1 to 6. The cell is 4.32 x 7.56 um (9 sites, 32.659 um2, the figure ``tdcsmp_x1.area_um2`` of ``signoff run signoff/tundra.toml``), against 49.0 um2 for the kit's sg13g2_dfrbpq_1 with its reset, and against a goal of 29.4 um2 (8 sites). In 8 sites the two crossings need 0.79 um each and the bottom row's Metal2 needs six tracks in its middle, so each row came out 0.1 to 0.2 um too long, and the goal stands open in ``signoff/pending``.
 
 dcotrim_b3_x1 and dcotrim_b3_x2
 -------------------------------

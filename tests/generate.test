@@ -22,6 +22,15 @@ test generate-1.1 {a good cell writes its schematic, its layout script and the s
     removeDirectory generate_good
 } -result {lef/tundra_site.lef magic/tdcdly_x1.tcl xschem/tdcdly_x1.sch}
 
+test generate-1.4 {both cells of the first release generate together} -setup {
+    set out [makeDirectory generate_both]
+} -body {
+    generate $out [file join $root cells tdcdly_x1.tcl] [file join $root cells tdcsmp_x1.tcl]
+    lsort [glob -directory $out -tails */*]
+} -cleanup {
+    removeDirectory generate_both
+} -result {lef/tundra_site.lef magic/tdcdly_x1.tcl magic/tdcsmp_x1.tcl xschem/tdcdly_x1.sch xschem/tdcsmp_x1.sch}
+
 test generate-1.2 {a refused dict exits non-zero and writes nothing, not even for the good cell before it} -setup {
     set out [makeDirectory generate_bad]
 } -body {
@@ -38,23 +47,20 @@ test generate-1.3 {a kind without a generator yet is refused by name} -setup {
     removeDirectory generate_kind
 } -match glob -result {1 {*kind pfd has no generator yet*} {}}
 
-test generate-2.1 {a column whose NMOS and PMOS gates differ is refused} -body {
+test generate-2.1 {a gate column whose NMOS and PMOS gates differ is refused} -body {
     set cell {kind tdcdly drive x1 name tdcdly_x1}
     set topology [::tundra::tdcdly::topology $cell]
     set devices [dict get $topology devices]
     lset devices 1 [dict replace [lindex $devices 1] g mid]
     ::tundra::layout::write $cell [dict replace $topology devices $devices]
-} -returnCodes error -match glob -result {tdcdly_x1: layout: column N1/P1: the gates are on A and mid*}
+} -returnCodes error -match glob -result {tdcdly_x1: layout: row bottom, column 1, net A: the gates of N1 and P1 are on A and mid; a split column is needed}
 
-test generate-2.2 {a second column whose gate pad would land on the first column's output is refused} -body {
+test generate-2.2 {a gate contact moved onto its neighbour's strap is refused as a short} -body {
     set cell {kind tdcdly drive x1 name tdcdly_x1}
     set topology [::tundra::tdcdly::topology $cell]
-    set devices [dict get $topology devices]
-    lappend devices {name N3 type nmos w 0.5 l 0.13 d VSS g A s mid} {name P3 type pmos w 0.5 l 0.13 d VDD g A s mid}
-    dict set topology devices $devices
-    dict set topology rows bottom columns {{N1 P1} {N3 P3}}
+    dict set topology plan rows bottom columns {{gate n N1 p P1 pad 4 shift 0.2}}
     ::tundra::layout::write $cell $topology
-} -returnCodes error -match glob -result {tdcdly_x1: layout: the gate pad of column * would sit on the mid strap*}
+} -returnCodes error -match glob -result {tdcdly_x1: layout: row bottom, column 1, net *: its Metal1 touches net *}
 
 test generate-2.3 {the cell is a whole number of sites wide and every rectangle is on the 5 nm grid} -body {
     set cell {kind tdcdly drive x1 name tdcdly_x1}
@@ -70,39 +76,7 @@ test generate-2.3 {the cell is a whole number of sites wide and every rectangle 
     list [expr {abs($width / $::tundra::template::site_width - round($width / $::tundra::template::site_width)) < 1e-9}] $off
 } -result {1 {}}
 
-proc overlaps {a b} {
-    lassign $a - ax1 ay1 ax2 ay2
-    lassign $b - bx1 by1 bx2 by2
-    expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}
-}
-
-test generate-3.1 {a bottom row flipped in x keeps pins and vias on their own nets} -body {
-    set cell {kind tdcdly drive x1 name tdcdly_x1}
-    set topology [::tundra::tdcdly::topology $cell]
-    dict set topology rows bottom mirror 1
-    dict set topology rows top mirror 0
-    lassign [::tundra::layout::build $cell $topology] width rects labels
-    set label [lsearch -inline -index 0 $labels A]
-    set found {}
-    foreach rect $rects {
-        if {[lindex $rect 0] eq "pc" && [overlaps [list m1 {*}[lrange $label 2 end]] $rect]} {
-            lappend found gate
-        }
-        if {[lindex $rect 0] eq "via1" && [lindex $rect 2] < 3.78 && [overlaps [list m1 {*}[lrange $label 2 end]] $rect]} {
-            lappend found via
-        }
-    }
-    set found
-} -result gate
-
-test generate-3.2 {rows flipped so that no Metal2 track serves both ends of a net are refused} -body {
-    set cell {kind tdcdly drive x1 name tdcdly_x1}
-    set topology [::tundra::tdcdly::topology $cell]
-    dict set topology rows bottom mirror 1
-    ::tundra::layout::build $cell $topology
-} -returnCodes error -match glob -result {tdcdly_x1: layout: net mid: no Metal2 track*}
-
-test generate-3.3 {the Metal2 crossing sits on a Metal2 track} -body {
+test generate-3.1 {the Metal2 crossing of tdcdly_x1 sits on a Metal2 track} -body {
     set cell {kind tdcdly drive x1 name tdcdly_x1}
     lassign [::tundra::layout::build $cell [::tundra::tdcdly::topology $cell]] width rects
     set off {}
@@ -116,14 +90,18 @@ test generate-3.3 {the Metal2 crossing sits on a Metal2 track} -body {
     list [llength [lsearch -all -index 0 $rects m2]] $off
 } -result {1 {}}
 
-test generate-3.4 {a net with two shapes in one row is refused, not left unjoined} -body {
+test generate-3.2 {a plan that asks for fewer sites than its rows need is refused} -body {
     set cell {kind tdcdly drive x1 name tdcdly_x1}
     set topology [::tundra::tdcdly::topology $cell]
-    set devices [dict get $topology devices]
-    lappend devices {name N0 type nmos w 0.5 l 0.13 d VSS g A s VSS} {name P0 type pmos w 0.76 l 0.13 d VDD g A s VDD}
-    dict set topology devices $devices
-    dict set topology rows bottom columns {{N0 P0} {N1 P1}}
+    dict set topology plan sites 2
     ::tundra::layout::build $cell $topology
-} -returnCodes error -match glob -result {tdcdly_x1: layout: net A has several shapes in the bottom row*}
+} -returnCodes error -match glob -result {tdcdly_x1: layout: the plan gives 2 sites, and its rows need 3}
+
+test generate-3.3 {a port without a pin in the plan is refused} -body {
+    set cell {kind tdcdly drive x1 name tdcdly_x1}
+    set topology [::tundra::tdcdly::topology $cell]
+    dict unset topology plan pins Y
+    ::tundra::layout::build $cell $topology
+} -returnCodes error -match glob -result {tdcdly_x1: layout: port Y has no pin in the plan}
 
 cleanupTests

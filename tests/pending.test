@@ -44,4 +44,22 @@ test pending-2.4 {a fault row goes stale once the configuration lists it} -setup
     removeDirectory pending_fault
 } -match glob -result {*plan:fault:reset_cut*listed*}
 
+test pending-2.5 {a Liberty row goes stale once make characterises the cell} -body {
+    set listed [pending::uncharacterised $root]
+    pending::stale $root [list [list tundra:liberty:tdcdly_x1/* {no Liberty}] [list tundra:arcs:[lindex $listed 0]/* {no Liberty}]]
+} -match glob -result {tundra:liberty:tdcdly_x1/\*: make characterises tdcdly_x1}
+
+test pending-2.6 {every cell that make leaves uncharacterised has its liberty and arcs rows} -body {
+    set keys [lmap row [pending::rows [file join $root signoff pending]] {lindex $row 0}]
+    set missing {}
+    foreach cell [pending::uncharacterised $root] {
+        foreach check {liberty arcs} {
+            if {"tundra:$check:$cell/*" ni $keys} {
+                lappend missing tundra:$check:$cell/*
+            }
+        }
+    }
+    set missing
+} -result {}
+
 cleanupTests

@@ -15,7 +15,7 @@ proc pending::parse {text} {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             error "signoff/pending line $number: '$line' has no reason"
         }
-        if {![regexp {^(tundra:[a-z]+(:\S+)?|plan:(cell|fault|block|view|own|case):\S+|own:[a-z_]+:\S+|tests:\S+)$} $key]} {
+        if {![regexp {^(tundra:[a-z]+(:\S+)?|plan:(cell|fault|block|view|own|case|goal):\S+|own:[a-z_]+:\S+|tests:\S+)$} $key]} {
             error "signoff/pending line $number: unknown key $key"
         }
         if {[dict exists $seen $key]} {
@@ -41,6 +41,14 @@ proc pending::slurp {path} {
     return $text
 }
 
+# Cells that the Makefile leaves without Liberty
+proc pending::uncharacterised {root} {
+    if {![regexp -line {^UNCHARACTERISED\s*:=(.*)$} [slurp [file join $root Makefile]] -> cells]} {
+        error "Makefile: no UNCHARACTERISED line"
+    }
+    return [string trim $cells]
+}
+
 # Each own row is stale once the thing it waits for exists
 proc pending::stale {root rows} {
     set found {}
@@ -64,6 +72,12 @@ proc pending::stale {root rows} {
                 set limits [slurp [file join $root signoff tundra.limits.toml]]
                 if {![regexp "\\\[\\\[spec\\\]\\\]\\s*\nname\\s*=\\s*\"$name\"" $limits]} {
                     lappend found "$key: no such row in signoff/tundra.limits.toml"
+                }
+            }
+            tundra:liberty:* - tundra:arcs:* {
+                # a cell's own Liberty rows stand only while make leaves it uncharacterised
+                if {[regexp {^(\w+)/\*$} $name -> cell] && $cell ni [uncharacterised $root]} {
+                    lappend found "$key: make characterises $cell"
                 }
             }
             plan:case:dco_off_reader {

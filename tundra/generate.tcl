@@ -1,12 +1,19 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tundra/generate.tcl OUT_DIR cells/NAME.tcl ...
-# Writes OUT_DIR/{xschem,magic}/NAME.* and OUT_DIR/lef/tundra_site.lef
+# Usage: tclsh tundra/generate.tcl ?--topology FILE? OUT_DIR cells/NAME.tcl ...
+# Writes OUT_DIR/{xschem,magic}/NAME.* and OUT_DIR/lef/tundra_site.lef.
+# --topology takes a dict whose devices and plan replace the kind's, to try
+# a stick plan before it goes into the kind's file.
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require tundra
 
+set variant ""
+if {[lindex $argv 0] eq "--topology"} {
+    set variant [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 2} {
-    puts stderr "usage: generate.tcl OUT_DIR CELL.tcl ..."
+    puts stderr "usage: generate.tcl ?--topology FILE? OUT_DIR CELL.tcl ..."
     exit 1
 }
 set out [lindex $argv 0]
@@ -21,6 +28,9 @@ foreach path [lrange $argv 1 end] {
             ::tundra::refuse "$path: kind $kind has no generator yet"
         }
         set topology [::tundra::${kind}::topology $cell]
+        if {$variant ne ""} {
+            set topology [::tundra::layout::variant $topology $variant]
+        }
         set views [dict create \
             xschem/[dict get $cell name].sch [::tundra::schematic::write $cell $topology] \
             magic/[dict get $cell name].tcl [::tundra::layout::write $cell $topology]]

@@ -48,22 +48,53 @@ cd $here
 gds write [file join $env(TUNDRA_GDS) $cell.gds]
 
 # Magic puts the poly under a gate's pin into the LEF; the kit's cells carry
-# only metal there, and a router never uses it, so those shapes are dropped
+# only metal there, and a router never uses it, so those shapes are dropped.
+# A pin's net may also cross the middle rail in Metal2: that metal goes to
+# OBS, because a router must reach the pin on Metal1 and keep off the Metal2.
 set lef [file join $env(TUNDRA_LEF) $cell.lef]
 lef write $lef
 set channel [open $lef]
 set lines [split [read $channel] \n]
 close $channel
 set kept {}
-set dropping 0
+set moved {}
+set state ""
+set layer ""
 foreach line $lines {
-    if {[regexp {^\s*LAYER\s+(\S+)} $line -> layer]} {
-        set dropping [expr {$layer eq "GatPoly"}]
-    } elseif {[regexp {^\s*(END|PORT|PIN|OBS)\M} $line]} {
-        set dropping 0
+    if {[regexp {^\s*PIN\s} $line]} {
+        set state pin
+    } elseif {[regexp {^\s*OBS\M} $line]} {
+        set state obs
+    } elseif {[regexp {^\s*END\s+\S+} $line] && $state eq "pin" && ![regexp {^\s*END\s*$} $line]} {
+        set state ""
     }
-    if {!$dropping} {
-        lappend kept $line
+    if {[regexp {^\s*LAYER\s+(\S+)} $line -> layer]} {
+        if {$state eq "pin" && $layer ne "Metal1"} {
+            continue
+        }
+    } elseif {[regexp {^\s*(END|PORT|PIN|OBS)\M} $line]} {
+        set layer ""
+    }
+    if {$state eq "pin" && $layer eq "GatPoly"} {
+        continue
+    }
+    if {$state eq "pin" && $layer ne "" && $layer ne "Metal1"} {
+        dict lappend moved $layer $line
+        continue
+    }
+    lappend kept $line
+}
+if {[dict size $moved]} {
+    set extra {}
+    dict for {name rects} $moved {
+        lappend extra "      LAYER $name ;" {*}$rects
+    }
+    set at [lsearch -regexp $kept {^\s*OBS\M}]
+    if {$at < 0} {
+        set at [lsearch -regexp $kept "^END $cell"]
+        set kept [linsert $kept $at "  OBS" {*}$extra "  END"]
+    } else {
+        set kept [linsert $kept [expr {$at + 1}] {*}$extra]
     }
 }
 set channel [open $lef w]

@@ -16,21 +16,52 @@ proc ::tundra::tdcdly::topology {cell} {
     set size [dict get $sizes $drive]
     set length 0.13
 
-    # inverter into the middle node in the bottom row, output inverter in the
-    # top row, so the middle node crosses the VDD rail once in Metal2
     set devices [list \
         [list name N1 type nmos w [dict get $size first n] l $length d mid g A s VSS] \
         [list name P1 type pmos w [dict get $size first p] l $length d mid g A s VDD] \
         [list name N2 type nmos w [dict get $size output n] l $length d Y g mid s VSS] \
         [list name P2 type pmos w [dict get $size output p] l $length d Y g mid s VDD]]
 
+    # Input inverter in the bottom row, output inverter in the top row with
+    # its drain on the left, so mid crosses the VDD rail on the Metal2 track
+    # above its own strap and the gate pad of N2/P2
+    set plan {
+        sites 3
+        rows {
+            bottom {
+                start 0.45
+                columns {
+                    {gate n N1 p P1 pad 4 shift -0.11}
+                }
+                wires {
+                    {jog mid 1.5 n p}
+                    {jog A 1 4 5}
+                }
+            }
+            top {
+                start 0.45
+                columns {
+                    {gate n N2 p P2 pad 4 shift 0.09 flip 1}
+                }
+                wires {
+                    {jog Y 0.5 n p}
+                    {m1 mid 4 1 1.5}
+                }
+            }
+        }
+        metal2 {
+            {mid 2 {bottom 4 top 4}}
+        }
+        pins {
+            A {bottom 1 4 xx}
+            Y {top 1 6 yy}
+        }
+    }
+
     return [dict create \
         ports {{A input} {Y output} {VDD power} {VSS ground}} \
         devices $devices \
-        rows {
-            bottom {mirror 0 columns {{N1 P1}}}
-            top    {mirror 1 columns {{N2 P2}}}
-        } \
+        plan $plan \
         timing {
             outputs {Y {function A}}
             arcs {{from A to Y}}

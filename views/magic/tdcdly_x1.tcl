@@ -5,56 +5,69 @@ load tdcdly_x1 -silent
 box values 0 0 0 0
 
 # devices, wiring, rails, ties and wells
-box values 0.31um 0.48um 1.12um 0.98um; paint ndiff
-box values 0.31um 2.54um 1.12um 3.3um; paint pdiff
-box values 0.65um 0.48um 0.78um 0.98um; paint nmos
-box values 0.65um 2.54um 0.78um 3.3um; paint pmos
-box values 0.65um 0.3um 0.78um 0.48um; paint poly
-box values 0.65um 0.98um 0.78um 2.54um; paint poly
-box values 0.65um 3.3um 0.78um 3.48um; paint poly
-box values 0.31um 1.515um 0.65um 1.845um; paint poly
-box values 0.4um 1.6um 0.56um 1.76um; paint pc
-box values 0.31um 1.515um 0.65um 1.845um; paint m1
-box values 0.38um 0.65um 0.54um 0.81um; paint ndc
-box values 0.38um 0um 0.54um 0.86um; paint m1
-box values 0.38um 2.67um 0.54um 2.83um; paint pdc
-box values 0.38um 3.01um 0.54um 3.17um; paint pdc
-box values 0.38um 2.62um 0.54um 3.78um; paint m1
-box values 0.89um 0.65um 1.05um 0.81um; paint ndc
-box values 0.89um 2.67um 1.05um 2.83um; paint pdc
-box values 0.89um 3.01um 1.05um 3.17um; paint pdc
-box values 0.855um 0.6um 1.085um 3.22um; paint m1
-box values 0.32um 6.34um 1.13um 7.08um; paint ndiff
-box values 0.32um 4.26um 1.13um 5.38um; paint pdiff
-box values 0.66um 6.34um 0.79um 7.08um; paint nmos
-box values 0.66um 4.26um 0.79um 5.38um; paint pmos
-box values 0.66um 7.08um 0.79um 7.26um; paint poly
-box values 0.66um 5.38um 0.79um 6.34um; paint poly
-box values 0.66um 4.08um 0.79um 4.26um; paint poly
-box values 0.79um 5.715um 1.13um 6.045um; paint poly
-box values 0.88um 5.8um 1.04um 5.96um; paint pc
-box values 0.79um 5.715um 1.13um 6.045um; paint m1
-box values 0.9um 6.8um 1.06um 6.96um; paint ndc
-box values 0.9um 6.46um 1.06um 6.62um; paint ndc
-box values 0.9um 6.41um 1.06um 7.56um; paint m1
-box values 0.9um 5.08um 1.06um 5.24um; paint pdc
-box values 0.9um 4.74um 1.06um 4.9um; paint pdc
-box values 0.9um 4.4um 1.06um 4.56um; paint pdc
-box values 0.9um 3.78um 1.06um 5.29um; paint m1
-box values 0.39um 6.8um 0.55um 6.96um; paint ndc
-box values 0.39um 6.46um 0.55um 6.62um; paint ndc
-box values 0.39um 5.08um 0.55um 5.24um; paint pdc
-box values 0.39um 4.74um 0.55um 4.9um; paint pdc
-box values 0.39um 4.4um 0.55um 4.56um; paint pdc
-box values 0.355um 4.35um 0.585um 7.01um; paint m1
+box values 0.3um 0.48um 1.11um 0.98um; paint ndiff
+box values 0.3um 6.34um 1.11um 7.08um; paint ndiff
+box values 0.3um 2.54um 1.11um 3.3um; paint pdiff
+box values 0.3um 4.26um 1.11um 5.38um; paint pdiff
+box values 0.64um 0.48um 0.77um 0.98um; paint nmos
+box values 0.64um 6.34um 0.77um 7.08um; paint nmos
+box values 0.64um 2.54um 0.77um 3.3um; paint pmos
+box values 0.64um 4.26um 0.77um 5.38um; paint pmos
+box values 0.64um 0.3um 0.77um 0.48um; paint poly
+box values 0.64um 0.98um 0.77um 2.54um; paint poly
+box values 0.64um 3.3um 0.77um 3.48um; paint poly
+box values 0.445um 1.53um 0.77um 1.83um; paint poly
+box values 0.64um 4.08um 0.77um 4.26um; paint poly
+box values 0.64um 5.38um 0.77um 6.34um; paint poly
+box values 0.64um 7.08um 0.77um 7.26um; paint poly
+box values 0.64um 5.73um 0.945um 6.03um; paint poly
+box values 0.515um 1.6um 0.675um 1.76um; paint pc
+box values 0.715um 5.8um 0.875um 5.96um; paint pc
+box values 0.37um 0.65um 0.53um 0.81um; paint ndc
+box values 0.88um 0.65um 1.04um 0.81um; paint ndc
+box values 0.37um 6.8um 0.53um 6.96um; paint ndc
+box values 0.37um 6.46um 0.53um 6.62um; paint ndc
+box values 0.88um 6.8um 1.04um 6.96um; paint ndc
+box values 0.88um 6.46um 1.04um 6.62um; paint ndc
+box values 0.37um 2.67um 0.53um 2.83um; paint pdc
+box values 0.37um 3.01um 0.53um 3.17um; paint pdc
+box values 0.88um 2.67um 1.04um 2.83um; paint pdc
+box values 0.88um 3.01um 1.04um 3.17um; paint pdc
+box values 0.37um 5.08um 0.53um 5.24um; paint pdc
+box values 0.37um 4.74um 0.53um 4.9um; paint pdc
+box values 0.37um 4.4um 0.53um 4.56um; paint pdc
+box values 0.88um 5.08um 1.04um 5.24um; paint pdc
+box values 0.88um 4.74um 1.04um 4.9um; paint pdc
+box values 0.88um 4.4um 1.04um 4.56um; paint pdc
+box values 0.515um 1.55um 0.675um 1.81um; paint m1
+box values 0.37um 0um 0.53um 0.86um; paint m1
+box values 0.37um 2.62um 0.53um 3.78um; paint m1
+box values 0.88um 0.6um 1.04um 0.86um; paint m1
+box values 0.88um 2.62um 1.04um 3.22um; paint m1
+box values 0.88um 0.7um 1.04um 2.78um; paint m1
+box values 0.515um 1.6um 0.675um 2.18um; paint m1
+box values 0.715um 5.75um 0.875um 6.01um; paint m1
+box values 0.37um 6.41um 0.53um 7.01um; paint m1
+box values 0.37um 4.35um 0.53um 5.29um; paint m1
+box values 0.88um 6.41um 1.04um 7.56um; paint m1
+box values 0.88um 3.78um 1.04um 5.29um; paint m1
+box values 0.37um 5.13um 0.53um 6.57um; paint m1
+box values 0.715um 5.8um 1.04um 5.96um; paint m1
+box values 0.855um 1.535um 1.065um 1.825um; paint m1
+box values 0.855um 5.735um 1.065um 6.025um; paint m1
+box values 0.335um 1.575um 0.625um 1.785um; paint m1
+box values 0.375um 4.895um 0.585um 5.185um; paint m1
 box values 0um -0.22um 1.44um 0.22um; paint m1
 box values 0um 3.56um 1.44um 4um; paint m1
 box values 0um 7.34um 1.44um 7.78um; paint m1
+box values 0.86um 1.58um 1.06um 1.78um; paint via1
+box values 0.86um 5.78um 1.06um 5.98um; paint via1
+box values 0.86um 1.535um 1.06um 6.025um; paint m2
 box values 0um -0.15um 1.44um 0.15um; paint psd
+box values 0um 7.41um 1.44um 7.71um; paint psd
 box values 0.16um -0.08um 0.32um 0.08um; paint psc
 box values 0.64um -0.08um 0.8um 0.08um; paint psc
 box values 1.12um -0.08um 1.28um 0.08um; paint psc
-box values 0um 7.41um 1.44um 7.71um; paint psd
 box values 0.16um 7.48um 0.32um 7.64um; paint psc
 box values 0.64um 7.48um 0.8um 7.64um; paint psc
 box values 1.12um 7.48um 1.28um 7.64um; paint psc
@@ -63,17 +76,14 @@ box values 0.16um 3.7um 0.32um 3.86um; paint nsc
 box values 0.64um 3.7um 0.8um 3.86um; paint nsc
 box values 1.12um 3.7um 1.28um 3.86um; paint nsc
 box values -0.24um 1.75um 1.68um 5.81um; paint nwell
-box values 0.86um 1.58um 1.06um 1.78um; paint via1
-box values 0.86um 5.78um 1.06um 5.98um; paint via1
-box values 0.86um 1.535um 1.06um 6.025um; paint m2
 
 # pins
-box values 0.31um 1.515um 0.65um 1.845um
+box values 0.335um 1.575um 0.625um 1.785um
 label A c m1
 port make 1
 port class input
 port use signal
-box values 0.355um 4.35um 0.585um 7.01um
+box values 0.375um 4.895um 0.585um 5.185um
 label Y c m1
 port make 2
 port class output

@@ -6,6 +6,6 @@ module tdcdly_x1 (A, Y);
     assign Y = A;
 
     specify
-        (A => Y) = (0.0633, 0.0668);
+        (A => Y) = (0.0634, 0.0670);
     endspecify
 endmodule

@@ -1,0 +1,2 @@
+kind  tdcsmp
+drive x1

@@ -1,0 +1,10 @@
+# A poly run of A on track 2, across the NMOS diffusion
+plan {
+    sites 3
+    rows {
+        bottom {start 0.45 columns {{gate n N1 p P1 pad 4 shift -0.11}} wires {{jog mid 1.5 n p} {jog A 1 4 5} {poly A 2 0.5 1}}}
+        top {start 0.45 columns {{gate n N2 p P2 pad 4 shift 0.09 flip 1}} wires {{jog Y 0.5 n p} {m1 mid 4 1 1.5}}}
+    }
+    metal2 {{mid 2 {bottom 4 top 4}}}
+    pins {A {bottom 1 4 xx} Y {top 1 6 yy}}
+}

@@ -1,0 +1,10 @@
+# A split column with its contacts on 1.26 and 1.68 um
+plan {
+    sites 3
+    rows {
+        bottom {start 0.45 columns {{split n N1 p P1 pad {3 4}}} wires {{jog mid 1.5 n p} {jog A 1 3 4}}}
+        top {start 0.45 columns {{gate n N2 p P2 pad 4 shift 0.09 flip 1}} wires {{jog Y 0.5 n p} {m1 mid 4 1 1.5}}}
+    }
+    metal2 {{mid 2 {bottom 4 top 4}}}
+    pins {A {bottom 1 4 xx} Y {top 1 6 yy}}
+}

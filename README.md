@@ -15,9 +15,17 @@ tclsh tundra/check_cell.tcl cells/NAME.tcl   # read a cell's dict and report wha
 
 `make test` is what CI runs (`.ci/run`). It prints the wall time of each step, and CI then prints `signoff/pending`. The tcltest suite ends with a line `N passed, N failed`; a failing case that `signoff/pending` lists as `tests:NAME` is counted but does not fail the run.
 
+## Layout
+
+Each kind's file holds a stick plan of its cells: the devices of each row as columns, and every net's wires as Metal1 and poly runs on the channel tracks, jogs, and Metal2 on the router's tracks. `tundra/layout.tcl` turns the plan into a Magic script and refuses a plan whose wires short two nets or leave a terminal unreached, naming the row, the column and the net. The format is described in `doc/specification.rst` (Layout writer). To try a changed plan without editing the kind, give it in a file:
+
+```
+tclsh tundra/generate.tcl --topology my_plan.tcl build/try cells/tdcsmp_x1.tcl
+```
+
 ## Characterisation
 
-`make lib` extracts each cell's layout with `signoff extract` (Magic, RC) and characterises that netlist with `tundra/characterise.tcl` at the two corners of the locked limits. A pool of workers (`WORKERS`, by default one for each core that `nproc` reports) shares the cores. Each worker has its own run folder under `build/char/` and keeps one ngspice session for a whole arc, stepping through the grid with `alterparam`, so the models load once per arc. ngspice runs one thread with seed 1, a 10 ps maximum step and reltol 1e-4, and the model sections, temperature and supply are those of signoff's own decks. Each cell and corner prints a progress line, and `build/char/report.txt` gives the analyses and wall time of each cell.
+`make lib` extracts each cell's layout with `signoff extract` (Magic, RC) and characterises that netlist with `tundra/characterise.tcl` at the two corners of the locked limits. A pool of workers (`WORKERS`, by default one for each core that `nproc` reports) shares the cores. Each worker has its own run folder under `build/char/` and keeps one ngspice session for a whole arc, stepping through the grid with `alterparam`, so the models load once per arc. ngspice runs one thread with seed 1, a 10 ps maximum step and reltol 1e-4, and the model sections, temperature and supply are those of signoff's own decks. Each cell and corner prints a progress line, and `build/char/report.txt` gives the analyses and wall time of each cell. A cell named in the Makefile's `UNCHARACTERISED` (today tdcsmp_x1, whose setup and hold are not characterised yet) gets no Liberty, datasheet or specify delays, and stands in `signoff/pending` for them.
 
 The grid has five input slews (15 to 600 ps, 20 to 80 %) and five loads (1 to 50 fF for x1), and max_transition is the largest slew. Delays are taken at 50 % of VDD. Energy is what the supplies give beyond leakage and, on a rising output, the load's CV2. Pin capacitance is the charge over the swing at 40 ps and 3 fF, and leakage is the power of every source at each input state. Where side inputs can sensitise an arc in several ways, each table entry is taken from the slowest state. The typical Liberty gives the Verilog specify delays at 40 ps and 3 fF, and both Liberty files give the datasheet in `doc/datasheets/`.
 
@@ -27,13 +35,14 @@ The grid has five input slews (15 to 600 ps, 20 to 80 %) and five loads (1 to 50
 
 The project's sign-off is `signoff run signoff/tundra.toml`, from the `signoff` tool (1.6c), which must be installed on the machine. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and that list also holds every cell, bench row and fault of the plan that is not built yet. `signoff/tundra.limits.toml` holds the specification's limits and is a locked copy that must not be edited.
 
-Abutment with the kit's cells is judged by signoff's abutment check. `library.abuts` in `signoff/tundra.toml` names sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1, and signoff places every cell beside them in both rows and in every flip. It also stacks rows above and below, where a cell meets itself and a sample of the others (for tdcdly_x1 today, sg13g2_dfrbp_1). The project has no abutment check of its own.
+Abutment with the kit's cells is judged by signoff's abutment check. `library.abuts` in `signoff/tundra.toml` names sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1, and signoff places every cell beside them in both rows and in every flip. It also stacks rows above and below, where a cell meets itself and a sample of the others. The project has no abutment check of its own.
 
 ## Cells
 
 | cell | function | state |
 |---|---|---|
-| tdcdly_x1 | TDC delay element, Y = A | layout, LVS, LEF, Liberty at both corners, Verilog with delays, [datasheet](doc/datasheets/tdcdly_x1.md) |
+| tdcdly_x1 | TDC delay element, Y = A | layout (3 sites), LVS, LEF, Liberty at both corners, Verilog with delays, [datasheet](doc/datasheets/tdcdly_x1.md) |
+| tdcsmp_x1 | TDC sampling flip-flop, Q takes D at the rising edge of CLK | layout (9 sites), LVS, LEF, Verilog function; Liberty and datasheet pending |
 
 The other cells of the first release are listed in `signoff/pending` until they are drawn.
 
