@@ -165,7 +165,7 @@ The first piece of work filled in the plan: the layout of tdcdly_x1, the LEF wit
 Review of the stick plans
 =========================
 
-The first cell showed that a writer which draws one CMOS column per row cannot draw a flip-flop, a tri-state leg or the PFD. The plan gained stick plans: each kind plans the placement and wiring of its cells by hand, and the writer turns the plan into shapes without routing. A reviewer who had no part in the plan worked tdcsmp_x1, dcotrim_b3_x1 and pfd_rd2_x1 through it with the kit's rule values. The writer now follows the fixed plan, and tdcsmp_x1 is drawn with it.
+The first cell showed that a writer which draws one CMOS column per row cannot draw a flip-flop, a tri-state leg or the PFD. The plan gained stick plans: the placement and wiring of each cell are written down in its kind's file, and the writer turns them into shapes without routing. The review, which had no part in writing the plan, worked tdcsmp_x1, dcotrim_b3_x1 and pfd_rd2_x1 through it with the kit's rule values. The writer now follows the fixed plan, and tdcsmp_x1 is drawn with it.
 
 .. list-table::
    :header-rows: 1

@@ -146,7 +146,7 @@ bottom  M, F1, F2 (split), TM (split), D, C                                12   
 top     TS (split), B2 (split), B1, break, S, Q                            10        6
 ======  =================================================================  ========  =======
 
-In each latch the transmission gate and the clock device of the feedback share the storage node, and their clocks change sides there. ckn crosses in poly and CLK jogs in Metal1 in the master, and the other way round in the slave. Clocks, dn and the storage nodes reach the top row and their far contacts on Metal2 tracks 1 to 6. The cell is 4.32 x 7.56 um (9 sites, 32.659 um2, the figure ``tdcsmp_x1.area_um2`` of ``signoff run signoff/tundra.toml``), against 49.0 um2 for the kit's sg13g2_dfrbpq_1 with its reset, and against a goal of 29.4 um2 (8 sites). In 8 sites the two crossings need 0.79 um each and the bottom row's Metal2 needs six tracks in its middle, so each row came out 0.1 to 0.2 um too long, and the goal stands open in ``signoff/pending``.
+In each latch the transmission gate and the clock device of the feedback share the storage node, and their clocks change sides there. ckn crosses in poly and CLK jogs in Metal1 in the master, and the other way round in the slave. mb, CLK and ckn cross to the top row on Metal2, and dn, m, s and sb join their NMOS and PMOS contacts on Metal2 inside their own row, on tracks 1 to 6 in all. The cell is 4.32 x 7.56 um (9 sites, 32.659 um2, the figure ``tdcsmp_x1.area_um2`` of ``signoff run signoff/tundra.toml``), against 49.0 um2 for the kit's sg13g2_dfrbpq_1 with its reset, and against a goal of 29.4 um2 (8 sites). In 8 sites the two crossings need 0.79 um each and the bottom row's Metal2 needs six tracks in its middle, so each row came out 0.1 to 0.2 um too long, and the goal stands open in ``signoff/pending``.
 
 dcotrim_b3_x1 and dcotrim_b3_x2
 -------------------------------
@@ -214,7 +214,7 @@ leakage               the power of every source at an operating point, for each 
 
 The index grid for x1 has input slews of 15, 40, 100, 250 and 600 ps and loads of 1, 3, 8, 20 and 50 fF. One tdcdly_x1 and one tdcsmp_x1 load a tap with about 3 fF, and the largest load covers a routed net in the block. x2 cells double the loads. max_transition is the largest slew and max_capacitance the largest load. Each output edge's window lasts 1 ns plus three input ramps plus 40 ps per fF of load, and the output must sit within 1 % of VDD of its rail when the window ends, or the job fails.
 
-Where a side input can sensitise an arc in more than one state, every state is simulated, and each table entry takes the delay, slew and energy of the slowest state at that point. An arc with a ``when`` is a job of its own, so a cell can be timed at one state. Three-state outputs, flip-flops and setup and hold are planned with the cells that need them. Until then the characteriser refuses such a cell by name.
+Where a side input can sensitise an arc in more than one state, every state is simulated, and each table entry takes the delay, slew and energy of the slowest state at that point. An arc with a ``when`` is a job of its own, so a cell can be timed at one state. Three-state outputs, flip-flops and setup and hold are planned with the cells that need them. Until then the characteriser refuses such a cell by name, and the Makefile's ``UNCHARACTERISED`` keeps tdcsmp_x1 out of it, with its rows in ``signoff/pending``.
 
 The Verilog model takes its specify delays from the typical Liberty at 40 ps and 3 fF, and the datasheet reads both Liberty files at the same point, beside the kit cell that is placed instead, read from the kit's own Liberty.
 
@@ -233,7 +233,7 @@ The kit's res and cap corners select only resistor and MIM models, which these c
 Checks
 ======
 
-Sign-off is ``signoff run signoff/tundra.toml``. It judges DRC, abutment, LVS, extraction, LEF, originality, the routed block, logic, Liberty, arcs against ngspice, the bench rows, the rebuilt views and the faults. ``library.abuts`` names sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1, so the abutment check places each cell beside those kit cells in both rows and every flip. Above and below, a cell meets itself and a sample of the others, which for tdcdly_x1 is sg13g2_dfrbp_1. The project makes no abutment check of its own. It adds its own checks where signoff makes none:
+Sign-off is ``signoff run signoff/tundra.toml``. It judges DRC, abutment, LVS, extraction, LEF, originality, the routed block, logic, Liberty, arcs against ngspice, the bench rows, the rebuilt views and the faults. ``library.abuts`` names sg13g2_inv_1, sg13g2_dfrbp_1 and sg13g2_fill_1, so the abutment check places each cell beside those kit cells in both rows and every flip. Above and below, a cell meets itself and a sample of the others. The project makes no abutment check of its own. It adds its own checks where signoff makes none:
 
 =========================  =====================================================================
 own check                  what it holds

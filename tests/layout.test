@@ -136,4 +136,48 @@ test layout-7.3 {each of tdcsmp_x1's split columns keeps its NMOS within 0.56 an
     set over
 } -result {}
 
+test layout-7.4 {the series nodes of tdcsmp_x1's feedback stacks get no contact, every other node does} -body {
+    set cell [::tundra::reader::read_cell [file join $root cells tdcsmp_x1.tcl]]
+    set topology [::tundra::tdcsmp::topology $cell]
+    set devices {}
+    foreach device [dict get $topology devices] {
+        dict set devices [dict get $device name] $device
+    }
+    set uses [::tundra::layout::uses $devices]
+    set ports [lmap port [dict get $topology ports] {lindex $port 0}]
+    set found {}
+    foreach row {bottom top} {
+        set drawn [::tundra::layout::draw_row $cell $row [dict get $topology plan rows $row] $devices $uses $ports]
+        foreach node [dict get $drawn geometry nodes] {
+            foreach side {n p} {
+                lassign [dict get $node $side] net kind
+                if {$kind eq "series"} {
+                    lappend found $net
+                }
+            }
+        }
+    }
+    lsort $found
+} -result {fmn fmp fsn fsp}
+
+# Magic's DRC and the kit's KLayout LVS on a plan that only the tests use
+test layout-8.1 {gate columns of one device each draw clean in Magic and match the schematic} -setup {
+    set out [makeDirectory plan_one_device]
+} -body {
+    exec [info nameofexecutable] [file join $root tundra generate.tcl] --topology [file join $cases one_device_columns.tcl] \
+        $out [file join $root cells tdcdly_x1.tcl]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd $out
+    set status [catch {exec env TUNDRA_CELL=tdcdly_x1 TUNDRA_SCRIPT=[file join $out magic tdcdly_x1.tcl] \
+        TUNDRA_MAG=[file join $out mag] TUNDRA_GDS=[file join $out gds] TUNDRA_LEF=[file join $out lef] \
+        magic -dnull -noconsole -rcfile $rc [file join $root tundra magic_build.tcl]} magic]
+    cd $here
+    set lvs [exec $::env(PYTHON_EXE) [file join $root tundra klayout_lvs.py] --gds [file join $out gds tdcdly_x1.gds] \
+        --netlist [file join $root views spice tdcdly_x1.spice] --cell tdcdly_x1 --out [file join $out lvs]]
+    list [lsearch -inline -regexp [split $magic \n] {^magic_build:}] [string trim $lvs]
+} -cleanup {
+    removeDirectory plan_one_device
+} -result {{magic_build: tdcdly_x1 written} {klayout_lvs: tdcdly_x1 match}}
+
 cleanupTests
