@@ -1,0 +1,3 @@
+kind      dcostage
+trim_bits 3
+drive     x1
