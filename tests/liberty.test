@@ -138,4 +138,120 @@ test liberty-4.4 {write_verilog fails on a missing Liberty and writes nothing} -
     removeDirectory verilog_out
 } -result {1 1 {}}
 
+# a two by two library of one tri-state inverter with a trim pin: A to Y at
+# EN high and T0 low, and EN's enable and disable arcs
+proc three_state_sample {} {
+    set rise_fall [dict create \
+        rise [dict create delay {{0.05 0.07} {0.06 0.08}} slew {{0.02 0.04} {0.03 0.05}} energy {{0.004 0.0041} {0.0042 0.0043}}] \
+        fall [dict create delay {{0.055 0.075} {0.065 0.085}} slew {{0.021 0.041} {0.031 0.051}} energy {{0.007 0.0071} {0.0072 0.0073}}]]
+    set enable [dict create \
+        rise [dict create delay {{0.12 0.13} {0.14 0.15}} slew {{0.06 0.07} {0.06 0.07}} energy {{0.019 0.019} {0.018 0.018}}] \
+        fall [dict create delay {{0.034 0.039} {0.044 0.05}} slew {{0.038 0.046} {0.039 0.046}} energy {{0.009 0.009} {0.0091 0.0091}}]]
+    set disable [dict create rise [dict create delay {{0.004 0.004} {0.006 0.006}}] fall [dict create delay {{0.09 0.09} {0.1 0.1}}]]
+    set arcs [list \
+        [dict create type combinational related A sense negative_unate when EN&!T0 tables $rise_fall] \
+        [dict create type three_state_enable related EN sense positive_unate when {} tables $enable] \
+        [dict create type three_state_disable related EN sense negative_unate when {} tables $disable]]
+    set cell [dict create name tinv area 10.8864 leakage {{!A&!EN 100.0} {A&EN 80.0}} \
+        inputs [dict create A {rise 0.0023 fall 0.0021} EN {rise 0.0068 fall 0.0056 power {fall {0.0027 0.0029}}} T0 {rise 0.001 fall 0.001}] \
+        outputs [dict create Y [dict create function !A three_state !EN capacitance {rise 0.0156 fall 0.0139} arcs $arcs]]]
+    return [dict create name tundra_tinv_typ corner {name typ process tt vdd 1.2 temp 25} \
+        header {{made by a test}} comment "test library" slews {0.015 0.04} loads {0.001 0.003} cell $cell]
+}
+
+proc tinv_timing {library type} {
+    set pin [::tundra::liberty::child [::tundra::liberty::child $library cell tinv] pin Y]
+    foreach timing [::tundra::liberty::children $pin timing] {
+        if {[dict get $timing attributes timing_type] eq $type} {
+            return $timing
+        }
+    }
+    error "no $type timing"
+}
+
+test liberty-5.1 {a three-state output reads back with its three_state, capacitance and arcs} -body {
+    set library [::tundra::liberty::parse [::tundra::liberty::write [three_state_sample]]]
+    set pin [::tundra::liberty::child [::tundra::liberty::child $library cell tinv] pin Y]
+    set data [dict get [tinv_timing $library combinational] attributes]
+    set enable [tinv_timing $library three_state_enable]
+    set disable [tinv_timing $library three_state_disable]
+    list [::tundra::liberty::attribute $pin three_state] [::tundra::liberty::attribute $pin rise_capacitance] \
+        [::tundra::liberty::attribute $pin fall_capacitance] [::tundra::liberty::attribute $pin capacitance] \
+        [dict get $data when] [dict get $data sdf_cond] \
+        [dict get $enable attributes timing_sense] [lindex [::tundra::liberty::read_table [::tundra::liberty::child $enable cell_rise]] 2] \
+        [lindex [::tundra::liberty::read_table [::tundra::liberty::child $enable fall_transition]] 2] \
+        [dict get $disable attributes timing_sense] [lindex [::tundra::liberty::read_table [::tundra::liberty::child $disable cell_fall]] 2] \
+        [dict get [::tundra::liberty::child $disable rise_transition] args] [dict get [::tundra::liberty::child $disable fall_transition] complex]
+} -result {!EN 0.0156 0.0139 0.01475 EN&!T0 {EN && !T0} positive_unate {{0.12 0.13} {0.14 0.15}} {{0.038 0.046} {0.039 0.046}} negative_unate {{0.09 0.09} {0.1 0.1}} scalar {{values 0}}}
+
+test liberty-5.2 {the enable arc has internal power, the disable arc has none, and EN's own power is the disable energy} -body {
+    set library [::tundra::liberty::parse [::tundra::liberty::write [three_state_sample]]]
+    set cell [::tundra::liberty::child $library cell tinv]
+    set related {}
+    foreach power [::tundra::liberty::children [::tundra::liberty::child $cell pin Y] internal_power] {
+        lappend related [::tundra::liberty::attribute $power related_pin]
+    }
+    set en [::tundra::liberty::child [::tundra::liberty::child $cell pin EN] internal_power]
+    set template [::tundra::liberty::child $library power_lut_template input_energy_template]
+    list $related [lmap group [dict get $en groups] {dict get $group type}] [dict get [lindex [dict get $en groups] 0] complex] \
+        [dict get $template attributes] [dict get $template complex] \
+        [llength [::tundra::liberty::children [::tundra::liberty::child $cell pin A] internal_power]]
+} -result {{A EN} fall_power {{index_1 {{0.015, 0.04}}} {values {{0.0027, 0.0029}}}} {variable_1 input_transition_time} {{index_1 {{0.015, 0.04}}}} 0}
+
+test liberty-5.3 {a library with no input power has no input energy template} -body {
+    string match *input_energy_template* [::tundra::liberty::write [sample]]
+} -result 0
+
+proc change_tinv {libraryName args} {
+    upvar 1 $libraryName library
+    dict set library cell outputs Y {*}$args
+}
+
+foreach {number change message} {
+    5.4 {dict unset library cell outputs Y capacitance} {three-state output Y has no capacitance}
+    5.5 {change_tinv library capacitance fall 0} {fall capacitance of Y must be a positive number, not '0'}
+    5.6 {dict unset library cell outputs Y three_state} {Y: a three_state_enable arc on an output that has no three_state}
+    5.7 {change_tinv library arcs [lreplace [dict get $library cell outputs Y arcs] 1 1 {type three_state_bus related EN sense positive_unate when {} tables {}}]} {Y: timing type three_state_bus is not written}
+    5.8 {dict set library cell inputs EN power {both {0.0027 0.0029}}} {internal power of EN on a both edge}
+    5.9 {dict set library cell inputs EN power {fall {0.0027}}} {fall_power: 1 values for 2 slews}
+    5.10 {change_tinv library arcs [lreplace [dict get $library cell outputs Y arcs] 2 2 {type three_state_disable related EN sense negative_unate when {} tables {rise {delay {{0.004 -0.001} {0.006 0.006}}} fall {delay {{0.09 0.09} {0.1 0.1}}}}}]} {delay of Y rise from EN must be a positive number, not '-0.001'}
+    5.11 {change_tinv library arcs [lreplace [dict get $library cell outputs Y arcs] 0 0 [dict replace [lindex [dict get $library cell outputs Y arcs] 0] when EN+T0]]} {condition 'EN+T0' holds '+'}
+} {
+    test liberty-$number "a three-state library with a bad part is not written" -body {
+        set library [three_state_sample]
+        eval $change
+        ::tundra::liberty::write $library
+    } -returnCodes error -match glob -result $message
+}
+
+test liberty-5.12 {OpenSTA and Yosys read a written three-state library without a warning} -setup {
+    set folder [makeDirectory three_state_read]
+} -body {
+    set path [file join $folder tinv.lib]
+    ::tundra::write_file $path [::tundra::liberty::write [three_state_sample]]
+    set sta [exec sh -c "printf 'read_liberty %s\\nexit\\n' '$path' | sta -no_init -no_splash 2>&1"]
+    set yosys [exec yosys -q -p "read_liberty -lib $path" 2>@1]
+    list [regexp -nocase {warning|error} $sta] $sta [regexp -nocase {warning|error} $yosys] $yosys
+} -cleanup {
+    removeDirectory three_state_read
+} -result {0 {} 0 {}}
+
+test liberty-6.1 {EN's enable and disable arcs make one six-delay path, with the enable's delays for 01 and 10} -body {
+    set library [::tundra::liberty::parse [::tundra::liberty::write [three_state_sample]]]
+    ::tundra::verilog_specify $library tinv 0.04 0.001
+} -result {{if (EN && !T0) (A => Y) = (0.0600, 0.0650);} {(EN => Y) = (0.1400, 0.0440, 0.0060, 0.1400, 0.1000, 0.0440);}}
+
+test liberty-6.2 {an enable arc without its disable arc is refused} -body {
+    set library [three_state_sample]
+    change_tinv library arcs [lrange [dict get $library cell outputs Y arcs] 0 1]
+    ::tundra::verilog_specify [::tundra::liberty::parse [::tundra::liberty::write $library]] tinv 0.04 0.001
+} -returnCodes error -result {tinv: EN to Y has no three_state_disable arc}
+
+test liberty-6.3 {two enable arcs from one pin are refused} -body {
+    set library [three_state_sample]
+    set arcs [dict get $library cell outputs Y arcs]
+    change_tinv library arcs [linsert $arcs 1 [lindex $arcs 1]]
+    ::tundra::verilog_specify [::tundra::liberty::parse [::tundra::liberty::write $library]] tinv 0.04 0.001
+} -returnCodes error -result {tinv: two three_state_enable arcs from EN to Y}
+
 cleanupTests

@@ -50,6 +50,17 @@ proc ::tundra::liberty::table {indent kind template index_1 index_2 rows} {
     return [join $lines \n]
 }
 
+# A one-dimensional table group over the input slews
+proc ::tundra::liberty::row_table {indent kind template index_1 row} {
+    if {[llength $row] != [llength $index_1]} {
+        fail "$kind: [llength $row] values for [llength $index_1] slews"
+    }
+    return [join [list "$indent$kind ($template) \{" \
+        "$indent  index_1 (\"[numbers $index_1]\");" \
+        "$indent  values (\"[numbers $row]\");" \
+        "$indent\}"] \n]
+}
+
 proc ::tundra::liberty::positive {what value} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value] || $value <= 0} {
         fail "$what must be a positive number, not '$value'"
@@ -72,6 +83,12 @@ proc ::tundra::liberty::write {library} {
         fail "$name: index values must rise strictly"
     }
     positive "area of [dict get $cell name]" [dict get $cell area]
+    set input_power 0
+    dict for {pin input} [dict get $cell inputs] {
+        if {[dict exists $input power]} {
+            set input_power 1
+        }
+    }
 
     set lines {}
     foreach comment [dict get $library header] {
@@ -122,6 +139,12 @@ proc ::tundra::liberty::write {library} {
         "    index_1 (\"[numbers $slews]\");" \
         "    index_2 (\"[numbers $loads]\");" \
         "  \}"
+    if {$input_power} {
+        lappend lines "  power_lut_template (input_energy_template) \{" \
+            "    variable_1 : input_transition_time;" \
+            "    index_1 (\"[numbers $slews]\");" \
+            "  \}"
+    }
 
     # cell, leakage by input state
     lappend lines "  cell ([dict get $cell name]) \{" "    area : [number [dict get $cell area]];"
@@ -152,20 +175,52 @@ proc ::tundra::liberty::write {library} {
             "      capacitance : [number [expr {0.5 * ($rise + $fall)}]];" \
             "      rise_capacitance : [number $rise];" \
             "      fall_capacitance : [number $fall];" \
-            "      max_transition : [number $max_transition];" \
-            "    \}"
+            "      max_transition : [number $max_transition];"
+        if {[dict exists $capacitance power]} {
+            lappend lines "      internal_power () \{"
+            dict for {edge row} [dict get $capacitance power] {
+                if {$edge ni {rise fall}} {
+                    fail "internal power of $pin on a $edge edge"
+                }
+                lappend lines [row_table "        " ${edge}_power input_energy_template $slews $row]
+            }
+            lappend lines "      \}"
+        }
+        lappend lines "    \}"
     }
 
     # output pins with their arcs
     dict for {pin output} [dict get $cell outputs] {
         lappend lines "    pin ($pin) \{" \
             "      direction : output;" \
-            "      function : \"[dict get $output function]\";" \
-            "      max_capacitance : [number [lindex $loads end]];"
+            "      function : \"[dict get $output function]\";"
+        if {[dict exists $output three_state]} {
+            lappend lines "      three_state : \"[dict get $output three_state]\";"
+            if {![dict exists $output capacitance]} {
+                fail "three-state output $pin has no capacitance"
+            }
+            set rise [dict get $output capacitance rise]
+            set fall [dict get $output capacitance fall]
+            positive "rise capacitance of $pin" $rise
+            positive "fall capacitance of $pin" $fall
+            lappend lines "      capacitance : [number [expr {0.5 * ($rise + $fall)}]];" \
+                "      rise_capacitance : [number $rise];" \
+                "      fall_capacitance : [number $fall];"
+        }
+        lappend lines "      max_capacitance : [number [lindex $loads end]];"
         foreach arc [dict get $output arcs] {
+            set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
+            if {$type ni {combinational three_state_enable three_state_disable}} {
+                fail "$pin: timing type $type is not written"
+            }
+            if {$type ne "combinational" && ![dict exists $output three_state]} {
+                fail "$pin: a $type arc on an output that has no three_state"
+            }
+            # a disabled output makes no edge, so a disable arc's transitions are 0
+            set figures [expr {$type eq "three_state_disable" ? {delay} : {delay slew}}]
             set tables [dict get $arc tables]
             foreach edge {rise fall} {
-                foreach figure {delay slew} {
+                foreach figure $figures {
                     foreach row [dict get $tables $edge $figure] {
                         foreach value $row {
                             positive "$figure of $pin $edge from [dict get $arc related]" $value
@@ -176,17 +231,24 @@ proc ::tundra::liberty::write {library} {
             lappend lines "      timing () \{" \
                 "        related_pin : \"[dict get $arc related]\";" \
                 "        timing_sense : [dict get $arc sense];" \
-                "        timing_type : combinational;"
+                "        timing_type : $type;"
             if {[dict get $arc when] ne ""} {
-                lappend lines "        when : \"[dict get $arc when]\";" "        sdf_cond : \"[dict get $arc when]\";"
+                lappend lines "        when : \"[dict get $arc when]\";" \
+                    "        sdf_cond : \"[::tundra::verilog_condition [dict get $arc when]]\";"
             }
-            lappend lines \
-                [table "        " cell_rise delay_template $slews $loads [dict get $tables rise delay]] \
-                [table "        " rise_transition delay_template $slews $loads [dict get $tables rise slew]] \
-                [table "        " cell_fall delay_template $slews $loads [dict get $tables fall delay]] \
-                [table "        " fall_transition delay_template $slews $loads [dict get $tables fall slew]] \
-                "      \}" \
-                "      internal_power () \{" \
+            foreach edge {rise fall} {
+                lappend lines [table "        " cell_$edge delay_template $slews $loads [dict get $tables $edge delay]]
+                if {$type eq "three_state_disable"} {
+                    lappend lines "        ${edge}_transition (scalar) \{" "          values (\"0\");" "        \}"
+                } else {
+                    lappend lines [table "        " ${edge}_transition delay_template $slews $loads [dict get $tables $edge slew]]
+                }
+            }
+            lappend lines "      \}"
+            if {$type eq "three_state_disable"} {
+                continue
+            }
+            lappend lines "      internal_power () \{" \
                 "        related_pin : \"[dict get $arc related]\";"
             if {[dict get $arc when] ne ""} {
                 lappend lines "        when : \"[dict get $arc when]\";"

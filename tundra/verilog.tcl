@@ -50,28 +50,59 @@ proc ::tundra::verilog_condition {when} {
 }
 
 # Specify lines from a typical Liberty: each arc's rise and fall delay at
-# one slew and load of its tables
+# one slew and load of its tables. A three-state pin's enable and disable
+# arcs make one path of six delays, in Verilog's order 01, 10, 0z, z1, 1z,
+# z0; its 01 and 10 are the enable's, because only an enable drives the
+# output from that pin.
 proc ::tundra::verilog_specify {library cell_name slew load} {
     set cell [::tundra::liberty::child $library cell $cell_name]
     set lines {}
     foreach pin [::tundra::liberty::children $cell pin] {
         set output [lindex [dict get $pin args] 0]
+        set paths {}
+        set three_states [dict create]
         foreach timing [::tundra::liberty::children $pin timing] {
             set type combinational
             if {[dict exists $timing attributes timing_type]} {
                 set type [dict get $timing attributes timing_type]
             }
-            if {$type ne "combinational"} {
+            if {$type ni {combinational three_state_enable three_state_disable}} {
                 ::tundra::refuse "$cell_name: timing type $type of $output has no specify form yet"
             }
             set related [::tundra::liberty::attribute $timing related_pin]
             set rise [::tundra::liberty::lookup [::tundra::liberty::read_table [::tundra::liberty::child $timing cell_rise]] $slew $load]
             set fall [::tundra::liberty::lookup [::tundra::liberty::read_table [::tundra::liberty::child $timing cell_fall]] $slew $load]
-            set path "($related => $output) = ([format %.4f $rise], [format %.4f $fall]);"
+            set condition ""
             if {[dict exists $timing attributes when]} {
-                set path "if ([::tundra::verilog_condition [dict get $timing attributes when]]) $path"
+                set condition "if ([::tundra::verilog_condition [dict get $timing attributes when]]) "
             }
-            lappend lines $path
+            if {$type eq "combinational"} {
+                lappend paths [list $condition $related [list $rise $fall]]
+                continue
+            }
+            set key [list $condition $related]
+            if {[dict exists $three_states $key $type]} {
+                ::tundra::refuse "$cell_name: two $type arcs from $related to $output"
+            }
+            if {![dict exists $three_states $key]} {
+                lappend paths [list $condition $related {}]
+            }
+            dict set three_states $key $type [list $rise $fall]
+        }
+        foreach path $paths {
+            lassign $path condition related delays
+            if {![llength $delays]} {
+                set key [list $condition $related]
+                foreach type {three_state_enable three_state_disable} {
+                    if {![dict exists $three_states $key $type]} {
+                        ::tundra::refuse "$cell_name: $related to $output has no $type arc"
+                    }
+                }
+                lassign [dict get $three_states $key three_state_enable] to_one to_zero
+                lassign [dict get $three_states $key three_state_disable] from_zero from_one
+                set delays [list $to_one $to_zero $from_zero $to_one $from_one $to_zero]
+            }
+            lappend lines "${condition}($related => $output) = ([join [lmap delay $delays {format %.4f $delay}] {, }]);"
         }
     }
     if {![llength $lines]} {
