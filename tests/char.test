@@ -70,12 +70,12 @@ test char-3.1 {tdcdly_x1's description has one arc A to Y} -body {
         [llength [dict get $description arcs]] [dict get [lindex [dict get $description arcs] 0] sense]
 } -result {A Y {Y A} 1 positive_unate}
 
-test char-3.2 {a three-state output is refused by name until the characteriser handles it} -body {
+test char-3.2 {an output key that the characteriser does not handle is refused by name} -body {
     set cell {kind tdcdly drive x1 name tdcdly_x1}
     set topology [::tundra::tdcdly::topology $cell]
-    dict set topology timing outputs Y three_state !A
+    dict set topology timing outputs Y max_fanout 4
     ::tundra::char::description $cell $topology
-} -returnCodes error -result {tdcdly_x1: output Y: the characteriser does not handle 'three_state' yet}
+} -returnCodes error -result {tdcdly_x1: output Y: the characteriser does not handle 'max_fanout' yet}
 
 test char-3.3 {an arc from a pin that is not an input fails} -body {
     set cell {kind tdcdly drive x1 name tdcdly_x1}
@@ -83,6 +83,74 @@ test char-3.3 {an arc from a pin that is not an input fails} -body {
     dict set topology timing arcs {{from Y to Y}}
     ::tundra::char::description $cell $topology
 } -returnCodes error -result {tdcdly_x1: arc from Y, which is not an input port}
+
+# the trim stage: eight A arcs, one for each code, and the enable arc
+set dco {kind dcostage drive x1 trim_bits 3 name dcotrim_b3_x1}
+set dco_topology [::tundra::dcostage::topology $dco]
+
+test char-3.4 {the trim stage's A arcs are combinational at one enabled state each, and EN's is a three-state arc} -body {
+    set description [::tundra::char::description $dco $dco_topology]
+    set arcs [dict get $description arcs]
+    set first [lindex $arcs 0]
+    set last [lindex $arcs end]
+    list [dict get $description three_states] [llength $arcs] \
+        [dict get $first type] [dict get $first sense] [dict get $first states] \
+        [dict get $last type] [dict get $last sense] [dict get $last disable_sense] [llength [dict get $last states]] \
+        [lindex [dict get $last states] 0] [lindex [dict get $last states] end]
+} -result {{Y !EN} 9 combinational negative_unate {{side {EN 1 T0 0 T1 0 T2 0} low 1 high 0}} three_state positive_unate negative_unate 16 {side {A 0 T0 0 T1 0 T2 0} enable 1 value 1} {side {A 1 T0 1 T1 1 T2 1} enable 1 value 0}}
+
+test char-3.5 {an A arc without a when never takes a state in which Y is disabled} -body {
+    set topology $dco_topology
+    dict set topology timing arcs {{from A to Y}}
+    set states [dict get [lindex [dict get [::tundra::char::description $dco $topology] arcs] 0] states]
+    list [llength $states] [lsort -unique [lmap state $states {dict get $state side EN}]]
+} -result {8 1}
+
+test char-3.6 {a disabled state is left out in both directions of the moving pin} -body {
+    # B disables the output when it is low, C when A is high: only B=1, C=0 is left
+    ::tundra::char::states {A B C} !A A {} {!B|(C&A)}
+} -result {{side {B 1 C 0} low 1 high 0}}
+
+test char-3.7 {an arc from a trim bit, which never moves an enabled Y, fails} -body {
+    set topology $dco_topology
+    dict set topology timing arcs {{from T0 to Y}}
+    ::tundra::char::description $dco $topology
+} -returnCodes error -result {T0 never moves the output of '!A' while it is enabled}
+
+foreach {number three_state message} {
+    3.8 {!OE} {dcotrim_b3_x1: output Y: three_state: function '!OE' names OE, which has no value}
+    3.9 {!EN&} {dcotrim_b3_x1: output Y: three_state: function '!EN&' cannot be read*}
+    3.10 {EN+A} {dcotrim_b3_x1: output Y: three_state: function 'EN+A' holds '+'}
+    3.11 {} {dcotrim_b3_x1: output Y: three_state: function '' is empty}
+    3.12 {EN|!EN} {dcotrim_b3_x1: output Y: three_state 'EN|!EN' is 1 in every input state}
+} {
+    test char-$number "a three_state that cannot be used fails: '$three_state'" -body {
+        set topology $dco_topology
+        dict set topology timing outputs Y three_state $three_state
+        ::tundra::char::description $dco $topology
+    } -returnCodes error -match glob -result $message
+}
+
+test char-3.13 {a three_state that names a pin with no value fails when its states are listed} -body {
+    set states [::tundra::char::three_state_states {A OE} !A EN OE]
+    list $states [::tundra::char::three_state_senses $states]
+} -returnCodes error -result {function 'EN' names EN, which has no value}
+
+test char-3.14 {an active-low enable: enable on its falling edge, negative unate, and a positive disable} -body {
+    set states [::tundra::char::three_state_states {A OE} !A OE OE]
+    list $states [::tundra::char::three_state_senses $states]
+} -result {{{side {A 0} enable 0 value 1} {side {A 1} enable 0 value 0}} {negative_unate positive_unate}}
+
+test char-3.15 {an enable pin that also moves the enabled output is refused} -body {
+    set topology $dco_topology
+    dict set topology timing outputs Y {function A^EN three_state !EN&T0}
+    dict set topology timing arcs {{from EN to Y}}
+    ::tundra::char::description $dco $topology
+} -returnCodes error -result {dcotrim_b3_x1: EN both enables Y and moves it while it is enabled, which the characteriser does not handle}
+
+test char-3.16 {a pin that enables in some states and disables in others is non-unate} -body {
+    ::tundra::char::three_state_senses [::tundra::char::three_state_states {A EN B} !A EN^B EN]
+} -result {non_unate non_unate}
 
 # results of an arc with two side states on a 1 x 2 grid
 proc point {rise fall {capacitance 0.002}} {
@@ -125,6 +193,87 @@ test char-4.4 {pin capacitance is the greatest over the side states, in both ord
 } -cleanup {
     set ::tundra::char::nominal $saved
 } -result {{rise 0.0023 fall 0.0023} {rise 0.0023 fall 0.0023}}
+
+# an enable arc with four side states on a 1 x 2 grid: states 0 and 1 drive
+# Y high once enabled, states 2 and 3 drive it low
+set enable_arc {from EN to Y states {
+    {side {A 0 T0 0} enable 1 value 1} {side {A 0 T0 1} enable 1 value 1}
+    {side {A 1 T0 0} enable 1 value 0} {side {A 1 T0 1} enable 1 value 0}}}
+proc enabled {edge delay {energy 0.003}} {
+    dict create $edge [dict create delay $delay slew [expr {$delay / 2}] energy [expr {$delay / 10}]] \
+        disable_energy $energy capacitance_rise 0.004 capacitance_fall 0.003
+}
+
+test char-4.5 {an enable table takes each edge from the slower of the states that give it, in both orders} -body {
+    set picks {}
+    foreach order {{0 1 2 3} {1 0 3 2}} {
+        lassign $order a b c d
+        set results [dict create \
+            [list $a 0 0] [enabled rise 0.120] [list $b 0 0] [enabled rise 0.118] \
+            [list $c 0 0] [enabled fall 0.041] [list $d 0 0] [enabled fall 0.043] \
+            [list $a 0 1] [enabled rise 0.130] [list $b 0 1] [enabled rise 0.131] \
+            [list $c 0 1] [enabled fall 0.052] [list $d 0 1] [enabled fall 0.050]]
+        lassign [::tundra::char::three_state_edges $enable_arc] edges
+        set tables [::tundra::char::arc_tables $enable_arc $grid $results {delay slew energy} $edges]
+        lappend picks [dict get $tables rise delay] [dict get $tables rise state] [dict get $tables fall delay] [dict get $tables fall state]
+    }
+    set picks
+} -result {{{0.120 0.131}} {{0 1}} {{0.043 0.052}} {{3 2}} {{0.120 0.131}} {{1 0}} {{0.043 0.052}} {{2 3}}}
+
+test char-4.6 {a state that lacks the edge it should give fails} -body {
+    set results [dict create {0 0 0} [enabled rise 0.12] {1 0 0} [enabled fall 0.118] {2 0 0} [enabled fall 0.041] {3 0 0} [enabled fall 0.043] \
+        {0 0 1} [enabled rise 0.13] {1 0 1} [enabled rise 0.131] {2 0 1} [enabled fall 0.052] {3 0 1} [enabled fall 0.05]]
+    lassign [::tundra::char::three_state_edges $enable_arc] edges
+    ::tundra::char::arc_tables $enable_arc $grid $results {delay slew energy} $edges
+} -returnCodes error -result {arc EN to Y: state 1 gives no rise edge at slew 0, load 0}
+
+test char-4.7 {an arc none of whose states gives a rise fails} -body {
+    ::tundra::char::arc_tables $enable_arc $grid {} delay {fall fall fall fall}
+} -returnCodes error -result {arc EN to Y: no state gives a rise edge}
+
+test char-4.8 {disable tables: 0 to Z is the rise, 1 to Z the fall, the slower state at each slew, repeated over the loads} -body {
+    set picks {}
+    foreach order {{0 1 2 3} {1 0 3 2}} {
+        lassign $order a b c d
+        set results [dict create \
+            [list $a 0] {fall {delay 0.090}} [list $b 0] {fall {delay 0.095}} \
+            [list $c 0] {rise {delay 0.004}} [list $d 0] {rise {delay 0.003}}]
+        set tables [::tundra::char::disable_tables $enable_arc $grid $results]
+        lappend picks [dict get $tables rise delay] [dict get $tables rise state] [dict get $tables fall delay] [dict get $tables fall state]
+    }
+    set picks
+} -result {{{0.004 0.004}} {{2 2}} {{0.095 0.095}} {{1 1}} {{0.004 0.004}} {{3 3}} {{0.095 0.095}} {{0 0}}}
+
+test char-4.9 {a disable table with a state missing fails} -body {
+    ::tundra::char::disable_tables $enable_arc $grid {{0 0} {fall {delay 0.09}} {1 0} {fall {delay 0.095}} {2 0} {rise {delay 0.004}}}
+} -returnCodes error -result {arc EN to Y: no result for state 3 at slew 0, load 0}
+
+test char-4.10 {disable energy is the greatest over the states at the nominal load, in both orders, on the pin's falling edge} -setup {
+    set saved $::tundra::char::nominal
+    set ::tundra::char::nominal {slew 0 load 1}
+} -body {
+    set energies {}
+    foreach order {{0 1 2 3} {3 2 1 0}} {
+        lassign $order a b c d
+        set results [dict create \
+            [list $a 0 1] [enabled rise 0.12 0.0031] [list $b 0 1] [enabled rise 0.12 0.0029] \
+            [list $c 0 1] [enabled fall 0.04 0.0025] [list $d 0 1] [enabled fall 0.04 0.0027] \
+            [list $a 0 0] [enabled rise 0.12 0.0090]]
+        lappend energies [::tundra::char::disable_energy $enable_arc $grid $results]
+    }
+    set energies
+} -cleanup {
+    set ::tundra::char::nominal $saved
+} -result {{fall 0.0031} {fall 0.0031}}
+
+test char-4.11 {a point without its disable energy fails} -setup {
+    set saved $::tundra::char::nominal
+    set ::tundra::char::nominal {slew 0 load 1}
+} -body {
+    ::tundra::char::disable_energy $enable_arc $grid [dict create {0 0 1} [enabled rise 0.12] {1 0 1} {rise {delay 0.12}}]
+} -cleanup {
+    set ::tundra::char::nominal $saved
+} -returnCodes error -result {arc EN to Y: no disable energy for state 1 at slew 0}
 
 test char-5.1 {leakage is the power that every source delivers} -body {
     set lines {{ngspice 57 -> print i(vvdd) i(va)} {i(vvdd) = -8.49290e-11} {i(va) = -1.2e-11}}

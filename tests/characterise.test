@@ -171,4 +171,113 @@ test characterise-2.4 {a pool of no workers is refused} -body {
     exec [info nameofexecutable] [file join $root tundra characterise.tcl] --workers 0 [file join $root cells tdcdly_x1.tcl]
 } -returnCodes error -result {characterise: --workers must be a whole number of at least 1, not '0'}
 
+# The tri-state inverter of tests/cases/characterise/tristate stands in for
+# dcotrim_b3_x1 until the layout gives its extracted netlist: A to Y while EN
+# is high, and EN's enable and disable.
+set tristate [file join $cases tristate tsinv_x1.spice]
+set tristate_cell {name tsinv_x1 drive x1}
+set tristate_topology {
+    ports {{A input} {EN input} {Y output} {VDD power} {VSS ground}}
+    timing {outputs {Y {function !A three_state !EN}} arcs {{from A to Y} {from EN to Y}}}
+}
+
+# the jobs of the tri-state inverter at the typical corner, each cut down to
+# the points that `keep` accepts
+proc tristate_jobs {netlist keep} {
+    set corner [::tundra::corners::find [::tundra::corners::read $::limits] typ_1p20V_25C]
+    set description [::tundra::char::description $::tristate_cell $::tristate_topology]
+    set jobs [dict create]
+    foreach job [::tundra::char::jobs $description $corner [::tundra::corners::header $corner $::models] $netlist [::tundra::char::grid x1]] {
+        set type [dict get $job type]
+        set kept {}
+        foreach point [dict get $job points] {
+            if {[apply $keep $type $point]} {
+                lappend kept $point
+            }
+        }
+        dict set job points $kept
+        dict set jobs $type $job
+    }
+    return $jobs
+}
+
+# runs a second-simulation deck and returns what its measures printed
+proc second_sim {folder name netlist names} {
+    set corner [::tundra::corners::find [::tundra::corners::read $::limits] typ_1p20V_25C]
+    set deck [string map [list HEADER [::tundra::corners::header $corner $::models] NETLIST $netlist] [slurp [file join $::cases $name]]]
+    ::tundra::write_file [file join $folder $name] $deck
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name 2>@1} output]
+    cd $here
+    set measured {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
+            dict set measured $key $value
+        }
+    }
+    foreach key $names {
+        if {![dict exists $measured $key]} {
+            error "$name: ngspice printed no $key (exit $status)"
+        }
+    }
+    return $measured
+}
+
+# The enable rise takes about three times the enable fall and the 1 to Z
+# release about twenty times the 0 to Z one here, so 1 % catches a swapped
+# edge or a factor of 2. The figures are the state A = 0 at 40 ps and 3 fF.
+test characterise-3.1 {an enable delay and slew, a disable delay, the disable energy and Y's capacitance agree with ngspice's own measures} -setup {
+    set folder [run_folder second_tristate]
+} -body {
+    set jobs [tristate_jobs $tristate {{type point} {
+        if {$type in {enable disable}} {
+            expr {[dict get $point state] == 0 && [dict get $point slew] == 1 && (![dict exists $point load] || [dict get $point load] == 1)}
+        } else {
+            expr {$type eq "capacitance" && [dict get $point state] eq {A 0 EN 0}}
+        }
+    }}]
+    foreach type {enable disable capacitance} {
+        dict set ours $type [dict get [::tundra::char::run_job $folder [dict get $jobs $type]] results]
+    }
+    set enable [dict get $ours enable {0 1 1}]
+    set disable [dict get $ours disable {0 1}]
+    set output [dict get $ours capacitance !A&!EN]
+
+    set vdd 1.2
+    set theirs [second_sim $folder second_sim_enable.sp $tristate {start_level enable_delay enable_slew disable_charge disable_begin disable_end}]
+    dict with theirs {
+        set disable_energy [expr {(-$vdd * $disable_charge - 0.5 * $vdd * (-$disable_begin - $disable_end) * 1.32e-9) * 1e12}]
+    }
+    set released [second_sim $folder second_sim_disable.sp $tristate {enabled half released}]
+    set charges [second_sim $folder second_sim_output.sp $tristate {rise_charge fall_charge}]
+    list [expr {abs([dict get $theirs start_level]) < 0.012}] \
+        [within [dict get $enable rise delay] [expr {[dict get $theirs enable_delay] * 1e9}] 0.01] \
+        [within [dict get $enable rise slew] [expr {[dict get $theirs enable_slew] * 1e9}] 0.03] \
+        [within [dict get $enable disable_energy] $disable_energy 0.03] \
+        [within [dict get $disable fall delay] [expr {([dict get $released released] - [dict get $released half]) * 1e9}] 0.01] \
+        [within [dict get $output capacitance_rise] [expr {-[dict get $charges rise_charge] / $vdd * 1e12}] 0.03] \
+        [within [dict get $output capacitance_fall] [expr {[dict get $charges fall_charge] / $vdd * 1e12}] 0.03]
+} -cleanup {
+    removeDirectory second_tristate
+} -result {1 1 1 1 1 1 1}
+
+test characterise-3.2 {the A arc of the tri-state inverter simulates EN high only} -body {
+    set jobs [tristate_jobs $tristate {{type point} {return 1}}]
+    set arc [dict get $jobs arc arc]
+    list [dict get $arc states] [lsort -unique [lmap point [dict get $jobs arc points] {dict get $point state}]] \
+        [string match "*ven en 0 {level_en*vdd}*" [dict get $jobs arc deck]]
+} -result {{{side {EN 1} low 1 high 0}} 0 1}
+
+test characterise-3.3 {a driver that never lets go fails its disable job and names the point} -setup {
+    set folder [run_folder stuck_job]
+} -body {
+    set jobs [tristate_jobs [file join $cases stuck tsinv_x1.spice] {{type point} {
+        expr {$type eq "disable" && [dict get $point state] == 0 && [dict get $point slew] == 0}
+    }}]
+    ::tundra::char::run_job $folder [dict get $jobs disable]
+} -cleanup {
+    removeDirectory stuck_job
+} -returnCodes error -match glob -result {tsinv_x1_typ_1p20V_25C_arc2_disable at state 0, slew 0: y is still driven with * A when its window ends}
+
 cleanupTests

@@ -143,4 +143,167 @@ test measure-5.3 {an output that has not settled when its window ends fails} -se
     set ::tundra::char::start $saved
 } -returnCodes error -match glob -result {v(y) is at*not within 1 % of vdd*}
 
+test measure-6.1 {extremes take the points inside and both interpolated ends} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    # Y rises 1.3 to 1.4 ns and falls 2.2 to 2.5 ns: 0.6 V at 1.3 ns, 0.6 V at 2.35 ns
+    list [::tundra::measure::extremes [dict get $wave time] [dict get $wave v(y)] 1.3e-9 2.35e-9] \
+        [catch {::tundra::measure::extremes [dict get $wave time] [dict get $wave v(y)] 2e-9 1e-9} message] $message
+} -result {{0.6 1.2} 1 {extremes from 2e-9 to 1e-9 run backwards}}
+
+# enable.wave, at vdd 1.2 V: EN rises from 1.0 to 1.1 ns and Y, held at 0
+# before, rises from 1.2 to 1.4 ns. EN falls from 2.0 to 2.1 ns and Y, now
+# disabled, is kicked to 1.25 V. The supply draws 10 uA throughout, plus
+# triangles of 1 mA over 0.2 ns and 0.2 mA over 0.2 ns. EN's source gives
+# 24 uA over 0.2 ns on the rise and takes 12 uA over 0.2 ns on the fall.
+set enable_names {v(en) v(y) i(vvdd) i(ven)}
+set enable_arc {from EN to Y}
+set high_state {side {A 0} enable 1 value 1}
+
+test measure-7.1 {an enable point's figures against the hand calculation} -setup {
+    set saved $::tundra::char::enable_start
+    set ::tundra::char::enable_start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases enable.wave] $enable_names]
+    set point [::tundra::char::measure_enable $wave $enable_arc $high_state {window 1e-9 load 1e-14} 1.2]
+    # delay 1.30 - 1.05 ns, slew 1.36 - 1.24 ns; enable energy 1.2 V x 0.1 pC
+    # less 10 fF x 1.44 V2, disable energy 1.2 V x 0.02 pC; EN takes 2.4 fC
+    # rising and gives back 1.2 fC falling over 1.2 V
+    list [dict keys $point] [near [dict get $point rise delay] 0.25] [near [dict get $point rise slew] 0.12] \
+        [near [dict get $point rise energy] [expr {0.12 - 0.0144}] 1e-6] [near [dict get $point disable_energy] 0.024 1e-6] \
+        [near [dict get $point capacitance_rise] 0.002 1e-6] [near [dict get $point capacitance_fall] 0.001 1e-6]
+} -cleanup {
+    set ::tundra::char::enable_start $saved
+} -result {{rise capacitance_rise disable_energy capacitance_fall} 1 1 1 1 1 1}
+
+test measure-7.2 {an enable point of one edge leaves the disable edge out} -setup {
+    set saved $::tundra::char::enable_start
+    set ::tundra::char::enable_start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases enable.wave] $enable_names]
+    dict keys [::tundra::char::measure_enable $wave $enable_arc $high_state {window 1e-9 load 1e-14} 1.2 1]
+} -cleanup {
+    set ::tundra::char::enable_start $saved
+} -result {rise capacitance_rise}
+
+test measure-7.3 {an enable that should drive low fails on this waveform, because Y does not start at the other rail} -setup {
+    set saved $::tundra::char::enable_start
+    set ::tundra::char::enable_start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases enable.wave] $enable_names]
+    ::tundra::char::measure_enable $wave $enable_arc {side {A 1} enable 1 value 0} {window 1e-9 load 1e-14} 1.2
+} -cleanup {
+    set ::tundra::char::enable_start $saved
+} -returnCodes error -result {v(y) is at 0 V at 1e-09 s, not within 1 % of vdd of 1.2 V}
+
+test measure-7.4 {an enable on the falling edge of its pin fails, because the pin falls only in the next window} -setup {
+    set saved $::tundra::char::enable_start
+    set ::tundra::char::enable_start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases enable.wave] $enable_names]
+    ::tundra::char::measure_enable $wave $enable_arc {side {A 0} enable 0 value 1} {window 1e-9 load 1e-14} 1.2
+} -cleanup {
+    set ::tundra::char::enable_start $saved
+} -returnCodes error -result {en crosses half vdd after its window ends}
+
+test measure-7.5 {a disabled output that is kicked past half vdd fails} -setup {
+    set saved $::tundra::char::enable_start
+    set ::tundra::char::enable_start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases enable_kicked.wave] $enable_names]
+    ::tundra::char::measure_enable $wave $enable_arc $high_state {window 1e-9 load 1e-14} 1.2
+} -cleanup {
+    set ::tundra::char::enable_start $saved
+} -returnCodes error -result {y crosses half vdd while it is disabled}
+
+test measure-7.6 {an enable whose output crosses half vdd after its window fails} -setup {
+    set saved $::tundra::char::enable_start
+    set ::tundra::char::enable_start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases enable.wave] $enable_names]
+    ::tundra::char::measure_enable $wave $enable_arc $high_state {window 0.25e-9 load 1e-14} 1.2
+} -cleanup {
+    set ::tundra::char::enable_start $saved
+} -returnCodes error -result {y crosses half vdd after its window ends}
+
+# disable.wave: EN falls from 1.0 to 1.1 ns, through half vdd at 1.05 ns.
+# The driver gives 100 uA into the clamp until 1.05 ns, then straight down
+# to 5 uA at 1.25 ns, where it stays.
+set disable_names {v(en) i(vclamp_y)}
+
+test measure-8.1 {a disable delay runs to 10 % of the enabled current, by hand} -setup {
+    set saved $::tundra::char::start
+    set ::tundra::char::start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases disable.wave] $disable_names]
+    set point [::tundra::char::measure_disable $wave $enable_arc $high_state {window 1e-9} 1.2]
+    # 10 uA is 0.9 / 0.95 of the way down the line from 1.05 to 1.25 ns
+    list [dict keys $point] [near [dict get $point fall delay] [expr {0.9 / 0.95 * 0.2}] 1e-6]
+} -cleanup {
+    set ::tundra::char::start $saved
+} -result {fall 1}
+
+test measure-8.2 {a driver that should pull low fails on a current that pushes high} -setup {
+    set saved $::tundra::char::start
+    set ::tundra::char::start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases disable.wave] $disable_names]
+    ::tundra::char::measure_disable $wave $enable_arc {side {A 1} enable 1 value 0} {window 1e-9} 1.2
+} -cleanup {
+    set ::tundra::char::start $saved
+} -returnCodes error -result {y, driven low, gives 0.0001 A into half vdd, which is no driver}
+
+test measure-8.3 {a driver just above the least current is taken, one just below is not} -setup {
+    set saved [list $::tundra::char::start $::tundra::char::least_drive]
+    set ::tundra::char::start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases disable.wave] $disable_names]
+    set ::tundra::char::least_drive 0.99e-4
+    set taken [dict exists [::tundra::char::measure_disable $wave $enable_arc $high_state {window 1e-9} 1.2] fall]
+    set ::tundra::char::least_drive 1.01e-4
+    list $taken [catch {::tundra::char::measure_disable $wave $enable_arc $high_state {window 1e-9} 1.2}]
+} -cleanup {
+    lassign $saved ::tundra::char::start ::tundra::char::least_drive
+} -result {1 1}
+
+test measure-8.4 {a driver left at 5 % is released at a 5.1 % share, and still driven at 4.9 %} -setup {
+    set saved [list $::tundra::char::start $::tundra::char::release_share]
+    set ::tundra::char::start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases disable.wave] $disable_names]
+    set ::tundra::char::release_share 0.051
+    set released [dict exists [::tundra::char::measure_disable $wave $enable_arc $high_state {window 1e-9} 1.2] fall]
+    set ::tundra::char::release_share 0.049
+    list $released [catch {::tundra::char::measure_disable $wave $enable_arc $high_state {window 1e-9} 1.2} message] $message
+} -cleanup {
+    lassign $saved ::tundra::char::start ::tundra::char::release_share
+} -result {1 1 {y is still driven with 5e-06 A when its window ends}}
+
+test measure-8.5 {a driver still on when its window ends fails} -setup {
+    set saved $::tundra::char::start
+    set ::tundra::char::start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases disable.wave] $disable_names]
+    # the window ends at 1.2 ns, before the current reaches 10 uA
+    ::tundra::char::measure_disable $wave $enable_arc $high_state {window 0.2e-9} 1.2
+} -cleanup {
+    set ::tundra::char::start $saved
+} -returnCodes error -match glob -result {y is still driven with 2.875e-05 A when its window ends}
+
+test measure-8.6 {a disable waveform without the clamp's current fails} -body {
+    ::tundra::measure::read_wrdata [file join $cases disable.wave] {v(en) i(vvdd)}
+} -returnCodes error -match glob -result {*column 'i(vclamp_y)' where 'i(vvdd)' was asked for}
+
+# capacitance.wave: Y's own source drives it up from 1.0 to 1.1 ns and down
+# from 2.0 to 2.1 ns, giving 1.8 fC and taking back 1.56 fC
+test measure-9.1 {a pin's capacitance is charge over swing in each window, by hand} -setup {
+    set saved $::tundra::char::start
+    set ::tundra::char::start 1e-9
+} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases capacitance.wave] {v(y) i(vy)}]
+    set point [::tundra::char::measure_capacitance $wave Y {window 1e-9} 1.2]
+    list [near [dict get $point capacitance_rise] 0.0015 1e-6] [near [dict get $point capacitance_fall] 0.0013 1e-6]
+} -cleanup {
+    set ::tundra::char::start $saved
+} -result {1 1}
+
 cleanupTests

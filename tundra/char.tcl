@@ -15,6 +15,21 @@ namespace eval ::tundra::char {
     variable start 1e-10
     variable options "klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16"
     variable max_step 1e-11
+    # Before an enable edge the floating output is pulled to the other rail
+    # through this conductance (S) and let go 40 ps before the edge. Nodes
+    # that off devices isolate relax for nanoseconds after the output moves,
+    # and the enable delay grows by about 3 % between a pull just before the
+    # edge and a pull at the operating point. signoff's arcs check pulls for
+    # 1.5 ns or more from the floating level; we pull for enable_start (s),
+    # because a longer pull costs a quarter of a transient and moved the
+    # delay by less than 1 % in trials on dcotrim_b3_x1.
+    variable hold 1e-2
+    variable enable_start 5e-10
+    # a three-state driver has let go once its current into a mid-rail output
+    # has fallen to this share of its enabled current
+    variable release_share 0.1
+    # an enabled driver gives at least this current (A) into a mid-rail output
+    variable least_drive 1e-6
 }
 
 proc ::tundra::char::fail {message} {
@@ -70,12 +85,16 @@ proc ::tundra::char::assignments {pins} {
 }
 
 # The side states under which `from` moves `to`, each with the output before
-# and after a rising edge on `from`
-proc ::tundra::char::states {inputs function from {when {}}} {
+# and after a rising edge on `from`. States in which a three-state output is
+# disabled are left out.
+proc ::tundra::char::states {inputs function from {when {}} {disabled {}}} {
     set sides [lsearch -all -inline -not -exact $inputs $from]
     set states {}
     foreach side [assignments $sides] {
         if {$when ne "" && ![evaluate $when $side]} {
+            continue
+        }
+        if {$disabled ne "" && ([evaluate $disabled [dict replace $side $from 0]] || [evaluate $disabled [dict replace $side $from 1]])} {
             continue
         }
         set low [evaluate $function [dict replace $side $from 0]]
@@ -85,7 +104,42 @@ proc ::tundra::char::states {inputs function from {when {}}} {
         }
     }
     if {![llength $states]} {
-        fail "$from never moves the output of '$function'[expr {$when eq {} ? {} : " when $when"}]"
+        fail "$from never moves the output of '$function'[expr {$when eq {} ? {} : " when $when"}][expr {$disabled eq {} ? {} : " while it is enabled"}]"
+    }
+    return $states
+}
+
+# Whether `from` turns a three-state output on and off in some side state
+proc ::tundra::char::enables {inputs three_state from} {
+    set sides [lsearch -all -inline -not -exact $inputs $from]
+    foreach side [assignments $sides] {
+        if {[evaluate $three_state [dict replace $side $from 0]] != [evaluate $three_state [dict replace $side $from 1]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The side states under which `from` enables and disables a three-state
+# output, each with the level of `from` that enables it and the output's
+# value once it is enabled
+proc ::tundra::char::three_state_states {inputs function three_state from {when {}}} {
+    set sides [lsearch -all -inline -not -exact $inputs $from]
+    set states {}
+    foreach side [assignments $sides] {
+        if {$when ne "" && ![evaluate $when $side]} {
+            continue
+        }
+        set low [evaluate $three_state [dict replace $side $from 0]]
+        set high [evaluate $three_state [dict replace $side $from 1]]
+        if {$low == $high} {
+            continue
+        }
+        set enable [expr {$low ? 1 : 0}]
+        lappend states [dict create side $side enable $enable value [evaluate $function [dict replace $side $from $enable]]]
+    }
+    if {![llength $states]} {
+        fail "$from never enables the output of '$function'[expr {$when eq {} ? {} : " when $when"}]"
     }
     return $states
 }
@@ -109,8 +163,21 @@ proc ::tundra::char::sense {states} {
     return non_unate
 }
 
+# Senses of the enable and the disable arc: an enable on the rising edge of
+# its pin is positive unate, and the disable on the falling edge is negative
+proc ::tundra::char::three_state_senses {states} {
+    set levels [lsort -unique [lmap state $states {dict get $state enable}]]
+    if {[llength $levels] > 1} {
+        return {non_unate non_unate}
+    }
+    if {$levels} {
+        return {positive_unate negative_unate}
+    }
+    return {negative_unate positive_unate}
+}
+
 # Timing description of a cell from its kind: inputs, outputs with their
-# functions, and the arcs
+# functions and three-state conditions, and the arcs
 proc ::tundra::char::description {cell topology} {
     set name [dict get $cell name]
     if {![dict exists $topology timing]} {
@@ -131,14 +198,29 @@ proc ::tundra::char::description {cell topology} {
             fail "$name: the characteriser does not handle '$key' yet"
         }
     }
+    set three_states [dict create]
     dict for {pin output} [dict get $timing outputs] {
         if {$pin ni $outputs} {
             fail "$name: $pin has a function but is not an output port"
         }
         foreach key [dict keys $output] {
-            if {$key ne "function"} {
+            if {$key ni {function three_state}} {
                 fail "$name: output $pin: the characteriser does not handle '$key' yet"
             }
+        }
+        if {[dict exists $output three_state]} {
+            set three_state [dict get $output three_state]
+            set levels {}
+            foreach state [assignments $inputs] {
+                if {[catch {evaluate $three_state $state} level]} {
+                    fail "$name: output $pin: three_state: $level"
+                }
+                lappend levels $level
+            }
+            if {[llength [lsort -unique $levels]] < 2} {
+                fail "$name: output $pin: three_state '$three_state' is [lindex $levels 0] in every input state"
+            }
+            dict set three_states $pin $three_state
         }
     }
     foreach pin $outputs {
@@ -146,6 +228,8 @@ proc ::tundra::char::description {cell topology} {
             fail "$name: output $pin has no function"
         }
     }
+
+    # an arc from a pin that turns its output on and off is a three-state arc
     set arcs {}
     foreach arc [dict get $timing arcs] {
         set from [dict get $arc from]
@@ -157,14 +241,27 @@ proc ::tundra::char::description {cell topology} {
             fail "$name: arc to $to, which is not an output port"
         }
         set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
-        set states [states $inputs [dict get $timing outputs $to function] $from $when]
-        lappend arcs [dict create from $from to $to when $when states $states sense [sense $states]]
+        set function [dict get $timing outputs $to function]
+        set three_state [expr {[dict exists $three_states $to] ? [dict get $three_states $to] : ""}]
+        if {$three_state ne "" && [enables $inputs $three_state $from]} {
+            if {![catch {states $inputs $function $from $when $three_state}]} {
+                fail "$name: $from both enables $to and moves it while it is enabled, which the characteriser does not handle"
+            }
+            set states [three_state_states $inputs $function $three_state $from $when]
+            lassign [three_state_senses $states] enable disable
+            lappend arcs [dict create from $from to $to when $when type three_state states $states \
+                sense $enable disable_sense $disable]
+        } else {
+            set states [states $inputs $function $from $when $three_state]
+            lappend arcs [dict create from $from to $to when $when type combinational states $states sense [sense $states]]
+        }
     }
     if {![llength $arcs]} {
         fail "$name: no arcs"
     }
     return [dict create name $name drive [dict get $cell drive] inputs $inputs outputs $outputs \
-        functions [dict map {pin output} [dict get $timing outputs] {dict get $output function}] arcs $arcs]
+        functions [dict map {pin output} [dict get $timing outputs] {dict get $output function}] \
+        three_states $three_states arcs $arcs]
 }
 
 proc ::tundra::char::grid {drive} {
@@ -185,15 +282,41 @@ proc ::tundra::char::subckt_ports {netlist name} {
     fail "$netlist: no .subckt $name"
 }
 
-# Deck of one job. Every number that changes from point to point is a
-# parameter, so the session steps through its grid with alterparam.
-proc ::tundra::char::deck {description corner header netlist {moving {}}} {
-    variable options
+# Time at which the moving pin's first edge starts, by deck mode or job type
+proc ::tundra::char::start_of {mode} {
     variable start
+    variable enable_start
+    return [expr {$mode eq "enable" ? $enable_start : $start}]
+}
+
+# Deck of one job. Every number that changes from point to point is a
+# parameter, so the session steps through its grid with alterparam. The
+# moving pin rises first and then falls, except in the three-state modes:
+#   enable   the moving input starts at level `rest`, and `output` floats at
+#            the operating point and is then held at rail `rail` until
+#            shortly before the first edge
+#   disable  the moving input starts at level `rest`, and `output` is clamped
+#            at half vdd by a source whose current is the driver's
+#   output   the moving pin is an output, driven by the source
+proc ::tundra::char::deck {description corner header netlist {moving {}} {mode plain} {output {}}} {
+    variable options
+    variable hold
+    if {$mode ni {plain enable disable output}} {
+        fail "deck mode $mode is not known"
+    }
+    if {$mode in {enable disable} && $output ni [dict get $description outputs]} {
+        fail "a $mode deck needs an output, not '$output'"
+    }
+    if {$mode eq "output" && $moving ni [dict get $description outputs]} {
+        fail "an output deck moves an output, not '$moving'"
+    }
     set name [dict get $description name]
     set ports [subckt_ports $netlist $name]
     set lines [list "* tundra characterisation of $name at [dict get $corner name]" $header]
-    lappend lines ".param load=1e-15 ramp=1e-10 window=1e-9 start=$start"
+    lappend lines ".param load=1e-15 ramp=1e-10 window=1e-9 start=[start_of $mode]"
+    if {$mode in {enable disable}} {
+        lappend lines ".param rest=0 rail=0"
+    }
     foreach pin [dict get $description inputs] {
         lappend lines ".param level_[string tolower $pin]=0"
     }
@@ -204,16 +327,35 @@ proc ::tundra::char::deck {description corner header netlist {moving {}}} {
         lappend nodes [string tolower $port]
     }
     lappend lines "xdut $nodes $name" "vvdd vdd 0 {vdd}" "vvss vss 0 0"
+    set swing "pwl(0 0 {start} 0 {start+ramp} {vdd} {start+window} {vdd} {start+window+ramp} 0)"
     foreach pin [dict get $description inputs] {
         set node [string tolower $pin]
-        if {$pin eq $moving} {
-            lappend lines "v$node $node 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {start+window} {vdd} {start+window+ramp} 0)"
-        } else {
+        if {$pin ne $moving} {
             lappend lines "v$node $node 0 {level_$node*vdd}"
+        } elseif {$mode in {enable disable}} {
+            lappend lines "v$node $node 0 pwl(0 {rest*vdd} {start} {rest*vdd} {start+ramp} {(1-rest)*vdd} {start+window} {(1-rest)*vdd} {start+window+ramp} {rest*vdd})"
+        } else {
+            lappend lines "v$node $node 0 $swing"
         }
     }
     foreach pin [dict get $description outputs] {
         set node [string tolower $pin]
+        if {$pin eq $output && $mode eq "disable"} {
+            lappend lines "vclamp_$node $node 0 {0.5*vdd}"
+            continue
+        }
+        if {$pin eq $moving && $mode eq "output"} {
+            lappend lines "v$node $node 0 $swing"
+            continue
+        }
+        if {$pin eq $output && $mode eq "enable"} {
+            # The hold is a conductance that is zero at the operating point,
+            # where the disabled output floats, and again 40 ps before the
+            # edge, so it neither loads the edge nor leaves a source on the node.
+            lappend lines "vhold_$node hold_$node 0 pwl(0 0 1e-11 0 2e-11 $hold {start-6e-11} $hold {start-4e-11} 0)" \
+                "vrail_$node rail_$node 0 {rail*vdd}" \
+                "bhold_$node $node 0 i=v(hold_$node)*(v($node)-v(rail_$node))"
+        }
         lappend lines "cload_$node $node 0 {load}"
     }
     lappend lines ".option $options" ".end"
@@ -249,6 +391,82 @@ proc ::tundra::char::arc_points {arc grid} {
     return $points
 }
 
+# Points of a three-state arc's enable job: those of arc_points, each with
+# the levels of its side pins, the level of the enable pin before its first
+# edge, and the rail that the output is held at before it is enabled. Only
+# the points at the nominal load simulate the disable edge too, because its
+# energy is taken there alone.
+proc ::tundra::char::enable_points {arc grid} {
+    variable nominal
+    set points {}
+    foreach point [arc_points $arc $grid] {
+        set state [lindex [dict get $arc states] [dict get $point state]]
+        set params [dict get $point params]
+        dict for {pin value} [dict get $state side] {
+            dict set params level_[string tolower $pin] $value
+        }
+        dict set params rest [expr {1 - [dict get $state enable]}]
+        dict set params rail [expr {1 - [dict get $state value]}]
+        dict set point params $params
+        dict set point edges [expr {[dict get $point load] == [dict get $nominal load] ? 2 : 1}]
+        lappend points $point
+    }
+    return $points
+}
+
+# Points of a three-state arc's disable job: every state at every slew. The
+# output is clamped, so the load plays no part.
+proc ::tundra::char::disable_points {arc grid} {
+    variable thresholds
+    lassign $thresholds middle low high
+    set points {}
+    set state_index 0
+    foreach state [dict get $arc states] {
+        set slew_index 0
+        foreach slew [dict get $grid slews] {
+            set ramp [expr {$slew * 1e-9 / ($high - $low)}]
+            set params [dict create ramp $ramp window [window $ramp 0.0] rest [dict get $state enable]]
+            dict for {pin value} [dict get $state side] {
+                dict set params level_[string tolower $pin] $value
+            }
+            lappend points [dict create state $state_index slew $slew_index params $params]
+            incr slew_index
+        }
+        incr state_index
+    }
+    return $points
+}
+
+# Points of a capacitance job at the nominal slew and load: the pin moves in
+# every state of the other inputs, and an output only in those that disable it
+proc ::tundra::char::capacitance_points {description pin grid} {
+    variable nominal
+    variable thresholds
+    lassign $thresholds middle low high
+    set inputs [dict get $description inputs]
+    set output [expr {$pin in [dict get $description outputs]}]
+    if {$output && ![dict exists $description three_states $pin]} {
+        fail "$pin is an output that is never disabled, so its capacitance cannot be measured"
+    }
+    if {!$output && $pin ni $inputs} {
+        fail "$pin is not a pin of [dict get $description name]"
+    }
+    set ramp [expr {[lindex [dict get $grid slews] [dict get $nominal slew]] * 1e-9 / ($high - $low)}]
+    set load [expr {[lindex [dict get $grid loads] [dict get $nominal load]] * 1e-12}]
+    set points {}
+    foreach side [assignments [lsearch -all -inline -not -exact $inputs $pin]] {
+        if {$output && ![evaluate [dict get $description three_states $pin] $side]} {
+            continue
+        }
+        set params [dict create ramp $ramp load $load window [window $ramp $load]]
+        dict for {other value} $side {
+            dict set params level_[string tolower $other] $value
+        }
+        lappend points [dict create state $side params $params]
+    }
+    return $points
+}
+
 # Measurements of one arc point from its waveform. Energies are in pJ and
 # capacitances in pF, delays and slews in ns.
 proc ::tundra::char::measure_arc {wave arc state params vdd} {
@@ -271,15 +489,15 @@ proc ::tundra::char::measure_arc {wave arc state params vdd} {
         set after [expr {$input_direction eq "rise" ? [dict get $state high] : [dict get $state low]}]
         set output_direction [expr {$after ? "rise" : "fall"}]
         set measured [::tundra::measure::edge $wave $input $output $input_direction $output_direction $vdd $begin $thresholds]
+        if {[dict get $measured input_at] > $finish} {
+            fail "$from crosses half vdd after its window ends"
+        }
         if {[dict get $measured output_at] > $finish} {
             fail "$to crosses half vdd after its window ends"
         }
         ::tundra::measure::settled $wave $output [expr {$after ? $vdd : 0.0}] $vdd $finish $settle_share
 
-        set drawn [expr {-$vdd * [::tundra::measure::integral $times $supply $begin $finish]}]
-        set leak_before [expr {-$vdd * [::tundra::measure::value_at $times $supply $begin]}]
-        set leak_after [expr {-$vdd * [::tundra::measure::value_at $times $supply $finish]}]
-        set energy [expr {$drawn - 0.5 * ($leak_before + $leak_after) * $window}]
+        set energy [drawn $times $supply $begin $finish $vdd]
         if {$output_direction eq "rise"} {
             set energy [expr {$energy - $load * $vdd * $vdd}]
         }
@@ -295,35 +513,166 @@ proc ::tundra::char::measure_arc {wave arc state params vdd} {
     return $result
 }
 
+# What vdd gives from t0 to t1 less the leakage, taken as the mean of the
+# supply currents at both ends, in J
+proc ::tundra::char::drawn {times supply t0 t1 vdd} {
+    set drawn [expr {-$vdd * [::tundra::measure::integral $times $supply $t0 $t1]}]
+    set leak_before [expr {-$vdd * [::tundra::measure::value_at $times $supply $t0]}]
+    set leak_after [expr {-$vdd * [::tundra::measure::value_at $times $supply $t1]}]
+    return [expr {$drawn - 0.5 * ($leak_before + $leak_after) * ($t1 - $t0)}]
+}
+
+# Measurements of one point of an enable job. The first edge enables the
+# output, which leaves the other rail for its value. The second, if `edges`
+# is 2, disables it and gives only its energy and the input's charge, because
+# the output floats at its value.
+proc ::tundra::char::measure_enable {wave arc state params vdd {edges 2}} {
+    variable thresholds
+    variable settle_share
+    set start [start_of enable]
+    set from [string tolower [dict get $arc from]]
+    set to [string tolower [dict get $arc to]]
+    set window [dict get $params window]
+    set load [dict get $params load]
+    set times [dict get $wave time]
+    set supply [dict get $wave i(vvdd)]
+    set source [dict get $wave i(v$from)]
+    set value [dict get $state value]
+    set output_direction [expr {$value ? "rise" : "fall"}]
+    set enable_direction [expr {[dict get $state enable] ? "rise" : "fall"}]
+    set disable_direction [expr {[dict get $state enable] ? "fall" : "rise"}]
+
+    # an enabled output starts at the other rail
+    ::tundra::measure::settled $wave v($to) [expr {$value ? 0.0 : $vdd}] $vdd $start $settle_share
+
+    set result [dict create]
+    set windows [list enable $start $enable_direction disable [expr {$start + $window}] $disable_direction]
+    foreach {edge begin input_direction} [lrange $windows 0 [expr {3 * $edges - 1}]] {
+        set finish [expr {$begin + $window}]
+        set energy [drawn $times $supply $begin $finish $vdd]
+        if {$edge eq "enable"} {
+            set measured [::tundra::measure::edge $wave v($from) v($to) $input_direction $output_direction $vdd $begin $thresholds]
+            if {[dict get $measured input_at] > $finish} {
+                fail "$from crosses half vdd after its window ends"
+            }
+            if {[dict get $measured output_at] > $finish} {
+                fail "$to crosses half vdd after its window ends"
+            }
+            ::tundra::measure::settled $wave v($to) [expr {$value ? $vdd : 0.0}] $vdd $finish $settle_share
+            if {$output_direction eq "rise"} {
+                set energy [expr {$energy - $load * $vdd * $vdd}]
+            }
+            dict set result $output_direction [dict create \
+                delay [expr {[dict get $measured delay] * 1e9}] \
+                slew [expr {[dict get $measured slew] * 1e9}] \
+                energy [expr {$energy * 1e12}]]
+        } else {
+            # The disabled output keeps its value, moved only by the enable
+            # pin's coupling, so it must stay on its side of half vdd.
+            lassign [::tundra::measure::extremes $times [dict get $wave v($to)] $begin $finish] lowest highest
+            if {$value ? $lowest < 0.5 * $vdd : $highest > 0.5 * $vdd} {
+                fail "$to crosses half vdd while it is disabled"
+            }
+            dict set result disable_energy [expr {$energy * 1e12}]
+        }
+        set charge [::tundra::measure::integral $times $source $begin $finish]
+        dict set result capacitance_$input_direction [expr {($input_direction eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
+    }
+    return $result
+}
+
+# Measurements of one point of a disable job: the delay from half vdd at the
+# enable pin to the driver's current into the clamped output falling to
+# release_share of its enabled value. A 0 to Z edge is the rise, 1 to Z the fall.
+proc ::tundra::char::measure_disable {wave arc state params vdd} {
+    variable thresholds
+    variable release_share
+    variable least_drive
+    variable start
+    set from [string tolower [dict get $arc from]]
+    set to [string tolower [dict get $arc to]]
+    set finish [expr {$start + [dict get $params window]}]
+    set times [dict get $wave time]
+    set current [dict get $wave i(vclamp_$to)]
+    set value [dict get $state value]
+    set input_direction [expr {[dict get $state enable] ? "fall" : "rise"}]
+
+    set input_at [::tundra::measure::cross $times [dict get $wave v($from)] [expr {[lindex $thresholds 0] * $vdd}] $input_direction $start]
+    if {$input_at > $finish} {
+        fail "$from crosses half vdd after its window ends"
+    }
+
+    # a driver that drives high pushes current into the clamp, one that drives low draws it
+    set enabled [::tundra::measure::value_at $times $current $start]
+    if {($value ? $enabled : -$enabled) < $least_drive} {
+        fail "$to, driven [expr {$value ? "high" : "low"}], gives [format %.4g $enabled] A into half vdd, which is no driver"
+    }
+    set level [expr {$release_share * $enabled}]
+    set left [::tundra::measure::value_at $times $current $finish]
+    if {abs($left) > abs($level)} {
+        fail "$to is still driven with [format %.4g $left] A when its window ends"
+    }
+    set released [::tundra::measure::cross $times $current $level [expr {$value ? "fall" : "rise"}] $start]
+    return [dict create [expr {$value ? "fall" : "rise"}] [dict create delay [expr {($released - $input_at) * 1e9}]]]
+}
+
+# Charge over swing of a pin's own source in both windows, in pF
+proc ::tundra::char::measure_capacitance {wave pin params vdd} {
+    variable start
+    set node [string tolower $pin]
+    set window [dict get $params window]
+    set times [dict get $wave time]
+    set source [dict get $wave i(v$node)]
+    set result [dict create]
+    foreach {begin direction} [list $start rise [expr {$start + $window}] fall] {
+        set charge [::tundra::measure::integral $times $source $begin [expr {$begin + $window}]]
+        dict set result capacitance_$direction [expr {($direction eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
+    }
+    return $result
+}
+
 # Tables of an arc from its points: at each slew and load, the side state
 # with the longest delay of that output edge gives the delay, the slew and
-# the energy of the edge.
-proc ::tundra::char::arc_tables {arc grid results} {
+# the energy of the edge. `edges` lists for each state the output edges it
+# gives; by default every state gives both.
+proc ::tundra::char::arc_tables {arc grid results {figures {delay slew energy}} {edges {}}} {
     set slews [llength [dict get $grid slews]]
     set loads [llength [dict get $grid loads]]
     set states [llength [dict get $arc states]]
+    if {$edges eq ""} {
+        set edges [lrepeat $states {rise fall}]
+    }
     set tables [dict create]
     foreach edge {rise fall} {
-        foreach figure {delay slew energy} {
+        set givers {}
+        for {set s 0} {$s < $states} {incr s} {
+            if {$edge in [lindex $edges $s]} {
+                lappend givers $s
+            }
+        }
+        if {![llength $givers]} {
+            fail "arc [dict get $arc from] to [dict get $arc to]: no state gives a $edge edge"
+        }
+        foreach figure [list {*}$figures state] {
             dict set tables $edge $figure [lrepeat $slews [lrepeat $loads {}]]
         }
-        dict set tables $edge state [lrepeat $slews [lrepeat $loads {}]]
-    }
-    for {set i 0} {$i < $slews} {incr i} {
-        for {set j 0} {$j < $loads} {incr j} {
-            foreach edge {rise fall} {
+        for {set i 0} {$i < $slews} {incr i} {
+            for {set j 0} {$j < $loads} {incr j} {
                 set worst {}
-                for {set s 0} {$s < $states} {incr s} {
+                foreach s $givers {
                     set key [list $s $i $j]
                     if {![dict exists $results $key]} {
                         fail "arc [dict get $arc from] to [dict get $arc to]: no result for state $s at slew $i, load $j"
                     }
-                    set figures [dict get $results $key $edge]
-                    if {$worst eq "" || [dict get $figures delay] > [dict get $worst delay]} {
-                        set worst [dict set figures state $s]
+                    if {![dict exists $results $key $edge]} {
+                        fail "arc [dict get $arc from] to [dict get $arc to]: state $s gives no $edge edge at slew $i, load $j"
+                    }
+                    set point [dict get $results $key $edge]
+                    if {$worst eq "" || [dict get $point delay] > [dict get $worst delay]} {
+                        set worst [dict set point state $s]
                     }
                 }
-                foreach figure {delay slew energy state} {
+                foreach figure [list {*}$figures state] {
                     set row [dict get $tables $edge $figure]
                     lset row $i $j [dict get $worst $figure]
                     dict set tables $edge $figure $row
@@ -332,6 +681,65 @@ proc ::tundra::char::arc_tables {arc grid results} {
         }
     }
     return $tables
+}
+
+# Output edges that each state of a three-state arc gives on enable and on
+# disable: Z to 1 is an enable rise, 0 to Z a disable rise
+proc ::tundra::char::three_state_edges {arc} {
+    set enable {}
+    set disable {}
+    foreach state [dict get $arc states] {
+        lappend enable [expr {[dict get $state value] ? "rise" : "fall"}]
+        lappend disable [expr {[dict get $state value] ? "fall" : "rise"}]
+    }
+    return [list $enable $disable]
+}
+
+# Disable tables from points keyed by state and slew. The delay does not
+# depend on the load, so each row repeats its value at every load.
+proc ::tundra::char::disable_tables {arc grid results} {
+    set single [dict create]
+    dict for {key point} $results {
+        dict set single [list {*}$key 0] $point
+    }
+    lassign [three_state_edges $arc] enable_edges disable_edges
+    set tables [arc_tables $arc [dict create slews [dict get $grid slews] loads {0}] $single delay $disable_edges]
+    set loads [llength [dict get $grid loads]]
+    dict for {edge figures} $tables {
+        dict for {figure rows} $figures {
+            dict set tables $edge $figure [lmap row $rows {lrepeat $loads [lindex $row 0]}]
+        }
+    }
+    return $tables
+}
+
+# Energy of the disable edges at the nominal load, the greatest over the
+# states at each slew, by the direction of the enable pin's edge
+proc ::tundra::char::disable_energy {arc grid results} {
+    variable nominal
+    set slews [llength [dict get $grid slews]]
+    set energies [dict create]
+    set s 0
+    foreach state [dict get $arc states] {
+        set direction [expr {[dict get $state enable] ? "fall" : "rise"}]
+        if {![dict exists $energies $direction]} {
+            dict set energies $direction [lrepeat $slews {}]
+        }
+        set row [dict get $energies $direction]
+        for {set i 0} {$i < $slews} {incr i} {
+            set key [list $s $i [dict get $nominal load]]
+            if {![dict exists $results $key disable_energy]} {
+                fail "arc [dict get $arc from] to [dict get $arc to]: no disable energy for state $s at slew $i"
+            }
+            set energy [dict get $results $key disable_energy]
+            if {[lindex $row $i] eq "" || $energy > [lindex $row $i]} {
+                lset row $i $energy
+            }
+        }
+        dict set energies $direction $row
+        incr s
+    }
+    return $energies
 }
 
 # Input capacitance of an arc's pin at the nominal point, the greatest over
@@ -412,8 +820,11 @@ proc ::tundra::char::state_when {state} {
 # results and the number of analyses
 proc ::tundra::char::run_job {folder job} {
     variable max_step
-    variable start
     set id [dict get $job id]
+    set type [dict get $job type]
+    if {$type ni {arc enable disable capacitance leakage}} {
+        fail "$id: job type $type is not known"
+    }
     set deck [file join $folder $id.sp]
     ::tundra::write_file $deck [dict get $job deck]
     set vdd [dict get $job vdd]
@@ -421,62 +832,65 @@ proc ::tundra::char::run_job {folder job} {
     set results [dict create]
     set runs 0
     set status [catch {
-        switch -- [dict get $job type] {
-            arc {
+        if {$type eq "leakage"} {
+            set results [run_leakage $session $job]
+            set runs [llength [dict get $job points]]
+        } else {
+            if {$type eq "capacitance"} {
+                set pin [string tolower [dict get $job pin]]
+                set vectors [list v($pin) i(v$pin)]
+            } else {
                 set arc [dict get $job arc]
                 set from [string tolower [dict get $arc from]]
                 set to [string tolower [dict get $arc to]]
-                set vectors [list v($from) v($to) i(vvdd) i(v$from)]
-                set wave_path [file join $folder $id.wave]
-                foreach point [dict get $job points] {
-                    set params [dict get $point params]
+                set vectors [expr {$type eq "disable" ? [list v($from) i(vclamp_$to)] : [list v($from) v($to) i(vvdd) i(v$from)]}]
+            }
+            set wave_path [file join $folder $id.wave]
+            foreach point [dict get $job points] {
+                set params [dict get $point params]
+                if {$type eq "arc"} {
                     set state [lindex [dict get $arc states] [dict get $point state]]
                     dict for {pin value} [dict get $state side] {
                         dict set params level_[string tolower $pin] $value
                     }
-                    set commands {}
-                    dict for {name value} $params {
-                        lappend commands "alterparam $name=$value"
-                    }
-                    set stop [expr {$start + 2.0 * [dict get $params window] + 1e-11}]
-                    file delete $wave_path
-                    lappend commands reset "tran 1e-12 $stop 0 $max_step" \
-                        "wrdata [file tail $wave_path] [join $vectors { }]"
-                    ::tundra::session::run $session [join $commands \n]
-                    incr runs
+                }
+                set commands {}
+                dict for {name value} $params {
+                    lappend commands "alterparam $name=$value"
+                }
+                if {[dict exists $point edges]} {
+                    set edges [dict get $point edges]
+                } else {
+                    set edges [expr {$type eq "disable" ? 1 : 2}]
+                }
+                set stop [expr {[start_of $type] + $edges * [dict get $params window] + 1e-11}]
+                file delete $wave_path
+                lappend commands reset "tran 1e-12 $stop 0 $max_step" \
+                    "wrdata [file tail $wave_path] [join $vectors { }]"
+                ::tundra::session::run $session [join $commands \n]
+                incr runs
+                if {$type eq "capacitance"} {
+                    set key [state_when [dict get $point state]]
+                    set where "state $key"
+                } elseif {$type eq "disable"} {
+                    set key [list [dict get $point state] [dict get $point slew]]
+                    set where "state [dict get $point state], slew [dict get $point slew]"
+                } else {
+                    set key [list [dict get $point state] [dict get $point slew] [dict get $point load]]
                     set where "state [dict get $point state], slew [dict get $point slew], load [dict get $point load]"
-                    if {[catch {
-                        set wave [::tundra::measure::read_wrdata $wave_path $vectors]
-                        set measured [measure_arc $wave $arc $state [dict get $point params] $vdd]
-                    } message]} {
-                        fail "$id at $where: $message"
-                    }
-                    dict set results [list [dict get $point state] [dict get $point slew] [dict get $point load]] $measured
                 }
-            }
-            leakage {
-                foreach point [dict get $job points] {
-                    set commands {}
-                    set voltages [dict create vvdd $vdd]
-                    dict for {name value} [dict get $point params] {
-                        lappend commands "alterparam $name=$value"
-                        dict set voltages v[string range $name 6 end] [expr {$value * $vdd}]
+                if {[catch {
+                    set wave [::tundra::measure::read_wrdata $wave_path $vectors]
+                    switch -- $type {
+                        arc {set measured [measure_arc $wave $arc $state [dict get $point params] $vdd]}
+                        enable {set measured [measure_enable $wave $arc [lindex [dict get $arc states] [dict get $point state]] $params $vdd $edges]}
+                        disable {set measured [measure_disable $wave $arc [lindex [dict get $arc states] [dict get $point state]] $params $vdd]}
+                        capacitance {set measured [measure_capacitance $wave [dict get $job pin] $params $vdd]}
                     }
-                    set currents {}
-                    foreach source [dict keys $voltages] {
-                        lappend currents i($source)
-                    }
-                    lappend commands reset op "print [join $currents { }]"
-                    set lines [::tundra::session::run $session [join $commands \n]]
-                    incr runs
-                    if {[catch {leakage_from $lines $voltages} power]} {
-                        fail "$id at [state_when [dict get $point state]]: $power"
-                    }
-                    lappend results [list [dict get $point state] $power]
+                } message]} {
+                    fail "$id at $where: $message"
                 }
-            }
-            default {
-                fail "$id: job type [dict get $job type] is not known"
+                dict set results $key $measured
             }
         }
     } message options]
@@ -487,55 +901,185 @@ proc ::tundra::char::run_job {folder job} {
     return [dict create id $id results $results runs $runs]
 }
 
+# Leakage of every input state, one operating point each
+proc ::tundra::char::run_leakage {session job} {
+    set id [dict get $job id]
+    set vdd [dict get $job vdd]
+    set results {}
+    foreach point [dict get $job points] {
+        set commands {}
+        set voltages [dict create vvdd $vdd]
+        dict for {name value} [dict get $point params] {
+            lappend commands "alterparam $name=$value"
+            dict set voltages v[string range $name 6 end] [expr {$value * $vdd}]
+        }
+        set currents {}
+        foreach source [dict keys $voltages] {
+            lappend currents i($source)
+        }
+        lappend commands reset op "print [join $currents { }]"
+        set lines [::tundra::session::run $session [join $commands \n]]
+        if {[catch {leakage_from $lines $voltages} power]} {
+            fail "$id at [state_when [dict get $point state]]: $power"
+        }
+        lappend results [list [dict get $point state] $power]
+    }
+    return $results
+}
+
 proc ::tundra::char::job_id {cell corner what} {
     return "${cell}_${corner}_$what"
+}
+
+# Pins whose capacitance no arc measures: inputs that start no arc, and
+# three-state outputs
+proc ::tundra::char::capacitance_pins {description} {
+    set moved [lsort -unique [lmap arc [dict get $description arcs] {dict get $arc from}]]
+    set pins {}
+    foreach pin [dict get $description inputs] {
+        if {$pin ni $moved} {
+            lappend pins $pin
+        }
+    }
+    return [concat $pins [dict keys [dict get $description three_states]]]
+}
+
+# Jobs of one cell at one corner: one for each arc, or an enable and a
+# disable job for a three-state arc, one for each pin of capacitance_pins,
+# and the leakage
+proc ::tundra::char::jobs {description corner header netlist grid} {
+    set name [dict get $description name]
+    set corner_name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set jobs {}
+    set number 0
+    foreach arc [dict get $description arcs] {
+        set id [job_id $name $corner_name arc[incr number]]
+        set from [dict get $arc from]
+        set to [dict get $arc to]
+        if {[dict get $arc type] eq "combinational"} {
+            lappend jobs [dict create id $id type arc vdd $vdd arc $arc \
+                deck [deck $description $corner $header $netlist $from] \
+                points [arc_points $arc $grid]]
+        } else {
+            lappend jobs [dict create id $id type enable vdd $vdd arc $arc \
+                deck [deck $description $corner $header $netlist $from enable $to] \
+                points [enable_points $arc $grid]]
+            lappend jobs [dict create id ${id}_disable type disable vdd $vdd arc $arc \
+                deck [deck $description $corner $header $netlist $from disable $to] \
+                points [disable_points $arc $grid]]
+        }
+    }
+    foreach pin [capacitance_pins $description] {
+        set mode [expr {$pin in [dict get $description outputs] ? "output" : "plain"}]
+        lappend jobs [dict create id [job_id $name $corner_name cap_$pin] type capacitance vdd $vdd pin $pin \
+            deck [deck $description $corner $header $netlist $pin $mode] \
+            points [capacitance_points $description $pin $grid]]
+    }
+    lappend jobs [dict create id [job_id $name $corner_name leakage] type leakage vdd $vdd \
+        deck [deck $description $corner $header $netlist] \
+        points [leakage_points $description]]
+    return $jobs
+}
+
+proc ::tundra::char::job_results {results id where} {
+    if {![dict exists $results $id]} {
+        fail "$where: no result of $id"
+    }
+    return [dict get $results $id results]
+}
+
+# Greatest rise and fall of two capacitances, either of which may be empty
+proc ::tundra::char::greater {first second} {
+    if {$first eq ""} {
+        return $second
+    }
+    foreach edge {rise fall} {
+        if {[dict get $second $edge] > [dict get $first $edge]} {
+            dict set first $edge [dict get $second $edge]
+        }
+    }
+    return $first
 }
 
 # The Liberty data of one cell at one corner from its jobs' results
 proc ::tundra::char::library {plan corner results} {
     variable max_step
     variable options
+    variable hold
+    variable enable_start
+    variable release_share
     set description [dict get $plan description]
     set grid [dict get $plan grid]
     set name [dict get $description name]
     set corner_name [dict get $corner name]
+    set where "$name at $corner_name"
 
     set outputs [dict create]
     foreach pin [dict get $description outputs] {
         dict set outputs $pin [dict create function [dict get $description functions $pin] arcs {}]
+        if {[dict exists $description three_states $pin]} {
+            dict set outputs $pin three_state [dict get $description three_states $pin]
+        }
     }
-    set inputs [dict create]
+    set capacitances [dict create]
+    set powers [dict create]
     set number 0
     foreach arc [dict get $description arcs] {
         set id [job_id $name $corner_name arc[incr number]]
-        if {![dict exists $results $id]} {
-            fail "$name at $corner_name: no result of $id"
-        }
-        set points [dict get $results $id results]
-        set tables [arc_tables $arc $grid $points]
-        set capacitance [arc_capacitance $arc $points]
+        set points [job_results $results $id $where]
         set pin [dict get $arc from]
-        foreach edge {rise fall} {
-            if {![dict exists $inputs $pin $edge] || [dict get $capacitance $edge] > [dict get $inputs $pin $edge]} {
-                dict set inputs $pin $edge [dict get $capacitance $edge]
+        set to [dict get $arc to]
+        set when [dict get $arc when]
+        set arcs [dict get $outputs $to arcs]
+        if {[dict get $arc type] eq "combinational"} {
+            lappend arcs [dict create type combinational related $pin sense [dict get $arc sense] when $when \
+                tables [arc_tables $arc $grid $points]]
+        } else {
+            lassign [three_state_edges $arc] enable_edges
+            lappend arcs \
+                [dict create type three_state_enable related $pin sense [dict get $arc sense] when $when \
+                    tables [arc_tables $arc $grid $points {delay slew energy} $enable_edges]] \
+                [dict create type three_state_disable related $pin sense [dict get $arc disable_sense] when $when \
+                    tables [disable_tables $arc $grid [job_results $results ${id}_disable $where]]]
+            dict for {direction energies} [disable_energy $arc $grid $points] {
+                if {[dict exists $powers $pin $direction]} {
+                    set energies [lmap old [dict get $powers $pin $direction] new $energies {expr {max($old, $new)}}]
+                }
+                dict set powers $pin $direction $energies
             }
         }
-        set arcs [dict get $outputs [dict get $arc to] arcs]
-        lappend arcs [dict create related $pin sense [dict get $arc sense] when [dict get $arc when] tables $tables]
-        dict set outputs [dict get $arc to] arcs $arcs
+        dict set outputs $to arcs $arcs
+        dict set capacitances $pin [greater [expr {[dict exists $capacitances $pin] ? [dict get $capacitances $pin] : ""}] \
+            [arc_capacitance $arc $points]]
     }
+    foreach pin [capacitance_pins $description] {
+        set capacitance ""
+        dict for {state point} [job_results $results [job_id $name $corner_name cap_$pin] $where] {
+            set capacitance [greater $capacitance [dict create rise [dict get $point capacitance_rise] fall [dict get $point capacitance_fall]]]
+        }
+        if {$capacitance eq ""} {
+            fail "$where: no state of $pin gives a capacitance"
+        }
+        if {$pin in [dict get $description outputs]} {
+            dict set outputs $pin capacitance $capacitance
+        } else {
+            dict set capacitances $pin $capacitance
+        }
+    }
+    set inputs [dict create]
     foreach pin [dict get $description inputs] {
-        if {![dict exists $inputs $pin]} {
-            fail "$name: input $pin has no arc, so its capacitance is not measured"
+        if {![dict exists $capacitances $pin]} {
+            fail "$name: input $pin has no arc and no capacitance job, so its capacitance is not measured"
+        }
+        dict set inputs $pin [dict get $capacitances $pin]
+        if {[dict exists $powers $pin]} {
+            dict set inputs $pin power [dict get $powers $pin]
         }
     }
 
-    set id [job_id $name $corner_name leakage]
-    if {![dict exists $results $id]} {
-        fail "$name at $corner_name: no result of $id"
-    }
     set leakage {}
-    foreach state [dict get $results $id results] {
+    foreach state [job_results $results [job_id $name $corner_name leakage] $where] {
         lassign $state inputs_state power
         lappend leakage [list [state_when $inputs_state] $power]
     }
@@ -544,6 +1088,10 @@ proc ::tundra::char::library {plan corner results} {
         "Generated by tundra/characterise.tcl from the netlist that signoff extract writes for $name." \
         "ngspice 45 with the kit's models at [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C, maximum step [format %g [expr {$max_step * 1e12}]] ps, $options." \
         "Cell wiring is Magic's nominal R and C at both corners: the kit's res and cap corners select only resistor and MIM models, which this cell does not use."]
+    if {[dict size [dict get $description three_states]]} {
+        lappend header \
+            "Three-state outputs: an enable edge starts with the output pulled from its floating level to the other rail through [format %g [expr {$hold * 1e3}]] mS from 20 ps and let go 40 ps before the enable pin moves at [format %g [expr {$enable_start * 1e12}]] ps. A disable delay runs from 50 % of the enable pin until the driver's current into the output, clamped at half vdd, has fallen to [format %g [expr {$release_share * 100}]] % of its enabled value, so it does not depend on the load. The energy of a disable edge is the enable pin's internal power, the greatest over the side states at the nominal load. An output's capacitance is charge over swing with the output disabled."
+    }
     return [dict create name tundra_${name}_$corner_name corner $corner header $header \
         comment "tundra-pll $name, $corner_name, nominal cell wiring" \
         slews [dict get $grid slews] loads [dict get $grid loads] \

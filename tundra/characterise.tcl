@@ -200,7 +200,7 @@ proc ::main::run {argv} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set begun [clock milliseconds]
 
-    # plan: an arc job per arc, a leakage job, at every corner
+    # plan: the jobs of every cell at every corner
     set jobs {}
     set plans {}
     foreach path $cells {
@@ -217,19 +217,10 @@ proc ::main::run {argv} {
             set folder [file join $runs_folder jobs $name [dict get $corner name]]
             file delete -force $folder
             file mkdir $folder
-            set number 0
-            foreach arc [dict get $description arcs] {
-                set id [::tundra::char::job_id $name [dict get $corner name] arc[incr number]]
-                set job [dict create id $id type arc vdd [dict get $corner vdd] arc $arc \
-                    deck [::tundra::char::deck $description $corner $header $netlist [dict get $arc from]] \
-                    points [::tundra::char::arc_points $arc $grid]]
-                lappend jobs [dict create path [file join $folder $id.job] cell $name corner [dict get $corner name] id $id job $job]
+            foreach job [::tundra::char::jobs $description $corner $header $netlist $grid] {
+                lappend jobs [dict create path [file join $folder [dict get $job id].job] cell $name \
+                    corner [dict get $corner name] id [dict get $job id] job $job]
             }
-            set id [::tundra::char::job_id $name [dict get $corner name] leakage]
-            set job [dict create id $id type leakage vdd [dict get $corner vdd] \
-                deck [::tundra::char::deck $description $corner $header $netlist] \
-                points [::tundra::char::leakage_points $description]]
-            lappend jobs [dict create path [file join $folder $id.job] cell $name corner [dict get $corner name] id $id job $job]
         }
     }
     foreach job $jobs {

@@ -185,3 +185,21 @@ proc ::tundra::measure::settled {wave output rail vdd t {share 0.01}} {
     }
     return $value
 }
+
+# Lowest and highest value of a waveform from t0 to t1, with the end points
+# interpolated
+proc ::tundra::measure::extremes {times values t0 t1} {
+    if {$t1 < $t0} {
+        fail "extremes from $t0 to $t1 run backwards"
+    }
+    set lowest [value_at $times $values $t0]
+    set highest $lowest
+    set last [value_at $times $values $t1]
+    foreach t $times value [list {*}$values] {
+        if {$t > $t0 && $t < $t1} {
+            set lowest [expr {min($lowest, $value)}]
+            set highest [expr {max($highest, $value)}]
+        }
+    }
+    return [list [expr {min($lowest, $last)}] [expr {max($highest, $last)}]]
+}
