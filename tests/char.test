@@ -275,6 +275,166 @@ test char-4.11 {a point without its disable energy fails} -setup {
     set ::tundra::char::nominal $saved
 } -returnCodes error -result {arc EN to Y: no disable energy for state 1 at slew 0}
 
+# the jobs of the trim stage at the typical corner; only the netlist's port
+# order is read, from the schematic netlist that xschem wrote for the stage
+set dco_netlist [file join $root tests fixtures dcotrim_b3_x1_schematic.spice]
+set typical {name typ_1p20V_25C process tt vdd 1.2 temp 25 res typ cap typ hbt typ}
+
+test char-9.1 {the trim stage's jobs: an arc job for each code, an enable and a disable job, four capacitance jobs and the leakage} -body {
+    set description [::tundra::char::description $dco $dco_topology]
+    set jobs [::tundra::char::jobs $description $typical HEADER $dco_netlist [::tundra::char::grid x1]]
+    set plan {}
+    set analyses 0
+    foreach job $jobs {
+        set points [dict get $job points]
+        set two [llength [lsearch -all -exact [lmap point $points {expr {[dict exists $point edges] ? [dict get $point edges] : ""}}] 2]]
+        lappend plan [string range [dict get $job id] 28 end] [dict get $job type] [llength $points] $two
+        incr analyses [llength $points]
+    }
+    list $plan $analyses
+} -result {{arc1 arc 25 0 arc2 arc 25 0 arc3 arc 25 0 arc4 arc 25 0 arc5 arc 25 0 arc6 arc 25 0 arc7 arc 25 0 arc8 arc 25 0 arc9 enable 400 80 arc9_disable disable 80 0 cap_T0 capacitance 16 0 cap_T1 capacitance 16 0 cap_T2 capacitance 16 0 cap_Y capacitance 16 0 leakage leakage 32 0} 776}
+
+test char-9.2 {no arc job of the trim stage sets EN low, and Y's capacitance job sets it low in every point} -body {
+    set description [::tundra::char::description $dco $dco_topology]
+    set levels {}
+    foreach job [::tundra::char::jobs $description $typical HEADER $dco_netlist [::tundra::char::grid x1]] {
+        switch -- [dict get $job type] {
+            arc {
+                foreach point [dict get $job points] {
+                    lappend levels arc [dict get [lindex [dict get $job arc states] [dict get $point state]] side EN]
+                }
+            }
+            capacitance {
+                if {[dict get $job pin] eq "Y"} {
+                    foreach point [dict get $job points] {
+                        lappend levels Y [dict get $point params level_en]
+                    }
+                }
+            }
+        }
+    }
+    lsort -unique $levels
+} -result {0 1 Y arc}
+
+test char-9.3 {the enable deck holds Y through a conductance that is off at the operating point and before the edge} -body {
+    set description [::tundra::char::description $dco $dco_topology]
+    set deck [::tundra::char::deck $description $typical HEADER $dco_netlist EN enable Y]
+    list [regexp -line {^\.param load=1e-15 ramp=1e-10 window=1e-9 start=5e-10$} $deck] \
+        [regexp -line {^ven en 0 pwl\(0 \{rest\*vdd\} \{start\} \{rest\*vdd\} \{start\+ramp\} \{\(1-rest\)\*vdd\}} $deck] \
+        [regexp -line {^vhold_y hold_y 0 pwl\(0 0 1e-11 0 2e-11 1e-2 \{start-6e-11\} 1e-2 \{start-4e-11\} 0\)$} $deck] \
+        [regexp -line {^bhold_y y 0 i=v\(hold_y\)\*\(v\(y\)-v\(rail_y\)\)$} $deck] \
+        [regexp -line {^cload_y y 0 \{load\}$} $deck] [regexp -line {^va a 0 \{level_a\*vdd\}$} $deck]
+} -result {1 1 1 1 1 1}
+
+test char-9.4 {the disable deck clamps Y and loads it with nothing else, and the output deck drives Y} -body {
+    set description [::tundra::char::description $dco $dco_topology]
+    set disable [::tundra::char::deck $description $typical HEADER $dco_netlist EN disable Y]
+    set output [::tundra::char::deck $description $typical HEADER $dco_netlist Y output]
+    list [regexp -line {^vclamp_y y 0 \{0.5\*vdd\}$} $disable] [regexp {cload_y|hold} $disable] \
+        [regexp -line {^vy y 0 pwl\(0 0 \{start\} 0 \{start\+ramp\} \{vdd\}} $output] [regexp {cload_y} $output] \
+        [regexp -line {^ven en 0 \{level_en\*vdd\}$} $output]
+} -result {1 0 1 0 1}
+
+foreach {number arguments message} {
+    9.5 {EN sideways Y} {deck mode sideways is not known}
+    9.6 {EN enable Z} {a enable deck needs an output, not 'Z'}
+    9.7 {EN output} {an output deck moves an output, not 'EN'}
+} {
+    test char-$number "a deck that cannot be made is refused: $arguments" -body {
+        set description [::tundra::char::description $dco $dco_topology]
+        ::tundra::char::deck $description $typical HEADER $dco_netlist {*}$arguments
+    } -returnCodes error -result $message
+}
+
+test char-9.9 {a capacitance job for an output that is never disabled is refused} -body {
+    set cell {kind tdcdly drive x1 name tdcdly_x1}
+    set description [::tundra::char::description $cell [::tundra::tdcdly::topology $cell]]
+    ::tundra::char::capacitance_points $description Y [::tundra::char::grid x1]
+} -returnCodes error -result {Y is an output that is never disabled, so its capacitance cannot be measured}
+
+test char-9.8 {tdcdly_x1 keeps its two jobs, and its arc deck has no three-state parts} -body {
+    set cell {kind tdcdly drive x1 name tdcdly_x1}
+    set description [::tundra::char::description $cell [::tundra::tdcdly::topology $cell]]
+    set netlist [file join $root tests cases characterise broken tdcdly_x1.spice]
+    set jobs [::tundra::char::jobs $description $typical HEADER $netlist [::tundra::char::grid x1]]
+    set deck [dict get [lindex $jobs 0] deck]
+    list [lmap job $jobs {dict get $job id}] [lmap job $jobs {llength [dict get $job points]}] \
+        [regexp {rest|rail|hold|clamp} $deck] [regexp -line {^\.param load=1e-15 ramp=1e-10 window=1e-9 start=1e-10$} $deck]
+} -result {{tdcdly_x1_typ_1p20V_25C_arc1 tdcdly_x1_typ_1p20V_25C_leakage} {25 2} 0 1}
+
+# results of every job of the tri-state inverter on a 1 x 1 grid, with the
+# figures of each state that the tests below change
+set tsinv_cell {name tsinv_x1 drive x1}
+set tsinv_topology {
+    ports {{A input} {EN input} {Y output} {VDD power} {VSS ground}}
+    timing {outputs {Y {function !A three_state !EN}} arcs {{from A to Y} {from EN to Y}}}
+}
+proc tsinv_results {{y_capacitance {0.013 0.014}}} {
+    set prefix tsinv_x1_typ_1p20V_25C
+    set arc [dict create rise {delay 0.05 slew 0.04 energy 0.004} fall {delay 0.045 slew 0.03 energy 0.005} \
+        capacitance_rise 0.0021 capacitance_fall 0.0022]
+    lassign $y_capacitance first second
+    dict create \
+        ${prefix}_arc1 [dict create results [dict create {0 0 0} $arc]] \
+        ${prefix}_arc2 [dict create results [dict create \
+            {0 0 0} {rise {delay 0.11 slew 0.06 energy 0.019} disable_energy 0.0027 capacitance_rise 0.0031 capacitance_fall 0.0025} \
+            {1 0 0} {fall {delay 0.035 slew 0.04 energy 0.009} disable_energy 0.0023 capacitance_rise 0.0033 capacitance_fall 0.0024}]] \
+        ${prefix}_arc2_disable [dict create results [dict create {0 0} {fall {delay 0.09}} {1 0} {rise {delay 0.004}}]] \
+        ${prefix}_cap_Y [dict create results [dict create !A&!EN [dict create capacitance_rise $first capacitance_fall 0.012] \
+            A&!EN [dict create capacitance_rise $second capacitance_fall 0.011]]] \
+        ${prefix}_leakage [dict create results {{{A 0 EN 0} 60.0} {{A 0 EN 1} 70.0} {{A 1 EN 0} 80.0} {{A 1 EN 1} 90.0}}]
+}
+
+test char-10.1 {the tri-state inverter's library: Y's three_state, capacitance and three arcs, EN's capacitance and disable energy} -setup {
+    set saved $::tundra::char::nominal
+    set ::tundra::char::nominal {slew 0 load 0}
+} -body {
+    set description [::tundra::char::description $tsinv_cell $tsinv_topology]
+    set plan [dict create description $description grid {slews {0.04} loads {0.003}} area 5.0]
+    set cell [dict get [::tundra::char::library $plan $typical [tsinv_results]] cell]
+    set y [dict get $cell outputs Y]
+    list [dict get $y three_state] [dict get $y capacitance] [lmap arc [dict get $y arcs] {dict get $arc type}] \
+        [lmap arc [dict get $y arcs] {dict get $arc sense}] [dict get [lindex [dict get $y arcs] 2] tables] \
+        [dict get $cell inputs EN] [dict get $cell inputs A] [llength [dict get $cell leakage]]
+} -cleanup {
+    set ::tundra::char::nominal $saved
+} -result {!EN {rise 0.014 fall 0.012} {combinational three_state_enable three_state_disable} {negative_unate positive_unate negative_unate} {rise {delay 0.004 state 1} fall {delay 0.09 state 0}} {rise 0.0033 fall 0.0025 power {fall 0.0027}} {rise 0.0021 fall 0.0022} 4}
+
+test char-10.2 {Y's capacitance is the greater over its states in the other order too} -setup {
+    set saved $::tundra::char::nominal
+    set ::tundra::char::nominal {slew 0 load 0}
+} -body {
+    set description [::tundra::char::description $tsinv_cell $tsinv_topology]
+    set plan [dict create description $description grid {slews {0.04} loads {0.003}} area 5.0]
+    dict get [::tundra::char::library $plan $typical [tsinv_results {0.014 0.013}]] cell outputs Y capacitance
+} -cleanup {
+    set ::tundra::char::nominal $saved
+} -result {rise 0.014 fall 0.012}
+
+test char-10.3 {a library without the disable job's results fails and names the job} -setup {
+    set saved $::tundra::char::nominal
+    set ::tundra::char::nominal {slew 0 load 0}
+} -body {
+    set description [::tundra::char::description $tsinv_cell $tsinv_topology]
+    set plan [dict create description $description grid {slews {0.04} loads {0.003}} area 5.0]
+    ::tundra::char::library $plan $typical [dict remove [tsinv_results] tsinv_x1_typ_1p20V_25C_arc2_disable]
+} -cleanup {
+    set ::tundra::char::nominal $saved
+} -returnCodes error -result {tsinv_x1 at typ_1p20V_25C: no result of tsinv_x1_typ_1p20V_25C_arc2_disable}
+
+test char-10.4 {a library whose capacitance job has no state fails} -setup {
+    set saved $::tundra::char::nominal
+    set ::tundra::char::nominal {slew 0 load 0}
+} -body {
+    set description [::tundra::char::description $tsinv_cell $tsinv_topology]
+    set plan [dict create description $description grid {slews {0.04} loads {0.003}} area 5.0]
+    set results [tsinv_results]
+    dict set results tsinv_x1_typ_1p20V_25C_cap_Y results {}
+    ::tundra::char::library $plan $typical $results
+} -cleanup {
+    set ::tundra::char::nominal $saved
+} -returnCodes error -result {tsinv_x1 at typ_1p20V_25C: no state of Y gives a capacitance}
+
 test char-5.1 {leakage is the power that every source delivers} -body {
     set lines {{ngspice 57 -> print i(vvdd) i(va)} {i(vvdd) = -8.49290e-11} {i(va) = -1.2e-11}}
     # 1.2 V x 84.929 pA + 1.2 V x 12 pA
