@@ -227,7 +227,7 @@ proc second_sim {folder name netlist names} {
 # The enable rise takes about three times the enable fall and the 1 to Z
 # release about twenty times the 0 to Z one here, so 1 % catches a swapped
 # edge or a factor of 2. The figures are the state A = 0 at 40 ps and 3 fF.
-test characterise-3.1 {an enable delay and slew, a disable delay, the disable energy and Y's capacitance agree with ngspice's own measures} -setup {
+test characterise-3.1 {an enable delay, slew and energy, a disable delay and energy and Y's capacitance agree with ngspice's own measures} -setup {
     set folder [run_folder second_tristate]
 } -body {
     set jobs [tristate_jobs $tristate {{type point} {
@@ -245,8 +245,11 @@ test characterise-3.1 {an enable delay and slew, a disable delay, the disable en
     set output [dict get $ours capacitance !A&!EN]
 
     set vdd 1.2
-    set theirs [second_sim $folder second_sim_enable.sp $tristate {start_level enable_delay enable_slew disable_charge disable_begin disable_end}]
+    set theirs [second_sim $folder second_sim_enable.sp $tristate {start_level enable_delay enable_slew enable_charge enable_begin disable_charge disable_begin disable_end}]
+
+    # energy beyond leakage, and on the enable edge beyond the 3 fF load's CV2, in pJ
     dict with theirs {
+        set enable_energy [expr {(-$vdd * $enable_charge - 0.5 * $vdd * (-$enable_begin - $disable_begin) * 1.32e-9 - 3e-15 * $vdd * $vdd) * 1e12}]
         set disable_energy [expr {(-$vdd * $disable_charge - 0.5 * $vdd * (-$disable_begin - $disable_end) * 1.32e-9) * 1e12}]
     }
     set released [second_sim $folder second_sim_disable.sp $tristate {enabled half released}]
@@ -254,13 +257,14 @@ test characterise-3.1 {an enable delay and slew, a disable delay, the disable en
     list [expr {abs([dict get $theirs start_level]) < 0.012}] \
         [within [dict get $enable rise delay] [expr {[dict get $theirs enable_delay] * 1e9}] 0.01] \
         [within [dict get $enable rise slew] [expr {[dict get $theirs enable_slew] * 1e9}] 0.03] \
+        [within [dict get $enable rise energy] $enable_energy 0.03] \
         [within [dict get $enable disable_energy] $disable_energy 0.03] \
         [within [dict get $disable fall delay] [expr {([dict get $released released] - [dict get $released half]) * 1e9}] 0.01] \
         [within [dict get $output capacitance_rise] [expr {-[dict get $charges rise_charge] / $vdd * 1e12}] 0.03] \
         [within [dict get $output capacitance_fall] [expr {[dict get $charges fall_charge] / $vdd * 1e12}] 0.03]
 } -cleanup {
     removeDirectory second_tristate
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test characterise-3.2 {the A arc of the tri-state inverter simulates EN high only} -body {
     set jobs [tristate_jobs $tristate {{type point} {return 1}}]

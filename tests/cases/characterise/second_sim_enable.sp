@@ -18,6 +18,8 @@ cload y 0 3f
 .meas tran start_level find v(y) at=0.5n
 .meas tran enable_delay trig v(en) val={0.5*vdd} rise=1 targ v(y) val={0.5*vdd} rise=1
 .meas tran enable_slew trig v(y) val={0.2*vdd} rise=1 targ v(y) val={0.8*vdd} rise=1
+.meas tran enable_charge integ i(vvdd) from=0.5n to=1.82n
+.meas tran enable_begin find i(vvdd) at=0.5n
 .meas tran disable_charge integ i(vvdd) from=1.82n to=3.14n
 .meas tran disable_begin find i(vvdd) at=1.82n
 .meas tran disable_end find i(vvdd) at=3.14n
