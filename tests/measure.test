@@ -225,6 +225,30 @@ test measure-7.6 {an enable whose output crosses half vdd after its window fails
     set ::tundra::char::enable_start $saved
 } -returnCodes error -result {y crosses half vdd after its window ends}
 
+test measure-7.7 {an output 11.9 mV from its other rail when the enable starts is taken, one 12.1 mV away is not} -setup {
+    set saved $::tundra::char::enable_start
+    set ::tundra::char::enable_start 1e-9
+} -body {
+    set inside [::tundra::measure::read_wrdata [file join $cases enable_start_inside.wave] $enable_names]
+    set outside [::tundra::measure::read_wrdata [file join $cases enable_start_outside.wave] $enable_names]
+    list [dict exists [::tundra::char::measure_enable $inside $enable_arc $high_state {window 1e-9 load 1e-14} 1.2] rise] \
+        [catch {::tundra::char::measure_enable $outside $enable_arc $high_state {window 1e-9 load 1e-14} 1.2} message] $message
+} -cleanup {
+    set ::tundra::char::enable_start $saved
+} -result {1 1 {v(y) is at 0.0121 V at 1e-09 s, not within 1 % of vdd of 0.0 V}}
+
+test measure-7.8 {a disabled output kicked to 0.1 mV above half vdd is taken, one 0.1 mV below is not} -setup {
+    set saved $::tundra::char::enable_start
+    set ::tundra::char::enable_start 1e-9
+} -body {
+    set inside [::tundra::measure::read_wrdata [file join $cases disabled_inside.wave] $enable_names]
+    set outside [::tundra::measure::read_wrdata [file join $cases disabled_outside.wave] $enable_names]
+    list [dict exists [::tundra::char::measure_enable $inside $enable_arc $high_state {window 1e-9 load 1e-14} 1.2] disable_energy] \
+        [catch {::tundra::char::measure_enable $outside $enable_arc $high_state {window 1e-9 load 1e-14} 1.2} message] $message
+} -cleanup {
+    set ::tundra::char::enable_start $saved
+} -result {1 1 {y crosses half vdd while it is disabled}}
+
 # disable.wave: EN falls from 1.0 to 1.1 ns, through half vdd at 1.05 ns.
 # The driver gives 100 uA into the clamp until 1.05 ns, then straight down
 # to 5 uA at 1.25 ns, where it stays.

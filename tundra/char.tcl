@@ -18,11 +18,12 @@ namespace eval ::tundra::char {
     # Before an enable edge the floating output is pulled to the other rail
     # through this conductance (S) and let go 40 ps before the edge. Nodes
     # that off devices isolate relax for nanoseconds after the output moves,
-    # and the enable delay grows by about 3 % between a pull just before the
-    # edge and a pull at the operating point. signoff's arcs check pulls for
-    # 1.5 ns or more from the floating level; we pull for enable_start (s),
-    # because a longer pull costs a quarter of a transient and moved the
-    # delay by less than 1 % in trials on dcotrim_b3_x1.
+    # so the enable delay depends on how long ago it moved: for dcotrim_b3_x1
+    # at 40 ps and 8 fF it grew from 128 ps (moved just before the edge) to
+    # 137 ps (held at the operating point). signoff's arcs check pulls for
+    # 1.5 ns or more; we pull for enable_start (s), which gave 132.5 ps
+    # against signoff's 133.1 ps, because every nanosecond of pull costs
+    # about a third of a typical transient.
     variable hold 1e-2
     variable enable_start 5e-10
     # a three-state driver has let go once its current into a mid-rail output
