@@ -18,12 +18,12 @@ namespace eval ::tundra::char {
     # Before an enable edge the floating output is pulled to the other rail
     # through this conductance (S) and let go 40 ps before the edge. Nodes
     # that off devices isolate relax for nanoseconds after the output moves,
-    # so the enable delay depends on how long ago it moved: for dcotrim_b3_x1
-    # at 40 ps and 8 fF it grew from 128 ps (moved just before the edge) to
-    # 137 ps (held at the operating point). signoff's arcs check pulls for
-    # 1.5 ns or more; we pull for enable_start (s), which gave 132.5 ps
-    # against signoff's 133.1 ps, because every nanosecond of pull costs
-    # about a third of a typical transient.
+    # so the enable delay depends on how long ago it moved: for the schematic
+    # of dcotrim_b3_x1 at 40 ps and 8 fF it grew from 128 ps (moved just
+    # before the edge) to 137 ps (held at the operating point). signoff's arcs
+    # check pulls for about 1.5 ns or more. We pull until enable_start (s)
+    # only, because every nanosecond of pull costs about a third of a typical
+    # transient, and it gave 132.5 ps against signoff's 133.1 ps.
     variable hold 1e-2
     variable enable_start 5e-10
     # a three-state driver has let go once its current into a mid-rail output
