@@ -206,6 +206,7 @@ proc second_sim {folder name netlist names} {
     set corner [::tundra::corners::find [::tundra::corners::read $::limits] typ_1p20V_25C]
     set deck [string map [list HEADER [::tundra::corners::header $corner $::models] NETLIST $netlist] [slurp [file join $::cases $name]]]
     ::tundra::write_file [file join $folder $name] $deck
+    set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b $name 2>@1} output]
