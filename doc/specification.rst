@@ -269,3 +269,14 @@ total                                       26 min        55 min
 ==========================================  ============  ============
 
 These are budgets, and each landing measures them, because ``.ci/run`` prints every step's time. Loading the kit's models costs about 0.23 s per ngspice session (review runs case2_cost and case2_sweep in ``benches/review``), so the characteriser keeps one session per arc. The cost of a transient depends on the cell and the time step: 0.13 to 0.19 s for sg13g2_inv_1 at a 1 ps step, but 2.3 to 2.8 s for an RC-extracted sg13g2_dfrbp_1 at 1 ps and 0.48 s at 10 ps, where its clock-to-output delay moved by 0.14 ps (design review of the first changes, finding 1). Five of the ten cells are flip-flop sized, so the characteriser runs with a 10 ps maximum step and a stated reltol, with a step-halving test on one arc. At 0.48 s a transient, 20 minutes on 2 cores allow about 5,000 transients, which is what the first release must fit in with setup and hold on 3 x 3 grids. The cost is measured again on the central cells at both corners and the budget is fixed from that. If the chain does not fit, the transients per arc are cut first, starting with the setup and hold bisection, which makes up about two thirds of them.
+
+Phase 2
+=======
+
+Three parts follow the first release. None is drawn before the ten cells of the first release are signed off, and until it is built each stands in ``signoff/pending`` under its own ``plan:phase2:`` key with that reason.
+
+Vernier TDC cells (``plan:phase2:vernier_tdc``) give a finer phase reading than the delay-line TDC. The start and stop edges run down two lines whose stage delays differ slightly, so the TDC resolves the difference of the two delays rather than one tap of the tdcdly_x1 line.
+
+The 3.3 V variants (``plan:phase2:hv_variants``) are the cells of the first release drawn on the kit's sg13_hv devices, for a front end that runs from a 3.3 V supply instead of the 1.2 V core supply.
+
+The CML phase detector (``plan:phase2:cml_pd``) is built on npn13G2 transistors, for reference and feedback edges faster than the static CMOS detectors can compare. Before it is drawn, its specification must state its supply, its output swing and its headroom at the slow corner.

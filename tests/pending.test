@@ -22,6 +22,19 @@ test pending-1.4 {an unknown own prefix is refused} -body {
     pending::parse "later:cell:bbpd_x1  not built\n"
 } -returnCodes error -match glob -result {*unknown key*later:cell:bbpd_x1*}
 
+test pending-1.5 {a phase 2 row parses} -body {
+    pending::parse "plan:phase2:cml_pd  not built: drawn after the first release\n"
+} -result {{plan:phase2:cml_pd {not built: drawn after the first release}}}
+
+test pending-1.6 {a phase 2 row without the name of its part is refused} -body {
+    pending::parse "plan:phase2:cml_pd  not built\nplan:phase2:  not built\n"
+} -returnCodes error -match glob -result {*line 2*unknown key plan:phase2:}
+
+test pending-1.7 {the list holds the three parts of phase 2} -body {
+    set keys [lmap row [pending::rows [file join $root signoff pending]] {lindex $row 0}]
+    lmap key {plan:phase2:vernier_tdc plan:phase2:hv_variants plan:phase2:cml_pd} {expr {$key in $keys}}
+} -result {1 1 1}
+
 test pending-2.1 {no own row is stale in the project} -body {
     pending::stale $root [pending::rows [file join $root signoff pending]]
 } -result {}

@@ -15,7 +15,7 @@ proc pending::parse {text} {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             error "signoff/pending line $number: '$line' has no reason"
         }
-        if {![regexp {^(tundra:[a-z]+(:\S+)?|plan:(cell|fault|block|view|own|case|goal):\S+|own:[a-z_]+:\S+|tests:\S+)$} $key]} {
+        if {![regexp {^(tundra:[a-z]+(:\S+)?|plan:(cell|fault|block|view|own|case|goal|phase2):\S+|own:[a-z_]+:\S+|tests:\S+)$} $key]} {
             error "signoff/pending line $number: unknown key $key"
         }
         if {[dict exists $seen $key]} {
