@@ -1,4 +1,4 @@
-# The datasheet's figures, one of them against the arithmetic written out in its comment
+# The datasheet's figures against hand arithmetic and ngspice, and the inputs it refuses
 
 package require tcltest
 namespace import ::tcltest::*
@@ -160,6 +160,41 @@ test datasheet-2.4 {the kit column is sg13g2_einvn_2's rise delay at 40 ps and 3
     # With the fall capacitance (7.43291 fF) instead, the same reading gives 47.6 ps.
     lindex [page_row $page {A to Y delay at code 0, Y rising (ps)}] 2
 } -result 38.7
+
+# Its tables start at 1 fF plus Z's own capacitance, so the kit column reads
+# them at 3 fF plus that capacitance. ngspice on the kit's netlist with 3 fF
+# gave 38.1 ps rising and 33.3 ps falling. With the other edge's capacitance the
+# page would say 47.6 ps rising, so 2 ps catches a swapped edge as well as a factor of 2.
+test datasheet-2.8 {the kit columns of sg13g2_einvn_2 agree with ngspice on the kit's netlist at 3 fF} -setup {
+    set folder [makeDirectory datasheet_kit_load]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+} -body {
+    set corner [::tundra::corners::find [::tundra::corners::read [file join $root signoff tundra.limits.toml]] typ_1p20V_25C]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set deck [string map [list HEADER [::tundra::corners::header $corner $models] KIT $kit] [slurp [file join $cases kit_load.sp]]]
+    ::tundra::write_file [file join $folder kit_load.sp] $deck
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b kit_load.sp 2>@1} output]
+    cd $here
+    set measured {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict set measured $name [expr {$value * 1e12}]
+        }
+    }
+    foreach name {rise_delay fall_delay} {
+        if {![dict exists $measured $name]} {
+            error "ngspice printed no $name (exit $status)"
+        }
+    }
+    set rise [lindex [page_row $page {A to Y delay at code 0, Y rising (ps)}] 2]
+    set fall [lindex [page_row $page {A to Y delay at code 0, Y falling (ps)}] 2]
+    list [expr {abs($rise - [dict get $measured rise_delay]) <= 2.0}] [expr {abs($fall - [dict get $measured fall_delay]) <= 2.0}]
+} -cleanup {
+    removeDirectory datasheet_kit_load
+} -result {1 1}
 
 test datasheet-2.5 {the kit assembly's area is the sum of the kit's areas} -body {
     # kit typical Liberty: einvn_8 39.9168, einvn_4 23.5872, einvn_2 16.3296,
