@@ -233,6 +233,8 @@ foreach {number about corner map pattern} {
         {*pin Y has three_state none in the Liberty, but !EN in its kind*}
     3.4 {a Liberty without the enable arc} typ_1p20V_25C {three_state_enable three_state_disable}
         {*dcotrim_b3_x1 has no timing from EN to Y (three_state_enable)*}
+    3.5 {a Liberty without T1's capacitance} typ_1p20V_25C {{capacitance : 0.0018;} {}}
+        {*dcotrim_b3_x1 at typ_1p20V_25C: input T1 has no capacitance in the Liberty*}
 } {
     test datasheet-$number "$about is refused and writes no page" -setup {
         set folder [makeDirectory datasheet_case]
