@@ -211,9 +211,8 @@ foreach corner $corners {
 }
 
 # A second simulation at the typical corner: code 3 from fixed trim levels,
-# each cell on its own supply, gear at 5 ps. Code 6, the code with T0 and T2
-# swapped, runs 23 % faster at tt on the schematic, and the rise and fall
-# delays of stage 5 differ by 0.5 %.
+# each cell on its own supply, gear at 5 ps, figures in Hz, s and A. Code 6,
+# the code with T0 and T2 swapped, runs 23 % faster at tt on the schematic.
 test dco_ring-5.1 {code 3 and the off current agree with a second simulation within 1 %} -body {
     set found [figures [file join $root build bench dco_ring_x1_$typical.txt]]
     lassign [sim dco_ring_x1_second] status output second
@@ -221,11 +220,13 @@ test dco_ring-5.1 {code 3 and the off current agree with a second simulation wit
         error "signoff sim of the second simulation failed:\n$output"
     }
     set problems {}
-    foreach {name reference} {
-        freq_code3_ghz freq_ghz stage_delay_code3_ps stage_delay_ps off_mid_ua off_mid_ua off_balance_ua off_balance_ua
+    foreach {name reference scale} {
+        freq_code3_ghz freq_hz 1e-9 stage_delay_code3_ps stage_delay_s 1e12
+        off_mid_ua off_mid_a 1e6 off_balance_ua off_balance_a 1e6
     } {
-        if {![near [figure $found $name] [figure $second $reference] 0.01]} {
-            lappend problems "$name [figure $found $name], second simulation $reference [figure $second $reference]"
+        set value [expr {[figure $second $reference] * $scale}]
+        if {$value <= 0 || ![near [figure $found $name] $value 0.01]} {
+            lappend problems "$name [figure $found $name], second simulation $value"
         }
     }
     set problems

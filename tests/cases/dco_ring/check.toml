@@ -6,7 +6,6 @@ include = "signoff/tundra.toml"
 name = "dco_ring_x1_second"
 deck = "tests/cases/dco_ring/second.sp"
 cell = ["dcotrim_b3_x1"]
-as_printed = ["off_mid_ua", "off_balance_ua"]
 
 [[bench]]
 name = "dco_ring_x1_one_reader"

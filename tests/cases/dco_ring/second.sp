@@ -1,8 +1,8 @@
 Second simulation of the DCO ring: code 3 running, and code 7 with EN low, every cell on its own supply
 
-* Fixed codes and plain measures, gear at most 5 ps and reltol 1e-4, against
-* the bench's counter, trap at 20 ps and reltol 1e-3.
-.options reltol=1e-4 abstol=1e-15 method=gear
+* Fixed codes, plain measures and figures in plain units, gear at most 5 ps
+* and reltol 1e-4, against the bench's counter, trap at 20 ps and reltol 1e-3.
+.options reltol=1e-4 method=gear
 
 * mid = 0: code 3 (T0 and T1 high) running; mid = 1: code 7, EN low, nodes at VDD/2
 .param mid=0
@@ -44,18 +44,16 @@ let half = v(s1)[0] / 2
 * ten periods from the fifth rise of n1
 meas tran period_start when v(n1)=$&half rise=5
 meas tran period_end when v(n1)=$&half rise=15
-let ghz = 10 / (period_end - period_start) / 1e9
-echo "freq_ghz = $&ghz"
+let hz = 10 / (period_end - period_start)
+echo "freq_hz = $&hz"
 
 * n1 rises first from the start, so the sixth fall of n5 makes its seventh rise
 meas tran rise_delay trig v(n5) val=$&half fall=6 targ v(n1) val=$&half rise=7
 meas tran fall_delay trig v(n5) val=$&half rise=6 targ v(n1) val=$&half fall=6
-let ps = rise_delay / 1e-12
-echo "rise_delay_ps = $&ps"
-let ps = fall_delay / 1e-12
-echo "fall_delay_ps = $&ps"
-let ps = (rise_delay + fall_delay) / 2e-12
-echo "stage_delay_ps = $&ps"
+let seconds = (rise_delay + fall_delay) / 2
+echo "rise_delay_s = $&rise_delay"
+echo "fall_delay_s = $&fall_delay"
+echo "stage_delay_s = $&seconds"
 
 * EN low from VDD/2: charge of all ten supplies over 10 ns
 alterparam mid=1
@@ -64,10 +62,10 @@ save i(vs1) i(vs2) i(vs3) i(vs4) i(vs5) i(vr1) i(vr2) i(vr3) i(vr4) i(vr5)
 tran 1p 10n 0 5p
 let total = i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vr1) + i(vr2) + i(vr3) + i(vr4) + i(vr5)
 let charge = integ(total)
-let ua = -charge[length(charge) - 1] / 10n * 1e6
-echo "off_mid_ua = $&ua"
+let amps = -charge[length(charge) - 1] / 10n
+echo "off_mid_a = $&amps"
 
 op
-let ua = -(i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vr1) + i(vr2) + i(vr3) + i(vr4) + i(vr5)) * 1e6
-echo "off_balance_ua = $&ua"
+let amps = -(i(vs1) + i(vs2) + i(vs3) + i(vs4) + i(vs5) + i(vr1) + i(vr2) + i(vr3) + i(vr4) + i(vr5))
+echo "off_balance_a = $&amps"
 .endc
