@@ -1,11 +1,13 @@
 Five-stage ring of dcotrim_b3_x1 through its eight trim codes, with one sg13g2_nand2_1 on every node
 
 * signoff adds the models, the temperature, seed 1, vdd and the cells.
-* Time step and tolerances: at most 20 ps, reltol 1e-3, abstol 1e-15, trap.
-.options reltol=1e-3 abstol=1e-15 method=trap
+* Time step and tolerances: at most 20 ps, reltol 1e-3, trap. tests/dco_ring.test
+* compares code 3 with a second simulation at 5 ps, gear and reltol 1e-4.
+.options reltol=1e-3 method=trap
 
 * mid = 0: nodes start low and high in turn, EN rises at 0.2 ns and the code
-* counts up from 0. mid = 1: EN stays low, nodes start at VDD/2, code 7.
+* counts up from 0. mid = 1: EN stays low and nodes start at VDD/2. Its code
+* is 7, where every trim stack has one device off fewer than at code 0.
 .param mid=0
 .param low={mid * vdd / 2} high={vdd - low} on={(1 - mid) * vdd}
 
@@ -30,7 +32,8 @@ ven en 0 pwl(0 0 0.2n 0 0.22n {on})
 
 * Code counter. The code steps up every 15 rising edges of n1, so that every
 * code runs for 15 of its own cycles at any corner, and bit 3 ends the run.
-* The preset holds the code at 7 while mid = 1.
+* With i_count = 2 the first step also comes after about 15 cycles. The
+* preset holds the code at 7 while mid = 1.
 aring [n1 held] [ring preset] sense
 .model sense adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 vheld held 0 {mid * vdd}
