@@ -117,9 +117,13 @@ $(B)/doc/datasheets/%.png: $(B)/gds/%.gds tundra/render_layout.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) tundra/render_layout.py --gds $< --cell $* --out $@
 
+# a DCO stage's page also shows its ring's frequency at every code
+$(B)/doc/datasheets/dcotrim_%.md: RING = $(foreach corner,$(CORNERS),--bench $(B)/bench/dco_ring_$(lastword $(subst _, ,$*))_$(corner).txt)
+$(B)/doc/datasheets/dcotrim_b3_x1.md: $(BENCH_FIGURES)
+
 $(B)/doc/datasheets/%.md: cells/%.tcl $(SOURCES) $(foreach corner,$(CORNERS),$(B)/views/lib/$(corner)/%.lib) $(B)/views/lef/%.lef $(B)/char/report.txt
 	tclsh tundra/datasheet.tcl --cell $< --libs $(B)/views/lib --lef $(B)/views/lef/$*.lef --report $(B)/char/report.txt \
-	    --limits signoff/tundra.limits.toml --kit-libs $(KIT_LIBS) --picture $*.png --out $@
+	    --limits signoff/tundra.limits.toml --kit-libs $(KIT_LIBS) --picture $*.png $(RING) --out $@
 
 # Figures of the DCO ring bench on the extracted cells, one "name = number"
 # line each, for the datasheet. signoff sim also exits 1 when a row is not

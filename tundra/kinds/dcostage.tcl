@@ -124,7 +124,7 @@ proc ::tundra::dcostage::topology {cell} {
         timing [list outputs {Y {function !A three_state !EN}} arcs $arcs] \
         verilog "assign Y = EN ? ~A : 1'bz;" \
         about "Trimmable tri-state inverting stage of the DCO ring: Y = !A while EN is high, and Y floats while EN is low. [join $trims {, }] add binary-weighted legs to the main leg, with T0 the least significant bit." \
-        kit {}]
+        kit [kit $bits]]
 }
 
 proc ::tundra::dcostage::device {name type size source gate drain} {
@@ -408,4 +408,26 @@ proc ::tundra::dcostage::expand_row {row spec by_name lengths} {
         lappend wires $filled
     }
     return [list $columns $wires $pins]
+}
+
+# The kit cells a user would assemble instead: tri-state inverters whose
+# drives follow the code weights, NAND2s that make the trim legs' TE_B from
+# EN and their bit, and an inverter for the main leg's TE_B
+proc ::tundra::dcostage::kit {bits} {
+    set assembly [list {main leg} {sg13g2_einvn_8 sg13g2_einvn_8 sg13g2_einvn_2}]
+    set drives {sg13g2_einvn_2 sg13g2_einvn_4 sg13g2_einvn_8 {sg13g2_einvn_8 sg13g2_einvn_8}}
+    set nands {}
+    for {set k 0} {$k < $bits} {incr k} {
+        lappend assembly "trim leg T$k" [lindex $drives $k]
+        lappend nands sg13g2_nand2_1
+    }
+    lappend assembly {TE_B of the trim legs, EN nand Tk} $nands {TE_B of the main leg, EN inverted} {sg13g2_inv_1}
+    set low EN
+    set high EN
+    for {set k 0} {$k < $bits} {incr k} {
+        append low &!T$k
+        append high &T$k
+    }
+    return [dict create cells {sg13g2_einvn_2} pins {A A Y Z} about {the kit's smallest tri-state inverter} \
+        when [list {code 0} $low "code [expr {(1 << $bits) - 1}]" $high] assembly $assembly]
 }
