@@ -50,7 +50,8 @@ foreach {number change message} {
     1.2 {change_arc library tables rise delay {{0.05 0.07}}} {cell_rise: 1 rows for 2 slews}
     1.3 {change_arc library tables fall slew {{0.02 0.04 0.05} {0.03 0.05 0.06}}} {*a row of 3 values for 2 loads}
     1.4 {change_arc library tables rise delay {{0.05 abc} {0.06 0.08}}} {*'abc'*}
-    1.5 {change_arc library tables rise delay {{0.05 0} {0.06 0.08}}} {delay of Y rise from A must be a positive number, not '0'}
+    1.5 {change_arc library tables rise delay {{0.05 -0.0125} {0.06 0.08}}} {delay of Y rise from A at 0.015 ns input slew is -0.0125 ns, before the input starts to move at -0.0125 ns}
+    1.5.1 {change_arc library tables rise delay {{0.05 inf} {0.06 0.08}}} {delay of Y rise from A must be a number, not 'inf'}
     1.6 {change_arc library tables fall slew {{0.02 -0.001} {0.03 0.05}}} {slew of Y fall from A must be a positive number, not '-0.001'}
     1.7 {dict set library slews {0.04 0.015}} {tundra_buf_typ: index values must rise strictly}
     1.8 {dict set library loads {0.001 0.001}} {tundra_buf_typ: index values must rise strictly}
@@ -198,6 +199,12 @@ test liberty-5.2 {the enable arc has internal power, the disable arc has none, a
         [llength [::tundra::liberty::children [::tundra::liberty::child $cell pin A] internal_power]]
 } -result {{A EN} fall_power {{index_1 {{0.015, 0.04}}} {values {{0.0027, 0.0029}}}} {variable_1 input_transition_time} {{index_1 {{0.015, 0.04}}}} 0}
 
+test liberty-5.2.1 {a slow input may lead its output, so a small negative delay is written} -body {
+    set library [sample]
+    change_arc library tables rise delay {{0.05 -0.0124} {0.06 0.08}}
+    regexp {cell_rise[^\n]*\n[^\n]*\n[^\n]*\n[^\n]*\n\s*"0.05, -0.0124"} [::tundra::liberty::write $library]
+} -result 1
+
 test liberty-5.3 {a library with no input power has no input energy template} -body {
     string match *input_energy_template* [::tundra::liberty::write [sample]]
 } -result 0
@@ -214,7 +221,7 @@ foreach {number change message} {
     5.7 {change_tinv library arcs [lreplace [dict get $library cell outputs Y arcs] 1 1 {type three_state_bus related EN sense positive_unate when {} tables {}}]} {Y: timing type three_state_bus is not written}
     5.8 {dict set library cell inputs EN power {both {0.0027 0.0029}}} {internal power of EN on a both edge}
     5.9 {dict set library cell inputs EN power {fall {0.0027}}} {fall_power: 1 values for 2 slews}
-    5.10 {change_tinv library arcs [lreplace [dict get $library cell outputs Y arcs] 2 2 {type three_state_disable related EN sense negative_unate when {} tables {rise {delay {{0.004 -0.001} {0.006 0.006}}} fall {delay {{0.09 0.09} {0.1 0.1}}}}}]} {delay of Y rise from EN must be a positive number, not '-0.001'}
+    5.10 {change_tinv library arcs [lreplace [dict get $library cell outputs Y arcs] 2 2 {type three_state_disable related EN sense negative_unate when {} tables {rise {delay {{0.004 0.006} {0.006 -0.034}}} fall {delay {{0.09 0.09} {0.1 0.1}}}}}]} {delay of Y rise from EN at 0.04 ns input slew is -0.034 ns, before the input starts to move at -0.033333 ns}
     5.11 {change_tinv library arcs [lreplace [dict get $library cell outputs Y arcs] 0 0 [dict replace [lindex [dict get $library cell outputs Y arcs] 0] when EN+T0]]} {condition 'EN+T0' holds '+'}
 } {
     test liberty-$number "a three-state library with a bad part is not written" -body {

@@ -67,6 +67,19 @@ proc ::tundra::liberty::positive {what value} {
     }
 }
 
+# A delay may be negative where a slow input lets the output cross half
+# VDD before the input does, but never earlier than the input's ramp starts,
+# which is slew / 0.6 / 2 before its middle for a 20 to 80 % slew
+proc ::tundra::liberty::delay {what value slew} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        fail "$what must be a number, not '$value'"
+    }
+    set earliest [expr {-$slew / 1.2}]
+    if {$value <= $earliest} {
+        fail "$what at [number $slew] ns input slew is [number $value] ns, before the input starts to move at [number $earliest] ns"
+    }
+}
+
 # One library holding one cell at one corner. See ::tundra::char for how the
 # cell dict is made.
 proc ::tundra::liberty::write {library} {
@@ -221,9 +234,13 @@ proc ::tundra::liberty::write {library} {
             set tables [dict get $arc tables]
             foreach edge {rise fall} {
                 foreach figure $figures {
-                    foreach row [dict get $tables $edge $figure] {
+                    foreach row [dict get $tables $edge $figure] slew $slews {
                         foreach value $row {
-                            positive "$figure of $pin $edge from [dict get $arc related]" $value
+                            if {$figure eq "delay"} {
+                                delay "$figure of $pin $edge from [dict get $arc related]" $value $slew
+                            } else {
+                                positive "$figure of $pin $edge from [dict get $arc related]" $value
+                            }
                         }
                     }
                 }
