@@ -8,9 +8,9 @@ namespace eval ::tundra::dcostage {
     # are interchangeable and LVS matches every inner node by itself.
     variable sizes {
         x1 {
-            main1  {n 0.56 p 0.82 l 0.13}
+            main1  {n 0.56 p 0.94 l 0.13}
             main2  {n 0.42 p 0.44 l 0.13}
-            main3  {n 0.52 p 0.94 l 0.13}
+            main3  {n 0.40 p 0.82 l 0.13}
             enable {n 0.30 p 0.44 l 0.13}
             trim   {n 0.30 p 0.30 l 0.13}
             lsb    {E {n 0.30 p 0.44 l 0.13} A {n 0.30 p 0.44 l 0.55} T {n 0.30 p 0.44 l 0.13}}
@@ -142,6 +142,51 @@ proc ::tundra::dcostage::device {name type size source gate drain} {
 # ieout the EN inverter's gate and output.
 namespace eval ::tundra::dcostage {
     variable plans {
+        1 {
+            sites 13
+            rows {
+                bottom {
+                    items {{inv L0} {trim L0 right} {main M1 left} {main M2 right} {main M3 left} {ie}}
+                    wires {
+                        {jog EN y1 3 4} {jog EN y2 3 4} {m1 EN 4 y1 ie}
+                        {m1 ENB 5 y1 ieout}
+                        {m1 Y 6 y1 y2} {jog Y y1 6 p} {jog Y y2 6 p} {m1 Y 2 y2 t10}
+                    }
+                }
+            }
+            metal2 {
+                {Y 5 {bottom n bottom p}}
+                {Y 9 {bottom n bottom p}}
+            }
+            pins {A {bottom 7 3} EN {bottom 11 4} Y {bottom 10 2}}
+        }
+        2 {
+            sites 12
+            rows {
+                bottom {
+                    items {{inv L1} {trim L1 right} {main M1 left} {main M2 right} {main M3 left} {ie}}
+                    wires {
+                        {jog EN y1 3 4} {jog EN y2 3 4} {m1 EN 4 y1 ie}
+                        {m1 ENB 5 t3 ieout}
+                        {m1 Y 6 y1 y2} {jog Y y1 6 p} {jog Y y2 6 p} {m1 Y 2 y2 t9}
+                    }
+                }
+                top {
+                    start 1.92
+                    items {{trim L0 left} {inv L0}}
+                    acontact L0
+                    wires {{jog EN y1 3 4} {m1 EN 4 y1 t5} {m1 ENB 5 t3 y1}}
+                }
+            }
+            metal2 {
+                {ENB 3 {bottom 5 top 5}}
+                {Y 4 {bottom n bottom p top n top p}}
+                {EN 5 {bottom 4 top 4}}
+                {A 6 {bottom 3 top 4}}
+                {Y 8 {bottom n bottom p}}
+            }
+            pins {A {bottom 7 3} EN {bottom 10 4} Y {bottom 9 2}}
+        }
         3 {
             sites 12
             rows {
@@ -199,7 +244,8 @@ proc ::tundra::dcostage::plan {bits legs devices} {
     set pins [dict get $spec pins]
     dict for {row row_spec} [dict get $spec rows] {
         lassign [expand_row $row $row_spec $by_name $lengths] columns wires row_pins
-        dict set rows $row [dict create start $start columns $columns wires $wires]
+        set row_start [expr {[dict exists $row_spec start] ? [dict get $row_spec start] : $start}]
+        dict set rows $row [dict create start $row_start columns $columns wires $wires]
         set pins [dict merge $pins $row_pins]
     }
     return [dict create sites [dict get $spec sites] rows $rows metal2 [dict get $spec metal2] pins $pins]
@@ -243,6 +289,9 @@ proc ::tundra::dcostage::expand_row {row spec by_name lengths} {
     variable widths
     variable start
     set items [dict get $spec items]
+    if {[dict exists $spec start]} {
+        set start [dict get $spec start]
+    }
 
     # every column as {kind devices role finger side type}
     set cols {}
@@ -291,6 +340,15 @@ proc ::tundra::dcostage::expand_row {row spec by_name lengths} {
         } else {
             set width [expr {$left_room + $length + $right_room}]
             set left [expr {$left_room + $length / 2.0}]
+            if {$role eq "a" && $side eq "right"} {
+                # the Y node after the E column lands on a track
+                set next [lindex $cols [expr {$i + 1}]]
+                set e_length [dict get $lengths [dict get [lindex $next 1] n]]
+                set y_node [expr {$x + $width + 2 * [dict get $room series] + $e_length + [dict get $room contact] - [dict get $room series]}]
+                set pitch $::tundra::template::track_x
+                set wanted [expr {ceil($y_node / $pitch - 1e-6) * $pitch}]
+                set width [expr {$width + $wanted - $y_node}]
+            }
             if {$role eq "a" && $side eq "left"} {
                 # the T gate after this column sits 0.085 um before a track,
                 # so that its contacts land on that track
@@ -370,9 +428,15 @@ proc ::tundra::dcostage::expand_row {row spec by_name lengths} {
         lappend columns [list $kind {*}$options]
     }
 
-    # the enables of two fingers meet over their Y node, and A's gates over
-    # the first rail node between two main fingers
+    # The enables of two fingers meet over their Y node, and A's gates over
+    # the first rail node between two main fingers. A row may also start or
+    # end at a Y node, where one finger's enables have their contacts.
     set y 0
+    if {[lindex $cols 0 2] eq "e"} {
+        dict set names y[incr y] 0.5
+        set shift [snap [expr {[lindex $nodes 0] - [lindex $gates 0]}]]
+        lset columns 0 [concat [lindex $columns 0] [list pad {3 5} shift [list $shift $shift]]]
+    }
     for {set i 1} {$i < $count} {incr i} {
         set left_role [lindex $cols [expr {$i - 1}] 2]
         set right_role [lindex $cols $i 2]
@@ -391,6 +455,11 @@ proc ::tundra::dcostage::expand_row {row spec by_name lengths} {
             lset columns $i [concat [lindex $columns $i] [list pad 3 shift $right_shift]]
             lappend wires [list m1 A 3 [expr {$i - 0.5}] [expr {$i + 1.5}]]
         }
+    }
+    if {[lindex $cols end 2] eq "e"} {
+        dict set names y[incr y] [expr {$count + 0.5}]
+        set shift [snap [expr {[lindex $nodes end] - [lindex $gates end]}]]
+        lset columns end [concat [lindex $columns end] [list pad {3 5} shift [list $shift $shift]]]
     }
     if {[llength $a_columns]} {
         lappend wires [list poly A 4 [lindex $a_columns 0] [lindex $a_columns end]]
