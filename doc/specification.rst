@@ -151,7 +151,40 @@ In each latch the transmission gate and the clock device of the feedback share t
 dcotrim_b3_x1 and dcotrim_b3_x2
 -------------------------------
 
-A tri-state inverting stage, ports A, EN, T0, T1, T2 and Y: Y = !A when EN is high and Y floats when EN is low. A main leg and three trim legs of 1, 2 and 4 units are enabled by EN and by T0 (the LSB), T1 and T2; local inverters make the complements. With EN low every leg is off, following the practice of turning unused current trees off (Crossbar switch in SiGe BiCMOS for phased array antenna systems, section 2.3). The x2 cell doubles every leg.
+A tri-state inverting stage of the DCO ring: Y = !A while EN is high, and Y floats while EN is low. A main leg and three trim legs drive Y in parallel, and T0 (the LSB), T1 and T2 add their legs, so that each step of the code raises the ring's frequency by about the same amount. With EN low every leg is off, following the practice of turning unused current trees off (Crossbar switch in SiGe BiCMOS for phased array antenna systems, section 2.3). The x2 cell, which doubles every leg, is not drawn yet.
+
+========  =========  ======================================================
+port      direction  function
+========  =========  ======================================================
+A         input      stage input, from the previous stage of the ring
+EN        input      enable; low turns every leg off and Y floats
+T0        input      trim bit 0, the least significant
+T1        input      trim bit 1
+T2        input      trim bit 2, the most significant
+Y         output     Y = !A while EN is high
+VDD, VSS  supply
+========  =========  ======================================================
+
+Each leg is made of fingers, and each finger is a series stack from Y to a rail: the enable device at Y, then the A device, then, in a trim leg, the device of its bit at the rail. The NMOS stack takes EN and Tk, the PMOS stack ENB and TkB. The complements come from local inverters, one for EN and one beside each trim finger. With the enable at Y, a disabled stage shows the ring node only the drains of its enable devices, and the enables of the two fingers that share a Y node meet in poly over that node.
+
+=====================  ===============  ==========================================  ======
+finger                 devices          W, NMOS and PMOS (um)                       L (um)
+=====================  ===============  ==========================================  ======
+main leg, 3 fingers    EN, A            0.56 and 0.94, 0.42 and 0.44, 0.40 and 0.82  0.13
+T0 leg                 EN, A, T0        0.30 and 0.44                               0.13, the A device 0.55
+T1 leg                 EN, A, T1        0.30 and 0.44                               0.13
+T2 leg                 EN, A, T2        0.56 and 0.82                               0.13
+EN inverter                             0.30 and 0.44                               0.13
+trim inverters, 3                       0.30 and 0.30                               0.13
+=====================  ===============  ==========================================  ======
+
+No device is narrower than 0.30 um, the least width that holds a contact, so the T0 leg gets its small current from a long A device. The three main fingers differ in width because the kit's KLayout LVS deck matches the inner nodes of identical parallel stacks only with a warning, which fails our KLayout LVS check. With three different fingers no two stacks of the cell are interchangeable. The sizes come from schematic runs of a 5-stage ring with a nand2_1 on every node (``benches/sizing/dcotrim_b3_x1.py``, report in ``doc/runs/dcotrim_b3_x1_sizing.txt``). With a 0.13 um A device in the T0 leg the first step was 8.9 % and the fourth 2.0 %. The 0.55 um device brings every step to between 3.8 and 7.5 % at tt.
+
+The bottom row holds T1's inverter and finger, the three main fingers and the EN inverter, and the top row T2's inverter and finger and T0's finger and inverter. Each trim finger sits at a row end with its T gate beside its inverter, joined in poly, and its bit's pin on the Metal2 track beside that gate. The chains share their Y and rail nodes, so the two Y nodes of the bottom row and the one of the top row are the only outputs. A runs in poly on track 4 through the gap that every split column leaves between its two halves, and has contacts over the rail node between the first two main fingers and on T0's A column. EN runs in Metal1 on track 4 and ENB on track 5, and Y is joined in Metal1 on track 6. Metal2 tracks 3 to 8 carry ENB (3), Y (4 and 8), EN (5) and A (6) between and within the rows. The cell is 5.76 x 7.56 um (12 sites, 43.546 um2, the figure ``dcotrim_b3_x1.area_um2`` of ``signoff run signoff/tundra.toml``). The top row's right third is empty, and the bottom row is the one that sets the width.
+
+trim_bits 1, 2 and 4 also generate. trim_bits 2 drops the T2 finger and its inverter and starts the top row at its Y node. trim_bits 1 is one row of 13 sites, with T0's inverter and finger in front of the main fingers. trim_bits 4 adds two fingers of the T2 size for T3, each with its own inverter.
+
+In the ring bench on the extracted cells (``make bench``, the run of this landing), the ring runs at 0.708 GHz at code 0 and 1.029 GHz at code 7 at tt, and at 0.437 and 0.639 GHz at ss. The smallest step is 3.83 % at tt and 4.25 % at ss, between codes 3 and 4, where the T2 leg takes over from T0 and T1. The range is 1.455 and 1.461. The datasheet, ``doc/datasheets/dcotrim_b3_x1.md``, gives the frequency at every code.
 
 With EN low the ring nodes float, and leakage moves them over microseconds to milliseconds to a level set by the stage's own pull-up and pull-down leakage. A kit inverter reading such a node near mid-rail draws over 10 uA and has no defined output, so a ring is read only through sg13g2_nand2_1 gates whose other input is EN. While EN is low such a gate holds its output high and draws only leakage, wherever its input sits.
 
