@@ -80,7 +80,7 @@ The second review worked from the plan and the specification by reading. Each ca
      - A stopped ring floats, and a kit inverter reading a node near mid-rail draws 13.4 uA at tt (sg13g2_buf_1 peaks at 23.2 uA), far over the 1 uA off limit, with no defined output (run case1_reader). In a disabled ring of sg13g2_einvn_2 started at mid-rail the nodes drift towards VDD, and an inverter reader stays above 1 uA for 105 us at tt and 3.8 us at ss (run case1_ring). The off row measured the ring alone, so it never saw this.
      - held in part: the reader's current held, but the kit stand-in's nodes did not stay at mid-rail
      - Every ring node that leaves the ring is read by a sg13g2_nand2_1 with EN on its other input, which draws under 0.12 nA at either corner wherever its input sits (run case1_reader). The off figure includes those readers, at a mid-rail start and at the leakage balance, and holds the larger.
-     - The DCO ring bench, with dcotrim_b3_x1. Pending as plan:case:dco_off_reader.
+     - The DCO ring bench, ``benches/dco_ring_x1.sp``, with a sg13g2_nand2_1 on every ring node and the off figure taken at a mid-rail start and at the leakage balance, the larger held. On the drawn cell in the bench run of the DCO stage's landing the ring drew 0.86 nA at tt (balance 0.86, mid-rail 0.81) and 4.9 nA at ss (mid-rail 4.9, balance 4.0), against 1 uA. ``tests/dco_ring.test`` cases dco_ring-3.1 and 3.2 run the off lines of the deck alone with the mid-rail part below and above the balance.
    * - 2
      - The plan's CI steps add up to 61 min on 8 cores, not the 35 min it states, the serial chain of views, characterisation, block and sign-off alone is 55 min, and no step had a 2-core budget. One transient of sg13g2_inv_1 costs 0.13 s once the models are loaded and loading costs 0.23 s (runs case2_cost and case2_sweep).
      - held
@@ -120,12 +120,12 @@ The first piece of work filled in the plan: the layout of tdcdly_x1, the LEF wit
      - A NAND2 reader on the one node that leaves the ring loads that stage alone. In a ring of sg13g2_einvn_2 at tt it spread the stage delays from 40.5 to 48.2 ps and the model ratio from 0.938 to 1.116, depending on the stage timed.
      - high
      - Every ring node carries exactly one sg13g2_nand2_1 A input, as a reader or a dummy, with EN on B and equal wiring, in the bench and in the block.
-     - The DCO ring bench, with a test that puts the reader on one node only and must fail the model row. Pending as plan:case:dco_off_reader.
+     - The DCO ring bench puts a sg13g2_nand2_1 on every node. ``tests/dco_ring.test`` case dco_ring-6.1 removes the four dummies and requires the model row to fail with the stage that drives the reader's node timed. On the drawn cell it does not: the ratio is 1.035 at tt, inside 0.95 to 1.05, because the stage's own A input is 15.9 fF and one nand2_1 A input adds only about a tenth to its node. On the first schematic of the stage the same case gave 1.062 with that stage timed and 0.962 to 1.046 with any other. The case stays in as a listed miss (tests:dco_ring-6.1): the readers on every node are still needed, but the model row is no detector of a missing one.
    * - 4
      - The layout writer draws one CMOS column per row. A tri-state leg, a transmission gate and a two-finger inverter are all refused, so the plan's claim that the next central cells fit without a rewrite of the writer was wrong.
      - high
      - The specification now lists what the writer must learn before the next central cell. The topology format stays.
-     - The transmission-gate latch is drawn: tdcsmp_x1 passes Magic's DRC, the invariants, KLayout LVS and signoff's drc, lvs and abutment checks in ``make test``. The tri-state leg comes with dcotrim_b3_x1, pending as plan:cell:dcotrim_b3_x1.
+     - The transmission-gate latch is drawn: tdcsmp_x1 passes Magic's DRC, the invariants, KLayout LVS and signoff's drc, lvs and abutment checks in ``make test``. The tri-state leg is drawn too: dcotrim_b3_x1 passes the same checks, and its stacks of three devices in series with split columns through the middle are in ``tests/generate.test`` cases generate-5.1 and 5.2.
    * - 5
      - A bottom row flipped in x moved its shapes but not its pins or vias, so pin A landed on the middle node's strap. The generator, Magic's DRC and the invariants passed it and only signoff's LVS failed it.
      - medium

@@ -182,7 +182,7 @@ No device is narrower than 0.30 um, the least width that holds a contact, so the
 
 The bottom row holds T1's inverter and finger, the three main fingers and the EN inverter, and the top row T2's inverter and finger and T0's finger and inverter. Each trim finger sits at a row end with its T gate beside its inverter, joined in poly, and its bit's pin on the Metal2 track beside that gate. The chains share their Y and rail nodes, so the two Y nodes of the bottom row and the one of the top row are the only outputs. A runs in poly on track 4 through the gap that every split column leaves between its two halves, and has contacts over the rail node between the first two main fingers and on T0's A column. EN runs in Metal1 on track 4 and ENB on track 5, and Y is joined in Metal1 on track 6. Metal2 tracks 3 to 8 carry ENB (3), Y (4 and 8), EN (5) and A (6) between and within the rows. The cell is 5.76 x 7.56 um (12 sites, 43.546 um2, the figure ``dcotrim_b3_x1.area_um2`` of ``signoff run signoff/tundra.toml``). The top row's right third is empty, and the bottom row is the one that sets the width.
 
-trim_bits 1, 2 and 4 also generate. trim_bits 2 drops the T2 finger and its inverter and starts the top row at its Y node. trim_bits 1 is one row of 13 sites, with T0's inverter and finger in front of the main fingers. trim_bits 4 adds two fingers of the T2 size for T3, each with its own inverter.
+trim_bits 1 and 2 also generate, and pass Magic's DRC and the KLayout LVS check in ``tests/generate.test``. trim_bits 2 drops the T2 finger and its inverter and starts the top row at its Y node. trim_bits 1 is one row of 13 sites, with T0's inverter and finger in front of the main fingers. trim_bits 4 has no stick plan yet, and the generator refuses it by name. Its T3 leg needs twice the T2 finger, and a T finger sits at a row end beside its inverter, so five trim and EN inverters need more row ends than two rows give. The row ends that a break would add are cut off from the Y, EN and A wiring by the inverter straps, so the plan needs another arrangement. It stands in ``signoff/pending``.
 
 In the ring bench on the extracted cells (``make bench``, the run of this landing), the ring runs at 0.708 GHz at code 0 and 1.029 GHz at code 7 at tt, and at 0.437 and 0.639 GHz at ss. The smallest step is 3.83 % at tt and 4.25 % at ss, between codes 3 and 4, where the T2 leg takes over from T0 and T1. The range is 1.455 and 1.461. The datasheet, ``doc/datasheets/dcotrim_b3_x1.md``, gives the frequency at every code.
 
@@ -247,9 +247,21 @@ leakage               the power of every source at an operating point, for each 
 
 The index grid for x1 has input slews of 15, 40, 100, 250 and 600 ps and loads of 1, 3, 8, 20 and 50 fF. One tdcdly_x1 and one tdcsmp_x1 load a tap with about 3 fF, and the largest load covers a routed net in the block. x2 cells double the loads. max_transition is the largest slew and max_capacitance the largest load. Each output edge's window lasts 1 ns plus three input ramps plus 40 ps per fF of load, and the output must sit within 1 % of VDD of its rail when the window ends, or the job fails.
 
-Where a side input can sensitise an arc in more than one state, every state is simulated, and each table entry takes the delay, slew and energy of the slowest state at that point. An arc with a ``when`` is a job of its own, so a cell can be timed at one state. Three-state outputs, flip-flops and setup and hold are planned with the cells that need them. Until then the characteriser refuses such a cell by name, and the Makefile's ``UNCHARACTERISED`` keeps tdcsmp_x1 out of it, with its rows in ``signoff/pending``.
+Where a side input can sensitise an arc in more than one state, every state is simulated, and each table entry takes the delay, slew and energy of the slowest state at that point. An arc with a ``when`` is a job of its own, so a cell can be timed at one state. A delay may be negative, where a slow input lets the output cross half VDD before the input does (the DCO stage's enable at 600 ps and 1 fF), but the Liberty writer refuses one earlier than the input's ramp begins.
 
-The Verilog model takes its specify delays from the typical Liberty at 40 ps and 3 fF, and the datasheet reads both Liberty files at the same point, beside the kit cell that is placed instead, read from the kit's own Liberty.
+A three-state output is given with its function and its ``three_state`` condition. An arc from a pin that turns the output on and off is a three-state arc, and every other arc skips the side states in which the output is disabled. For each side state, an enable job floats the output at the operating point, pulls it to the other rail through 10 mS from 20 ps, and lets go 40 ps before the enable pin starts to move at 0.5 ns, so nothing loads the edge. Delay, slew and energy are then taken as for other arcs, from the slowest state at each point. At the nominal load the same run also disables the output, and that edge's energy becomes the enable pin's internal power. A disable job clamps the output at half VDD through a source, and its delay runs from 50 % of the enable pin until the driver's current into that source has fallen to 10 %. It does not depend on the load, and its transitions are written as 0. Inputs that start no arc (the DCO stage's trim bits) and a three-state output with its driver off get a capacitance job: charge over swing at the nominal point, the greatest over the states of the other inputs.
+
+=================  ==================================================================
+figure             definition
+=================  ==================================================================
+enable delay       50 % of the enable pin to 50 % of the output, which starts at the other rail
+disable delay      50 % of the enable pin until the output's driver current falls to 10 % of its enabled value, with the output clamped at half VDD; 0 to Z is cell_rise, 1 to Z cell_fall
+output capacitance charge over swing into a three-state output with its driver off
+=================  ==================================================================
+
+signoff's arcs check simulates the enable arcs, starting the output at the other rail, but not the disable arcs (its note: "entry types that are not simulated: three_state_disable"). The disable measurement is held instead by ``tests/characterise.test``, which compares it at one point with a second, independent ngspice deck. Flip-flops and setup and hold come with tdcsmp_x1, and the Makefile's ``UNCHARACTERISED`` keeps that cell out of the characteriser until then, with its rows in ``signoff/pending``.
+
+The Verilog model takes its specify delays from the typical Liberty at 40 ps and 3 fF, and the datasheet reads both Liberty files at the same point, beside the kit cell that is placed instead, read from the kit's own Liberty. An arc with a ``when`` becomes a conditional path, and an enable pin's arcs become one six-delay path whose 01 and 10 entries are the enable delays. The DCO stage's datasheet also compares its area with the kit cells that a user would assemble for the same function and code weights, and shows the ring bench's frequency at every code.
 
 Corners
 =======
@@ -275,14 +287,14 @@ template invariants        ``tundra/invariants.py`` on every generated cell: siz
 pending list               ``tests/pending.test``: every row has a reason, and no project row stands over a part that is built
 UP/DN load                 PFD only: UP and DN capacitance in the extracted netlist within 0.1 fF (not written yet)
 KLayout LVS                ``tundra/klayout_lvs.py``: every cell's GDS against its committed xschem netlist with the kit's sg13g2.lvs deck, failing on any mismatch, warning or unreadable report
-bench figures              slope, dead zone, mismatch, tap spread, monotonicity and ratios from the benches' measurements (not written yet)
+bench figures              slope, dead zone, mismatch and tap spread from the benches' measurements (not written yet); the DCO ring's figures are computed in its deck by ngspice's ``meas`` and ``let``
 block timing               OpenSTA on the routed block at both corners (not written yet)
 =========================  =====================================================================
 
 Benches
 =======
 
-The bench rows and their limits are the locked limits file's. The PFD transfer bench sweeps the phase error from 20 ps to 2 ns of either sign with REF at 100 MHz, fits W = g e + d to the UP minus DN width, and reports the slope g, the offset d and the dead zone, the largest error at which the offset-corrected width W - d is below half the error. The TDC line is 18 tdcdly_x1 with a tdcsmp_x1 on every tap, and only the 16 taps between the driver and the dummy are judged. The DCO ring is five dcotrim_b3 stages, stepped through all eight codes, read through the NAND2 described above.
+The bench rows and their limits are the locked limits file's. The PFD transfer bench sweeps the phase error from 20 ps to 2 ns of either sign with REF at 100 MHz, fits W = g e + d to the UP minus DN width, and reports the slope g, the offset d and the dead zone, the largest error at which the offset-corrected width W - d is below half the error. The TDC line is 18 tdcdly_x1 with a tdcsmp_x1 on every tap, and only the 16 taps between the driver and the dummy are judged. The DCO ring bench, ``benches/dco_ring_x1.sp``, runs five dcotrim_b3_x1 stages with a nand2_1 on every node, as described above. EN is low while the nodes start alternately low and high, then rises at 0.2 ns. A small counter of ngspice's digital models steps the code every 15 rising edges of the reader's node, so every code gets 15 of its own cycles at either corner, and the run stops when the counter passes code 7. For each code the deck lets three cycles settle, takes the frequency from the mean period of the next ten, and times the stage that drives the reader's node, input to output at half VDD, over the same cycles. It prints the frequency and that stage delay at every code, ``model_ratio`` (f times 10 tau), ``freq_step_pct`` for the seven steps, ``range``, and the off figure with its two parts. The off run holds the code at 7, where every trim stack has one device off fewer than at code 0, and leaks most. The deck states its step, at most 20 ps with reltol 1e-3 and trapezoidal integration, and ``tests/dco_ring.test`` compares code 3 at tt with a second simulation at 5 ps, reltol 1e-4 and gear. The same test removes the four dummy readers and requires the model row to fail with the stage that drives the reader's node timed.
 
 CI and budgets
 ==============

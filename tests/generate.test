@@ -104,4 +104,75 @@ test generate-3.3 {a port without a pin in the plan is refused} -body {
     ::tundra::layout::build $cell $topology
 } -returnCodes error -match glob -result {tdcdly_x1: layout: port Y has no pin in the plan}
 
+# the DCO stage at every trim width that has a stick plan
+proc magic_and_lvs {out cell} {
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd $out
+    catch {exec env TUNDRA_CELL=$cell TUNDRA_SCRIPT=[file join $out magic $cell.tcl] \
+        TUNDRA_MAG=[file join $out mag] TUNDRA_GDS=[file join $out gds] TUNDRA_LEF=[file join $out lef] \
+        magic -dnull -noconsole -rcfile $rc [file join $::root tundra magic_build.tcl]} magic
+    cd $here
+    file mkdir [file join $out spice] [file join $::env(HOME) .xschem]
+    exec xschem --rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc] -n -s -q -x \
+        -o [file join $out spice] --tcl {set lvs_netlist 1; set top_subckt 1; set undo_type memory} \
+        [file join $out xschem $cell.sch] >& /dev/null
+    catch {exec $::env(PYTHON_EXE) [file join $::root tundra klayout_lvs.py] --gds [file join $out gds $cell.gds] \
+        --netlist [file join $out spice $cell.spice] --cell $cell --out [file join $out lvs]} lvs
+    return [list [lsearch -inline -regexp [split $magic \n] {^magic_build:}] [string trim $lvs]]
+}
+
+foreach {number bits sites} {5.1 1 13 5.2 2 12} {
+    test generate-$number "the DCO stage with $bits trim bits draws clean in Magic and matches its schematic" -setup {
+        set out [makeDirectory generate_dcotrim_b$bits]
+    } -body {
+        set cell dcotrim_b${bits}_x1
+        generate $out [file join $cases dcostage $cell.tcl]
+        set text [::tundra::read_text [file join $out magic $cell.tcl] "no layout script"]
+        regexp {FIXED_BBOX "0 0 ([0-9.]+) } $text -> width
+        list [expr {round($width / 0.48)}] {*}[magic_and_lvs $out $cell]
+    } -cleanup {
+        removeDirectory generate_dcotrim_b$bits
+    } -result [list $sites "magic_build: dcotrim_b${bits}_x1 written" "klayout_lvs: dcotrim_b${bits}_x1 match"]
+}
+
+test generate-5.3 {the DCO stage with 4 trim bits is refused by name, since it has no stick plan yet} -setup {
+    set out [makeDirectory generate_dcotrim_b4]
+} -body {
+    generate $out [file join $cases dcostage dcotrim_b4_x1.tcl]
+} -cleanup {
+    removeDirectory generate_dcotrim_b4
+} -match glob -result {1 {*dcostage has no stick plan for trim_bits 4 yet*} {}}
+
+test generate-5.4 {the trim-leg fault applies to the generator and gives T0 the widest leg and T2 the narrowest} -setup {
+    set copy [makeDirectory generate_fault]
+    file copy [file join $root tundra] [file join $copy tundra]
+} -body {
+    exec patch -p1 -d $copy -i [file join $root tests faults trim_legs_swapped.patch] >@stdout
+    set script [file join $copy probe.tcl]
+    ::tundra::write_file $script [join [list \
+        [list lappend auto_path [file join $copy tundra]] \
+        {package require tundra} \
+        [list set cell [::tundra::reader::read_cell [file join $root cells dcotrim_b3_x1.tcl]]] \
+        {set widths {}} \
+        {foreach device [dict get [::tundra::dcostage::topology $cell] devices] {
+            if {[string match NTL* [dict get $device name]]} {dict set widths [dict get $device g] [dict get $device w]}
+        }} \
+        {puts [lsort -stride 2 $widths]}] \n]
+    exec [info nameofexecutable] $script
+} -cleanup {
+    removeDirectory generate_fault
+} -result {T0 0.56 T1 0.30 T2 0.30}
+
+test generate-5.5 {without the fault, T0 has the long narrow leg and T2 the widest} -body {
+    set cell [::tundra::reader::read_cell [file join $root cells dcotrim_b3_x1.tcl]]
+    set found {}
+    foreach device [dict get [::tundra::dcostage::topology $cell] devices] {
+        if {[string match NAL* [dict get $device name]]} {
+            dict set found [dict get $device name] [list [dict get $device w] [dict get $device l]]
+        }
+    }
+    lsort -stride 2 $found
+} -result {NAL0 {0.30 0.55} NAL1 {0.30 0.13} NAL2 {0.56 0.13}}
+
 cleanupTests

@@ -9,7 +9,7 @@ import subprocess
 import sys
 import tempfile
 
-CORNERS = {"typ_1p20V_25C": ("tt", 1.2, 25, 18), "slow_1p08V_125C": ("ss", 1.08, 125, 34)}
+CORNERS = {"typ_1p20V_25C": ("tt", 1.2, 25, 24), "slow_1p08V_125C": ("ss", 1.08, 125, 40)}
 
 # Stacks of the trim stage as drawn: enable at Y, then A, then the trim bit at
 # the rail. Each size is (NMOS width, PMOS width, length) in um.

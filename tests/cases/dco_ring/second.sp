@@ -38,7 +38,7 @@ vt2 t2 0 {mid * vdd}
 .control
 set num_threads=1
 save v(s1) v(n1) v(n5)
-tran 1p 15n 0 5p
+tran 1p 25n 0 5p
 let half = v(s1)[0] / 2
 
 * ten periods from the fifth rise of n1

@@ -1,0 +1,3 @@
+kind      dcostage
+trim_bits 1
+drive     x1

@@ -1,0 +1,3 @@
+kind      dcostage
+trim_bits 2
+drive     x1

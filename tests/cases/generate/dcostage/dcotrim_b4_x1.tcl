@@ -1,0 +1,3 @@
+kind      dcostage
+trim_bits 4
+drive     x1
