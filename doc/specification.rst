@@ -178,7 +178,7 @@ EN inverter                             0.30 and 0.44                           
 trim inverters, 3                       0.30 and 0.30                               0.13
 =====================  ===============  ==========================================  ======
 
-No device is narrower than 0.30 um, the least width that holds a contact, so the T0 leg gets its small current from a long A device. The three main fingers differ in width because the kit's KLayout LVS deck matches the inner nodes of identical parallel stacks only with a warning, which fails our KLayout LVS check. With three different fingers no two stacks of the cell are interchangeable. The sizes come from schematic runs of a 5-stage ring with a nand2_1 on every node (``benches/sizing/dcotrim_b3_x1.py``, report in ``doc/runs/dcotrim_b3_x1_sizing.txt``). With a 0.13 um A device in the T0 leg the first step was 8.9 % and the fourth 2.0 %. The 0.55 um device brings every step to between 3.8 and 7.5 % at tt.
+No device is narrower than 0.30 um, the least width that holds a contact, so the T0 leg gets its small current from a long A device. The three main fingers differ in width because the kit's KLayout LVS deck matches the inner nodes of identical parallel stacks only with a warning, which fails our KLayout LVS check. With three different fingers no two stacks of the cell are interchangeable. The sizes come from schematic runs of a 5-stage ring with a nand2_1 on every node (``benches/sizing/dcotrim_b3_x1.py``, report in ``doc/runs/dcotrim_b3_x1_sizing.txt``). With a 0.13 um A device the T0 leg is as strong as the T1 leg, so codes 1 and 2 ran at the same frequency and code 4 below code 3. At 0.70 um the steps alternated between 2.1 and 8.1 % at tt. The 0.55 um device brings every step to between 3.8 and 7.5 % at tt.
 
 The bottom row holds T1's inverter and finger, the three main fingers and the EN inverter, and the top row T2's inverter and finger and T0's finger and inverter. Each trim finger sits at a row end with its T gate beside its inverter, joined in poly, and its bit's pin on the Metal2 track beside that gate. The chains share their Y and rail nodes, so the two Y nodes of the bottom row and the one of the top row are the only outputs. A runs in poly on track 4 through the gap that every split column leaves between its two halves, and has contacts over the rail node between the first two main fingers and on T0's A column. EN runs in Metal1 on track 4 and ENB on track 5, and Y is joined in Metal1 on track 6. Metal2 tracks 3 to 8 carry ENB (3), Y (4 and 8), EN (5) and A (6) between and within the rows. The cell is 5.76 x 7.56 um (12 sites, 43.546 um2, the figure ``dcotrim_b3_x1.area_um2`` of ``signoff run signoff/tundra.toml``). The top row's right third is empty, and the bottom row is the one that sets the width.
 
