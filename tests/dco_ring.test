@@ -184,18 +184,18 @@ foreach corner $corners {
             lappend frequencies $frequency
             set ratio [expr {$frequency * 1e9 * 2 * 5 * $delay * 1e-12}]
             if {![near [figure $found model_ratio $code] $ratio 1e-4]} {
-                lappend problems "code $code: model_ratio [figure $found model_ratio $code], by hand $ratio"
+                lappend problems "code $code: model_ratio [figure $found model_ratio $code], recomputed from the frequency and stage delay $ratio"
             }
         }
         for {set code 0} {$code < 7} {incr code} {
             set step [expr {100 * ([lindex $frequencies $code+1] / [lindex $frequencies $code] - 1)}]
             if {abs([figure $found freq_step_pct $code] - $step) > 1e-3} {
-                lappend problems "code $code: freq_step_pct [figure $found freq_step_pct $code], by hand $step"
+                lappend problems "code $code: freq_step_pct [figure $found freq_step_pct $code], recomputed from the frequencies $step"
             }
         }
         set range [expr {[lindex $frequencies 7] / [lindex $frequencies 0]}]
         if {![near [figure $found range] $range 1e-4]} {
-            lappend problems "range [figure $found range], by hand $range"
+            lappend problems "range [figure $found range], recomputed from the frequencies $range"
         }
         set off [expr {max([figure $found off_mid_ua], [figure $found off_balance_ua])}]
         if {[figure $found off_current_ua] != $off} {

@@ -254,7 +254,7 @@ test measure-7.8 {a disabled output kicked to 0.1 mV above half vdd is taken, on
 # to 5 uA at 1.25 ns, where it stays.
 set disable_names {v(en) i(vclamp_y)}
 
-test measure-8.1 {a disable delay runs to 10 % of the enabled current, by hand} -setup {
+test measure-8.1 {a disable delay runs to 10 % of the enabled current, against a hand calculation} -setup {
     set saved $::tundra::char::start
     set ::tundra::char::start 1e-9
 } -body {
@@ -319,7 +319,7 @@ test measure-8.6 {a disable waveform without the clamp's current fails} -body {
 
 # capacitance.wave: Y's own source drives it up from 1.0 to 1.1 ns and down
 # from 2.0 to 2.1 ns, giving 1.8 fC and taking back 1.56 fC
-test measure-9.1 {a pin's capacitance is charge over swing in each window, by hand} -setup {
+test measure-9.1 {a pin's capacitance is charge over swing in each window, against a hand calculation} -setup {
     set saved $::tundra::char::start
     set ::tundra::char::start 1e-9
 } -body {

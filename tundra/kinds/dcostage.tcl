@@ -141,7 +141,26 @@ proc ::tundra::dcostage::device {name type size source gate drain} {
 # `acontact` names. In a row's own wires y1 and y2 are its Y nodes, ie and
 # ieout the EN inverter's gate and output.
 namespace eval ::tundra::dcostage {
-    variable plans {
+    # the bottom row, Metal2 and pins of two and three bits
+    set bottom {
+        items {{inv L1} {trim L1 right} {main M1 left} {main M2 right} {main M3 left} {ie}}
+        wires {
+            {jog EN y1 3 4} {jog EN y2 3 4} {m1 EN 4 y1 ie}
+            {m1 ENB 5 t3 ieout}
+            {m1 Y 6 y1 y2} {jog Y y1 6 p} {jog Y y2 6 p} {m1 Y 2 y2 t9}
+        }
+    }
+    set metal2 {
+        {ENB 3 {bottom 5 top 5}}
+        {Y 4 {bottom n bottom p top n top p}}
+        {EN 5 {bottom 4 top 4}}
+        {A 6 {bottom 3 top 4}}
+        {Y 8 {bottom n bottom p}}
+    }
+    set pins {A {bottom 7 3} EN {bottom 10 4} Y {bottom 9 2}}
+    set top_wires {{jog EN y1 3 4} {m1 EN 4 y1 t5} {m1 ENB 5 t3 y1}}
+
+    variable plans [dict create \
         1 {
             sites 13
             rows {
@@ -159,64 +178,12 @@ namespace eval ::tundra::dcostage {
                 {Y 9 {bottom n bottom p}}
             }
             pins {A {bottom 7 3} EN {bottom 11 4} Y {bottom 10 2}}
-        }
-        2 {
-            sites 12
-            rows {
-                bottom {
-                    items {{inv L1} {trim L1 right} {main M1 left} {main M2 right} {main M3 left} {ie}}
-                    wires {
-                        {jog EN y1 3 4} {jog EN y2 3 4} {m1 EN 4 y1 ie}
-                        {m1 ENB 5 t3 ieout}
-                        {m1 Y 6 y1 y2} {jog Y y1 6 p} {jog Y y2 6 p} {m1 Y 2 y2 t9}
-                    }
-                }
-                top {
-                    start 1.92
-                    items {{trim L0 left} {inv L0}}
-                    acontact L0
-                    wires {{jog EN y1 3 4} {m1 EN 4 y1 t5} {m1 ENB 5 t3 y1}}
-                }
-            }
-            metal2 {
-                {ENB 3 {bottom 5 top 5}}
-                {Y 4 {bottom n bottom p top n top p}}
-                {EN 5 {bottom 4 top 4}}
-                {A 6 {bottom 3 top 4}}
-                {Y 8 {bottom n bottom p}}
-            }
-            pins {A {bottom 7 3} EN {bottom 10 4} Y {bottom 9 2}}
-        }
-        3 {
-            sites 12
-            rows {
-                bottom {
-                    items {{inv L1} {trim L1 right} {main M1 left} {main M2 right} {main M3 left} {ie}}
-                    wires {
-                        {jog EN y1 3 4} {jog EN y2 3 4} {m1 EN 4 y1 ie}
-                        {m1 ENB 5 t3 ieout}
-                        {m1 Y 6 y1 y2} {jog Y y1 6 p} {jog Y y2 6 p} {m1 Y 2 y2 t9}
-                    }
-                }
-                top {
-                    items {{inv L2} {trim L2 right} {trim L0 left} {inv L0}}
-                    acontact L0
-                    wires {
-                        {jog EN y1 3 4} {m1 EN 4 y1 t5}
-                        {m1 ENB 5 t3 y1}
-                    }
-                }
-            }
-            metal2 {
-                {ENB 3 {bottom 5 top 5}}
-                {Y 4 {bottom n bottom p top n top p}}
-                {EN 5 {bottom 4 top 4}}
-                {A 6 {bottom 3 top 4}}
-                {Y 8 {bottom n bottom p}}
-            }
-            pins {A {bottom 7 3} EN {bottom 10 4} Y {bottom 9 2}}
-        }
-    }
+        } \
+        2 [dict create sites 12 metal2 $metal2 pins $pins rows [dict create bottom $bottom \
+            top [dict create start 1.92 items {{trim L0 left} {inv L0}} acontact L0 wires $top_wires]]] \
+        3 [dict create sites 12 metal2 $metal2 pins $pins rows [dict create bottom $bottom \
+            top [dict create items {{inv L2} {trim L2 right} {trim L0 left} {inv L0}} acontact L0 wires $top_wires]]]]
+    unset bottom metal2 pins top_wires
 
     # room from a gate's edge to the node beside it, contacted or series, the
     # widths of the end columns and of the main fingers' columns, in um
