@@ -197,3 +197,17 @@ test: tools
 
 clean:
 	rm -rf $(B)
+
+# Sizing bench of tdcsmp_x1 beside sg13g2_dfrbpq_1 at both corners, two
+# ngspice sessions at a time. Nothing else depends on it, so CI never runs it.
+.PHONY: sizing
+sizing: $(B)/extracted/tdcsmp_x1.spice $(B)/extracted/sg13g2_dfrbpq_1.spice $(B)/views/lef/tdcsmp_x1.lef
+	tclsh benches/sizing/tdcsmp_x1.tcl sizing --workers 2 --runs $(B)/sizing --out doc/runs/tdcsmp_x1_sizing.txt
+
+# the kit cell's RC netlist, by the same extraction as the project's cells
+$(B)/extracted/sg13g2_dfrbpq_1.spice: signoff/tundra.toml
+	@mkdir -p $(B)/log
+	rm -f $@
+	signoff extract signoff/tundra.toml sg13g2_dfrbpq_1 > $(B)/log/extract_sg13g2_dfrbpq_1.log 2>&1 \
+	    || { cat $(B)/log/extract_sg13g2_dfrbpq_1.log; exit 1; }
+	test -s $@ || { cat $(B)/log/extract_sg13g2_dfrbpq_1.log; echo "make: signoff extract wrote no $@"; exit 1; }
