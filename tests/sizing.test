@@ -224,10 +224,17 @@ test sizing-5.1 {clock to Q runs to Q's last crossing towards its new level} -bo
     list [format %.1f [expr {[dict get $seen delay] * 1e12}]] [dict get $seen final]
 } -result {300.0 1}
 
-test sizing-5.2 {a Q that has not resolved when the window ends fails} -body {
-    set wave [edge_wave $rising_point {90 0.0 1000 0.6}]
-    ::ffbench::observe $wave $rising_point
-} -returnCodes error -match glob -result {Q is at 0.600 V when the window ends, not within 10 % of VDD of a rail}
+test sizing-5.2 {a Q between the rails when the window ends has not taken the new level} -body {
+    # Q creeps to 0.5 V in one run and to 0.8 V, past half VDD, in the other
+    set result {}
+    foreach end {0.5 0.8} {
+        set seen [::ffbench::observe [edge_wave $rising_point [list 90 0.0 1000 $end]] $rising_point]
+        lappend result [expr {[dict get $seen delay] ne ""}] [dict get $seen final] \
+            [::ffbench::works [list apply {{seen point} {set seen}} $seen] $rising_point 1e-9] \
+            [::ffbench::decision_probe [list apply {{seen point} {set seen}} $seen] 40.0 0 -1e-10]
+    }
+    lappend result [catch {::ffbench::clock_to_q [list apply {{seen point} {set seen}} $seen] 40.0 1} message] $message
+} -result {0 {} 0 0 1 {} 0 0 1 {Q does not rise at CLK's edge with D settled before it}}
 
 test sizing-5.3 {a Q that the first clock pulse did not load fails} -body {
     set wave [edge_wave $rising_point {0 1.2}]
@@ -464,7 +471,49 @@ test sizing-6.3 {D crosses half VDD 100 ps ahead of CLK in a setup point} -setup
     format %.2f [expr {($data - $clock) * 1e12}]
 } -result {-100.00}
 
-test sizing-6.4 {a cell that ignores CLK stops the driver, which writes no report} -body {
+# The bench's decision point of D rising, at a 10 ps step for speed, against
+# a second deck at the same step that moves D 1 ps either side of it: Q must
+# end high before it and low after. The two edges' points lie 14 ps apart
+# on this cell, so a swapped edge or sign fails.
+test sizing-6.4 {the decision point of D rising at tt against a second deck, within 1 ps} -setup {
+    set folder [run_folder decision]
+    set step $::ffbench::max_step
+    set ::ffbench::max_step 1e-11
+} -body {
+    if {![file exists $extracted]} {
+        error "$extracted is missing: the test suite runs after `make lib`"
+    }
+    open_bench $folder typ_1p20V_25C
+    set period [::ffbench::edge_period 40.0]
+    set status [catch {
+        set decision [::ffbench::search "decision point, D rise" [list ::ffbench::decision_probe ::ffbench::simulate 40.0 0] \
+            [expr {-0.25 * $period}] [expr {0.25 * $period}]]
+    } message]
+    ::tundra::session::close $::ffbench::session
+    if {$status} {
+        error $message
+    }
+    set corner [::tundra::corners::find [::tundra::corners::read $limits] typ_1p20V_25C]
+    set result {}
+    foreach {offset level} {-1 1 1 0} {
+        set tau [format %.3f [expr {$decision * 1e12 + $offset}]]
+        lassign [run_deck $folder decision.sp [string map [list HEADER [::tundra::corners::header $corner $models] \
+            NETLIST $extracted TAU $tau STEP 10p] [slurp [file join $cases decision.sp]]]] code measured
+        foreach name {q_end q_before} {
+            if {![dict exists $measured $name]} {
+                error "ngspice printed no $name at $tau ps (exit $code)"
+            }
+        }
+        if {[dict get $measured q_before] > 0.12 || abs([dict get $measured q_end] - $level * 1.2) > 0.12} {
+            lappend result "D at $tau ps: Q [dict get $measured q_before] V before CLK, [dict get $measured q_end] V at the end"
+        }
+    }
+    set result
+} -cleanup {
+    set ::ffbench::max_step $step
+} -result {}
+
+test sizing-6.5 {a cell that ignores CLK stops the driver, which writes no report} -body {
     set out [file join $work buffer_report.txt]
     ::tundra::write_file $out "an old report\n"
     set status [catch {exec [info nameofexecutable] $driver measure --corner typ_1p20V_25C --out $out --max-step 10 \

@@ -247,8 +247,9 @@ proc ::ffbench::crossings {times values level t0 t1} {
     return $found
 }
 
-# Level of Q at time t, 0 or 1; a Q between the rails fails
-proc ::ffbench::settled_level {wave t what} {
+# Level of Q at time t: 0 or 1 within resolved_share of VDD of a rail, or
+# empty between them
+proc ::ffbench::level_at {wave t} {
     variable vdd
     variable resolved_share
     set value [::tundra::measure::value_at [dict get $wave time] [dict get $wave v(q)] $t]
@@ -258,11 +259,25 @@ proc ::ffbench::settled_level {wave t what} {
     if {$value >= (1.0 - $resolved_share) * $vdd} {
         return 1
     }
-    fail "Q is at [format %.3f $value] V $what, not within [format %g [expr {$resolved_share * 100}]] % of VDD of a rail"
+    return ""
+}
+
+proc ::ffbench::settled_level {wave t what} {
+    variable vdd
+    variable resolved_share
+    set level [level_at $wave $t]
+    if {$level eq ""} {
+        set value [::tundra::measure::value_at [dict get $wave time] [dict get $wave v(q)] $t]
+        fail "Q is at [format %.3f $value] V $what, not within [format %g [expr {$resolved_share * 100}]] % of VDD of a rail"
+    }
+    return $level
 }
 
 # One edge run: clock to Q from CLK's 50 % crossing to Q's last crossing
-# towards the new level, or empty, and the level that Q ends at
+# towards the new level, or empty, and the level that Q ends at. A D edge
+# close enough to the decision point leaves Q between the rails when the
+# window ends; that Q has not taken the new level, and its final level is
+# empty.
 proc ::ffbench::observe_edge {wave point timing} {
     variable vdd
     set times [dict get $wave time]
@@ -276,7 +291,7 @@ proc ::ffbench::observe_edge {wave point timing} {
         fail "Q is not [dict get $point old] as CLK rises, so the first clock edge did not load it"
     }
     set stop [dict get $timing stop]
-    set final [settled_level $wave $stop "when the window ends"]
+    set final [level_at $wave $stop]
     set towards [expr {[dict get $point new] ? "rise" : "fall"}]
     set delay ""
     foreach crossing [crossings $times [dict get $wave v(q)] $middle $clock $stop] {
@@ -378,7 +393,7 @@ proc ::ffbench::halvings {safe unsafe} {
 proc ::ffbench::works {run point reference} {
     variable push_out
     set seen [{*}$run $point]
-    if {[dict get $seen final] != [dict get $point new]} {
+    if {[dict get $seen final] ne [dict get $point new]} {
         return 0
     }
     ::tundra::char::pushed_out [dict get $seen delay] $reference $push_out
@@ -395,7 +410,7 @@ proc ::ffbench::hold_probe {run clock_slew old reference value} {
 
 proc ::ffbench::decision_probe {run clock_slew old value} {
     set seen [{*}$run [dict create kind edge clock_slew $clock_slew old $old new [expr {!$old}] first $value second {}]]
-    expr {[dict get $seen final] == !$old}
+    expr {[dict get $seen final] eq [expr {!$old}]}
 }
 
 proc ::ffbench::search {what probe safe unsafe} {
@@ -410,7 +425,7 @@ proc ::ffbench::clock_to_q {run clock_slew new} {
     set period [edge_period $clock_slew]
     set point [dict create kind edge clock_slew $clock_slew old [expr {!$new}] new $new first [expr {-0.375 * $period}] second {}]
     set seen [{*}$run $point]
-    if {[dict get $seen delay] eq "" || [dict get $seen final] != $new} {
+    if {[dict get $seen delay] eq "" || [dict get $seen final] ne $new} {
         fail "Q does not [expr {$new ? "rise" : "fall"}] at CLK's edge with D settled before it"
     }
     return [dict get $seen delay]
@@ -730,6 +745,7 @@ proc ::ffbench::table {paths command} {
     variable push_out
     variable site_width
     variable energy_cycles
+    variable resolved_share
     set reports [dict create]
     foreach path $paths {
         set report [read_report $path]
@@ -779,10 +795,11 @@ proc ::ffbench::table {paths command} {
         "  Setup is how long D must be stable before CLK's 50 % crossing and hold how long after it." \
         "  Either may be negative, and the window is setup + hold. The hold of D rising keeps a 0 in" \
         "  Q while D rises after the edge, and that of D falling keeps a 1. Each is bisected to" \
-        "  [format %g [dict get $first resolution_ps]] ps or finer on a [format %g [expr {$push_out * 100}]] % push-out of clock to Q over its settled value, with Q ending" \
-        "  at the captured level, and the passing side of the last bracket is given." \
-        "  Decision point: the time of D's 50 % crossing, against CLK's, after which Q no longer takes" \
-        "  the new level, bisected to the same resolution on the level that Q ends at." \
+        "  [format %g [dict get $first resolution_ps]] ps or finer on a [format %g [expr {$push_out * 100}]] % push-out of clock to Q over its settled value, with Q" \
+        "  at the captured level, and the passing side of the last bracket is given. Q is at a level" \
+        "  when it is within [format %g [expr {$resolved_share * 100}]] % of VDD of it as the run ends, half a clock period after the edge." \
+        "  Decision point: the time of D's 50 % crossing, against CLK's, after which Q is no longer at" \
+        "  the new level as the run ends, bisected to the same resolution." \
         "  The 600 ps CLK rows repeat setup and hold with CLK's slew at 600 ps and D's at [format %g $data_slew] ps." \
         "  CLK capacitance: charge over swing from CLK's own source over the windows of its second rise" \
         "  and fall, with D held and Q equal to D. The figure is the greatest of rise and fall with D" \
@@ -865,8 +882,9 @@ proc ::ffbench::run_all {options command} {
     variable cells
     variable corner_names
     set workers [dict get $options --workers]
-    if {![regexp {^[1-9][0-9]*$} $workers]} {
-        fail "--workers must be a whole number of at least 1, not '$workers'"
+    # the machine is shared, so no more than two ngspice processes run at once
+    if {$workers ni {1 2}} {
+        fail "--workers must be 1 or 2, not '$workers'"
     }
     set runs [dict get $options --runs]
     set queue {}
