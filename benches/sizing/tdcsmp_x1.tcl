@@ -671,7 +671,7 @@ proc ::ffbench::verdicts {corner ours kit} {
     }
     foreach edge {rise fall} {
         set bound [expr {1.1 * [dict get $kit clk_to_q_${edge}_ps]}]
-        lappend rows [list clk_to_q_${edge}_ps [format "<= %.1f ps (1.1 x kit)" $bound] [met [dict get $ours clk_to_q_${edge}_ps] $bound]]
+        lappend rows [list clk_to_q_${edge}_ps [format "<= %.2f ps (1.1 x kit)" $bound] [met [dict get $ours clk_to_q_${edge}_ps] $bound]]
     }
     lappend rows [list width_sites "<= 10 sites" [met [dict get $ours width_sites] 10.0]]
     return $rows
@@ -722,7 +722,7 @@ proc ::ffbench::number {name value} {
     if {$name eq "transients"} {
         return [format %d [expr {int($value)}]]
     }
-    if {[string match *_ff $name] || $name eq "width_sites"} {
+    if {[string match *_ff $name] || $name eq "width_sites" || [string match *clk_to_q_* $name]} {
         return [format %.2f $value]
     }
     if {[string match *_um $name] || $name eq "area_um2"} {
