@@ -200,4 +200,24 @@ The first cell showed that a writer which draws one CMOS column per row cannot d
      - Metal2 on track 0 is drawn from -0.10 to 0.10 um and shorts to the last track of an abutted neighbour, in a TDC line or a ring.
      - medium
      - Metal2 runs only on tracks 1 to n - 1 of a cell n sites wide.
-     - ``tests/layout.test`` cases layout-3.1 and layout-3.2 (tracks 0 and n, refused) and layout-7.2 (every Metal2 of tdcsmp_x1 on tracks 1 to 8), and signoff's abutment check of tdcsmp_x1 beside itself and the kit's cells.
+     - ``tests/layout.test`` cases layout-3.1 and layout-3.2 (tracks 0 and n, refused) and layout-7.2 (every Metal2 of tdcsmp_x1 on tracks 1 to n - 1), and signoff's abutment check of tdcsmp_x1 beside itself and the kit's cells.
+
+Review of the stick-plan writer: the sampler's clock
+====================================================
+
+The drawn tdcsmp_x1 and the kit's sg13g2_dfrbpq_1 were extracted and simulated side by side. The sampler's clock pin reached five gates, because CLK itself was one of the two clock phases, and the two D edges were decided at different instants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - CLK was 7.18 fF against 3.32 fF for sg13g2_dfrbpq_1, so the 17 samplers of a TDC line load the stop clock with 122 fF. The decision points of D rising and D falling were 14.0 ps apart at tt, which the TDC takes as an error that depends on the data edge.
+     - high
+     - CLK drives one inverter, and a second inverter makes the other phase inside the cell. The cell grew to 10 sites and was sized again on its extracted netlist. In the bench (``doc/runs/tdcsmp_x1_sizing.txt``), CLK is 3.08 fF and the decision points are 1.6 ps apart at tt and 0.3 ps at ss. Q falling and the window of D falling miss their targets and stand in ``signoff/pending``.
+     - The sizing bench, ``benches/sizing/tdcsmp_x1.tcl`` (``make sizing``, not run by CI), measures the extracted cell beside the extracted sg13g2_dfrbpq_1 at both corners and writes ``doc/runs/tdcsmp_x1_sizing.txt``. ``tests/sizing.test`` holds the driver's searches and picks, and compares its CLK capacitance, clock to Q, energy and decision point with second ngspice decks. Targets that the cell does not meet stand in ``signoff/pending``.

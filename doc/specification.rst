@@ -108,7 +108,7 @@ tdcsmp_x1
 
 A static master-slave flip-flop, ports D, CLK and Q: Q takes D at the rising edge of CLK. Its setup and hold window is made as small and as centred as the circuit allows, because the window is part of the TDC's error.
 
-D must load its tap like a plain gate, the same on both edges and in every state of the latch. The kit's sg13g2_dfrbp_1, whose D pin reaches a transmission gate into the transparent master, is no stand-in: on a tdcdly_x1 tap it made the falling delay 93.5 ps and the rising one 47.1 ps at tt, and 193.7 and 77.1 ps at ss (probe run tap_load). D therefore enters tdcsmp_x1 through an inverter. In the same run a tap loaded by tdcsmp_x1's D pin takes 64.0 ps rising and 64.2 ps falling with CLK low and 64.5 and 64.6 ps with CLK high at tt, and 103.3, 102.7, 104.2 and 103.5 ps at ss, so edge and latch state move the tap by at most 0.7 ps at tt and 1.5 ps at ss.
+D must load its tap like a plain gate, the same on both edges and in every state of the latch. The kit's sg13g2_dfrbp_1, whose D pin reaches a transmission gate into the transparent master, is no stand-in: on a tdcdly_x1 tap it made the falling delay 93.5 ps and the rising one 47.1 ps at tt, and 193.7 and 77.1 ps at ss (probe run tap_load). D therefore enters tdcsmp_x1 through an inverter. In the same run a tap loaded by tdcsmp_x1's D pin takes 65.4 ps rising and 64.7 ps falling with CLK low and 66.1 and 65.2 ps with CLK high at tt, and 105.5, 103.5, 106.6 and 104.3 ps at ss, so edge and latch state move the tap by at most 1.4 ps at tt and 3.1 ps at ss (run of the drawn cell with its two clock inverters). With the earlier cell, whose input inverter was 0.30 and 0.80 um, the same run gave at most 0.7 and 1.5 ps. The wider input NMOS puts the decision points of the two D edges together, and costs this much of the tap's symmetry.
 
 =========  =========  ======================================
 port       direction  function
@@ -119,34 +119,50 @@ Q          output     buffered from the slave latch
 VDD, VSS   supply
 =========  =========  ======================================
 
-One clock inverter makes ckn, and CLK itself is the other phase. The master latch is a transmission gate (NMOS on ckn, PMOS on CLK) into node m, the inverter M to mb, and a clocked feedback from mb that holds m while CLK is high. The slave is the same with the clocks exchanged, from mb into node s, with the inverter S to sb and the output inverter Q. L is 0.13 um for every device.
+CLK drives one inverter, which makes ckn, and a second inverter makes ckp from ckn, so both clock phases come from inside the cell and the clock pin sees one small gate. The master latch is a transmission gate (NMOS on ckn, PMOS on ckp) into node m, the inverter M to mb, and a clocked feedback from mb that holds m while CLK is high. The slave is the same with the phases exchanged, from mb into node s, with the inverter S to sb and the output inverter Q. L is 0.13 um for every device.
 
-===========================================  =========================  ================
-devices                                      role                       W, NMOS and PMOS (um)
-===========================================  =========================  ================
-ND, PD                                       input inverter, D to dn    0.30, 0.80
-NC, PC                                       clock inverter, CLK to ckn 0.40, 0.84
-NTM, PTM                                     master transmission gate   0.56, 0.84
-NM, PM                                       master inverter, m to mb   0.74, 1.12
-NF1, NF2, PF1, PF2                           master feedback            0.30
-NTS, PTS                                     slave transmission gate    0.42, 0.64
-NS, PS                                       slave inverter, s to sb    0.42, 0.56
-NB1, NB2, PB1, PB2                           slave feedback             0.30
-NQ, PQ                                       output inverter, sb to Q   0.56, 0.84
-===========================================  =========================  ================
+===========================================  ==========================  ================
+devices                                      role                        W, NMOS and PMOS (um)
+===========================================  ==========================  ================
+ND, PD                                       input inverter, D to dn     0.56, 0.69
+NC, PC                                       clock inverter, CLK to ckn  0.80, 0.98
+NC2, PC2                                     clock inverter, ckn to ckp  0.42, 0.96
+NTM, PTM                                     master transmission gate    0.56, 0.64
+NM, PM                                       master inverter, m to mb    0.74, 1.12
+NF1, NF2, PF1, PF2                           master feedback             0.30, 0.42
+NTS, PTS                                     slave transmission gate     0.42, 0.64
+NS, PS                                       slave inverter, s to sb     0.56, 0.56
+NB1, NB2, PB1, PB2                           slave feedback              0.30, 0.42
+NQ, PQ                                       output inverter, sb to Q    0.64, 0.74
+===========================================  ==========================  ================
 
-The widths come from a sizing study of the schematic in ngspice (``doc/runs/tdcsmp_x1_sizing.txt``) that bisected setup and hold on a 10 % clock-to-output push-out for each D edge at both corners, and chose the widths that made the window narrow and put its middle at the same time for D rising and falling. At those widths the window is 54 and 50 ps wide at tt, with its middles 6 ps apart, and 100 and 84 ps at ss, 1 ps apart. A second clock inverter, so that neither phase is CLK itself, narrowed the window to 31 and 55 ps at tt, but needs another column that the bottom row has no room for. These are schematic figures: the characterised ones come with the cell's Liberty.
+The widths were set with the sizing bench, ``benches/sizing/tdcsmp_x1.tcl`` (``make sizing``, not run by CI), which measures the extracted cell beside the kit's extracted sg13g2_dfrbpq_1 with RESET_B high, in the same run at both corners, with 40 ps slews and 3 fF on Q. The table gives the figures of its report, ``doc/runs/tdcsmp_x1_sizing.txt``, which also states how each is defined. The decision point is the time of D's edge, against CLK's, after which Q no longer takes the new level. The input PMOS sets how soon D falling is decided, and at 0.69 um the two decision points come together at both corners.
 
-The bottom row holds the master and the two inverters that feed it, and the top row the slave and the output.
+==============================================  ==========  ==========  ==========  ==========  ====================
+figure                                          ours, tt    kit, tt     ours, ss    kit, ss     target
+==============================================  ==========  ==========  ==========  ==========  ====================
+CLK capacitance (fF)                            3.08        3.32        2.97        3.20        at most 3.5 at tt
+decision points, D rising minus D falling (ps)  1.6         4.6         0.3         -1.8        within 2
+window, D rising (ps)                           32.0        138.2       57.9        252.9       at most 40 at tt
+window, D falling (ps)                          59.0        110.7       104.3       194.8       at most 40 at tt
+CLK to Q, Q rising (ps)                         162.0       150.6       253.0       233.0       1.1 times the kit's
+CLK to Q, Q falling (ps)                        205.5       161.3       324.3       253.0       1.1 times the kit's
+energy per cycle, D toggling (fJ)               48.2        52.0        39.2        42.2
+area (um2)                                      36.288      48.989      36.288      48.989      at most 10 sites
+==============================================  ==========  ==========  ==========  ==========  ====================
+
+Two targets are not met, and both stand in ``signoff/pending``. Q falling takes 1.27 times the kit's clock to Q at tt, and the window of D falling is 59 ps. Both follow from ckp coming one inverter after ckn. The slave passes a falling s only through its NMOS on ckp, and S's PMOS, which then pulls sb up, is at most 0.56 um under its gate contact on track 6. The master's PMOS on ckp is the last device to let go of m, so a D that falls just after the decision point still disturbs m until ckp rises. The kit's cell is single-height, 12.96 um wide, with both clock inverters at 0.74 and 1.12 um.
+
+The bottom row holds the master and the clock inverter that CLK drives, and the top row the slave, the second clock inverter and the output.
 
 ======  =================================================================  ========  =======
 row     columns from left to right                                         devices   columns
 ======  =================================================================  ========  =======
 bottom  M, F1, F2 (split), TM (split), D, C                                12        6
-top     TS (split), B2 (split), B1, break, S, Q                            10        6
+top     TS (split), B2 (split), B1, S, break, C2, Q                        12        7
 ======  =================================================================  ========  =======
 
-In each latch the transmission gate and the clock device of the feedback share the storage node, and their clocks change sides there. ckn crosses in poly and CLK jogs in Metal1 in the master, and the other way round in the slave. mb, CLK and ckn cross to the top row on Metal2, and dn, m, s and sb join their NMOS and PMOS contacts on Metal2 inside their own row, on tracks 1 to 6 in all. The cell is 4.32 x 7.56 um (9 sites, 32.659 um2, the figure ``tdcsmp_x1.area_um2`` of ``signoff run signoff/tundra.toml``), against 49.0 um2 for the kit's sg13g2_dfrbpq_1 with its reset, and against a goal of 29.4 um2 (8 sites). In 8 sites the two crossings need 0.79 um each and the bottom row's Metal2 needs six tracks in its middle, so each row came out 0.1 to 0.2 um too long, and the goal stands open in ``signoff/pending``.
+In each latch the transmission gate and the clock device of the feedback share the storage node, and their clocks change sides there. ckn crosses in poly and ckp jogs in Metal1 in both latches. mb, ckn and ckp cross between the rows on Metal2. dn and m in the bottom row, and s, sb and ckp in the top row, join their NMOS and PMOS contacts on Metal2 inside their own row, because other nets pass over them on Metal1, so the cell uses Metal2 tracks 1 to 7. CLK's pin sits beside its only gate in the bottom row. The cell is 4.80 x 7.56 um (10 sites, 36.288 um2, the figure ``tdcsmp_x1.area_um2`` of ``signoff run signoff/tundra.toml``), against 49.0 um2 for the kit's sg13g2_dfrbpq_1 with its reset, and against a goal of 29.4 um2 (8 sites). Both rows need about 4.5 um: the bottom row because CLK's pin needs room beside the ckn output, and the top row because the second clock inverter needs its own column and a break. 9 sites would need the top row 0.25 um shorter, so the goal stands open in ``signoff/pending``.
 
 dcotrim_b3_x1 and dcotrim_b3_x2
 -------------------------------

@@ -92,7 +92,7 @@ test layout-7.1 {both cells' own plans draw} -body {
         lappend drawn $name [expr {round($width / $::tundra::template::site_width)}]
     }
     set drawn
-} -result {tdcdly_x1 3 tdcsmp_x1 9}
+} -result {tdcdly_x1 3 tdcsmp_x1 10}
 
 test layout-7.2 {every Metal2 of tdcsmp_x1 sits on a track between 1 and n - 1} -body {
     set cell [::tundra::reader::read_cell [file join $root cells tdcsmp_x1.tcl]]
@@ -109,7 +109,7 @@ test layout-7.2 {every Metal2 of tdcsmp_x1 sits on a track between 1 and n - 1} 
     set n [expr {round($width / $::tundra::template::site_width)}]
     set sorted [lsort -integer -unique $tracks]
     list $sorted [expr {[lindex $sorted 0] >= 1 && [lindex $sorted end] <= $n - 1}]
-} -result {{1 2 3 4 5 6} 1}
+} -result {{1 2 3 4 5 6 7} 1}
 
 test layout-7.3 {each of tdcsmp_x1's split columns keeps its NMOS within 0.56 and its PMOS within 0.98 um} -body {
     set cell [::tundra::reader::read_cell [file join $root cells tdcsmp_x1.tcl]]

@@ -9,65 +9,69 @@ box values 0.145um 0.48um 0.85um 1.22um; paint ndiff
 box values 0.85um 0.48um 1.335um 0.78um; paint ndiff
 box values 1.335um 0.48um 1.955um 0.78um; paint ndiff
 box values 1.955um 0.48um 2.78um 1.04um; paint ndiff
-box values 2.78um 0.48um 3.455um 0.78um; paint ndiff
-box values 3.415um 0.48um 4.115um 0.88um; paint ndiff
+box values 2.78um 0.48um 3.455um 1.04um; paint ndiff
+box values 3.415um 0.48um 4.4um 1.28um; paint ndiff
 box values 0.17um 6.66um 1.055um 7.08um; paint ndiff
 box values 1.055um 6.78um 1.67um 7.08um; paint ndiff
-box values 1.67um 6.78um 2.29um 7.08um; paint ndiff
-box values 2.6um 6.66um 3.26um 7.08um; paint ndiff
-box values 3.22um 6.52um 3.92um 7.08um; paint ndiff
+box values 1.67um 6.78um 2.14um 7.08um; paint ndiff
+box values 2.1um 6.52um 2.9um 7.08um; paint ndiff
+box values 3.11um 6.66um 3.77um 7.08um; paint ndiff
+box values 3.73um 6.44um 4.43um 7.08um; paint ndiff
 box values 0.145um 2.18um 0.85um 3.3um; paint pdiff
-box values 0.85um 3um 1.335um 3.3um; paint pdiff
-box values 1.335um 3um 1.955um 3.3um; paint pdiff
-box values 1.955um 2.46um 2.78um 3.3um; paint pdiff
-box values 2.78um 2.5um 3.455um 3.3um; paint pdiff
-box values 3.415um 2.46um 4.115um 3.3um; paint pdiff
+box values 0.85um 2.88um 1.335um 3.3um; paint pdiff
+box values 1.335um 2.88um 1.955um 3.3um; paint pdiff
+box values 1.955um 2.66um 2.78um 3.3um; paint pdiff
+box values 2.78um 2.61um 3.455um 3.3um; paint pdiff
+box values 3.415um 2.32um 4.4um 3.3um; paint pdiff
 box values 0.17um 4.26um 1.055um 4.9um; paint pdiff
-box values 1.055um 4.26um 1.67um 4.56um; paint pdiff
-box values 1.67um 4.26um 2.29um 4.56um; paint pdiff
-box values 2.6um 4.26um 3.26um 4.82um; paint pdiff
-box values 3.22um 4.26um 3.92um 5.1um; paint pdiff
+box values 1.055um 4.26um 1.67um 4.68um; paint pdiff
+box values 1.67um 4.26um 2.14um 4.68um; paint pdiff
+box values 2.1um 4.26um 2.9um 4.82um; paint pdiff
+box values 3.11um 4.26um 3.81um 5.22um; paint pdiff
+box values 3.77um 4.26um 4.43um 5um; paint pdiff
 box values 0.485um 0.48um 0.615um 1.22um; paint nmos
 box values 1.04um 0.48um 1.17um 0.78um; paint nmos
 box values 1.495um 0.48um 1.625um 0.78um; paint nmos
 box values 2.335um 0.48um 2.465um 1.04um; paint nmos
-box values 3.135um 0.48um 3.265um 0.78um; paint nmos
-box values 3.645um 0.48um 3.775um 0.88um; paint nmos
+box values 3.135um 0.48um 3.265um 1.04um; paint nmos
+box values 3.645um 0.48um 3.775um 1.28um; paint nmos
 box values 0.595um 6.66um 0.725um 7.08um; paint nmos
 box values 1.385um 6.78um 1.515um 7.08um; paint nmos
 box values 1.82um 6.78um 1.95um 7.08um; paint nmos
-box values 2.94um 6.66um 3.07um 7.08um; paint nmos
-box values 3.45um 6.52um 3.58um 7.08um; paint nmos
+box values 2.33um 6.52um 2.46um 7.08um; paint nmos
+box values 3.45um 6.66um 3.58um 7.08um; paint nmos
+box values 3.96um 6.44um 4.09um 7.08um; paint nmos
 box values 0.485um 2.18um 0.615um 3.3um; paint pmos
-box values 1.04um 3um 1.17um 3.3um; paint pmos
-box values 1.495um 3um 1.625um 3.3um; paint pmos
-box values 2.335um 2.46um 2.465um 3.3um; paint pmos
-box values 3.135um 2.5um 3.265um 3.3um; paint pmos
-box values 3.645um 2.46um 3.775um 3.3um; paint pmos
+box values 1.04um 2.88um 1.17um 3.3um; paint pmos
+box values 1.495um 2.88um 1.625um 3.3um; paint pmos
+box values 2.335um 2.66um 2.465um 3.3um; paint pmos
+box values 3.135um 2.61um 3.265um 3.3um; paint pmos
+box values 3.645um 2.32um 3.775um 3.3um; paint pmos
 box values 0.595um 4.26um 0.725um 4.9um; paint pmos
-box values 1.385um 4.26um 1.515um 4.56um; paint pmos
-box values 1.82um 4.26um 1.95um 4.56um; paint pmos
-box values 2.94um 4.26um 3.07um 4.82um; paint pmos
-box values 3.45um 4.26um 3.58um 5.1um; paint pmos
+box values 1.385um 4.26um 1.515um 4.68um; paint pmos
+box values 1.82um 4.26um 1.95um 4.68um; paint pmos
+box values 2.33um 4.26um 2.46um 4.82um; paint pmos
+box values 3.45um 4.26um 3.58um 5.22um; paint pmos
+box values 3.96um 4.26um 4.09um 5um; paint pmos
 box values 0.485um 0.3um 0.615um 0.48um; paint poly
 box values 0.485um 1.22um 0.615um 2.18um; paint poly
 box values 0.485um 3.3um 0.615um 3.48um; paint poly
 box values 1.04um 0.3um 1.17um 0.48um; paint poly
-box values 1.04um 0.78um 1.17um 3um; paint poly
+box values 1.04um 0.78um 1.17um 2.88um; paint poly
 box values 1.04um 3.3um 1.17um 3.48um; paint poly
 box values 1.495um 0.3um 1.625um 0.48um; paint poly
 box values 1.495um 0.78um 1.625um 1.41um; paint poly
-box values 1.495um 2.035um 1.625um 3um; paint poly
+box values 1.495um 2.035um 1.625um 2.88um; paint poly
 box values 1.495um 3.3um 1.625um 3.48um; paint poly
 box values 2.335um 0.3um 2.465um 0.48um; paint poly
 box values 2.335um 1.04um 2.465um 1.41um; paint poly
-box values 2.335um 1.95um 2.465um 2.46um; paint poly
+box values 2.335um 1.95um 2.465um 2.66um; paint poly
 box values 2.335um 3.3um 2.465um 3.48um; paint poly
 box values 3.135um 0.3um 3.265um 0.48um; paint poly
-box values 3.135um 0.78um 3.265um 2.5um; paint poly
+box values 3.135um 1.04um 3.265um 2.61um; paint poly
 box values 3.135um 3.3um 3.265um 3.48um; paint poly
 box values 3.645um 0.3um 3.775um 0.48um; paint poly
-box values 3.645um 0.88um 3.775um 2.46um; paint poly
+box values 3.645um 1.28um 3.775um 2.32um; paint poly
 box values 3.645um 3.3um 3.775um 3.48um; paint poly
 box values 0.485um 1.53um 0.785um 1.83um; paint poly
 box values 0.92um 1.11um 1.22um 1.41um; paint poly
@@ -75,7 +79,7 @@ box values 1.41um 1.11um 1.71um 1.41um; paint poly
 box values 2.25um 1.11um 2.55um 1.41um; paint poly
 box values 2.25um 1.95um 2.55um 2.25um; paint poly
 box values 3um 1.53um 3.3um 1.83um; paint poly
-box values 3.46um 1.95um 3.775um 2.25um; paint poly
+box values 3.56um 1.95um 3.86um 2.25um; paint poly
 box values 1.89um 1.195um 2.465um 1.325um; paint poly
 box values 1.89um 1.195um 2.02um 2.165um; paint poly
 box values 1.495um 2.035um 2.02um 2.165um; paint poly
@@ -86,22 +90,26 @@ box values 0.595um 4.9um 0.725um 5.525um; paint poly
 box values 1.385um 6.15um 1.515um 6.78um; paint poly
 box values 1.385um 7.08um 1.515um 7.26um; paint poly
 box values 1.385um 4.08um 1.515um 4.26um; paint poly
-box values 1.385um 4.56um 1.515um 5.61um; paint poly
+box values 1.385um 4.68um 1.515um 5.61um; paint poly
 box values 1.82um 4.08um 1.95um 4.26um; paint poly
-box values 1.82um 4.56um 1.95um 6.78um; paint poly
+box values 1.82um 4.68um 1.95um 6.78um; paint poly
 box values 1.82um 7.08um 1.95um 7.26um; paint poly
-box values 2.94um 4.08um 3.07um 4.26um; paint poly
-box values 2.94um 4.82um 3.07um 6.66um; paint poly
-box values 2.94um 7.08um 3.07um 7.26um; paint poly
+box values 2.33um 4.08um 2.46um 4.26um; paint poly
+box values 2.33um 4.82um 2.46um 6.52um; paint poly
+box values 2.33um 7.08um 2.46um 7.26um; paint poly
 box values 3.45um 4.08um 3.58um 4.26um; paint poly
-box values 3.45um 5.1um 3.58um 6.52um; paint poly
+box values 3.45um 5.22um 3.58um 6.66um; paint poly
 box values 3.45um 7.08um 3.58um 7.26um; paint poly
+box values 3.96um 4.08um 4.09um 4.26um; paint poly
+box values 3.96um 5um 4.09um 6.44um; paint poly
+box values 3.96um 7.08um 4.09um 7.26um; paint poly
 box values 0.51um 6.15um 0.81um 6.45um; paint poly
 box values 1.3um 6.15um 1.6um 6.45um; paint poly
 box values 1.3um 5.31um 1.6um 5.61um; paint poly
 box values 1.735um 5.73um 2.035um 6.03um; paint poly
-box values 2.805um 4.89um 3.105um 5.19um; paint poly
-box values 3.265um 5.73um 3.58um 6.03um; paint poly
+box values 2.245um 4.89um 2.545um 5.19um; paint poly
+box values 3.315um 6.15um 3.615um 6.45um; paint poly
+box values 3.775um 5.73um 4.09um 6.03um; paint poly
 box values 0.99um 6.235um 1.515um 6.365um; paint poly
 box values 0.99um 5.395um 1.12um 6.365um; paint poly
 box values 0.595um 5.395um 1.12um 5.525um; paint poly
@@ -111,145 +119,164 @@ box values 1.48um 1.18um 1.64um 1.34um; paint pc
 box values 2.32um 1.18um 2.48um 1.34um; paint pc
 box values 2.32um 2.02um 2.48um 2.18um; paint pc
 box values 3.07um 1.6um 3.23um 1.76um; paint pc
-box values 3.53um 2.02um 3.69um 2.18um; paint pc
+box values 3.63um 2.02um 3.79um 2.18um; paint pc
 box values 0.58um 6.22um 0.74um 6.38um; paint pc
 box values 1.37um 6.22um 1.53um 6.38um; paint pc
 box values 1.37um 5.38um 1.53um 5.54um; paint pc
 box values 1.805um 5.8um 1.965um 5.96um; paint pc
-box values 2.875um 4.96um 3.035um 5.12um; paint pc
-box values 3.335um 5.8um 3.495um 5.96um; paint pc
+box values 2.315um 4.96um 2.475um 5.12um; paint pc
+box values 3.385um 6.22um 3.545um 6.38um; paint pc
+box values 3.845um 5.8um 4.005um 5.96um; paint pc
 box values 0.215um 0.6um 0.375um 0.76um; paint ndc
 box values 0.215um 0.94um 0.375um 1.1um; paint ndc
 box values 0.77um 0.55um 0.93um 0.71um; paint ndc
 box values 1.875um 0.55um 2.035um 0.71um; paint ndc
-box values 2.7um 0.55um 2.86um 0.71um; paint ndc
-box values 3.375um 0.55um 3.535um 0.71um; paint ndc
-box values 3.885um 0.6um 4.045um 0.76um; paint ndc
+box values 2.7um 0.68um 2.86um 0.84um; paint ndc
+box values 3.375um 0.68um 3.535um 0.84um; paint ndc
+box values 4.17um 0.63um 4.33um 0.79um; paint ndc
+box values 4.17um 0.97um 4.33um 1.13um; paint ndc
 box values 0.24um 6.79um 0.4um 6.95um; paint ndc
 box values 0.975um 6.85um 1.135um 7.01um; paint ndc
 box values 2.06um 6.85um 2.22um 7.01um; paint ndc
-box values 2.67um 6.79um 2.83um 6.95um; paint ndc
+box values 2.67um 6.72um 2.83um 6.88um; paint ndc
 box values 3.18um 6.79um 3.34um 6.95um; paint ndc
-box values 3.69um 6.72um 3.85um 6.88um; paint ndc
+box values 3.69um 6.79um 3.85um 6.95um; paint ndc
+box values 4.2um 6.85um 4.36um 7.01um; paint ndc
+box values 4.2um 6.51um 4.36um 6.67um; paint ndc
 box values 0.215um 2.32um 0.375um 2.48um; paint pdc
 box values 0.215um 2.66um 0.375um 2.82um; paint pdc
 box values 0.215um 3um 0.375um 3.16um; paint pdc
-box values 0.77um 3.07um 0.93um 3.23um; paint pdc
-box values 1.875um 3.07um 2.035um 3.23um; paint pdc
-box values 2.7um 2.65um 2.86um 2.81um; paint pdc
-box values 2.7um 2.99um 2.86um 3.15um; paint pdc
-box values 3.375um 2.65um 3.535um 2.81um; paint pdc
-box values 3.375um 2.99um 3.535um 3.15um; paint pdc
-box values 3.885um 2.63um 4.045um 2.79um; paint pdc
-box values 3.885um 2.97um 4.045um 3.13um; paint pdc
+box values 0.77um 3.01um 0.93um 3.17um; paint pdc
+box values 1.875um 3.01um 2.035um 3.17um; paint pdc
+box values 2.7um 2.73um 2.86um 2.89um; paint pdc
+box values 2.7um 3.07um 2.86um 3.23um; paint pdc
+box values 3.375um 2.705um 3.535um 2.865um; paint pdc
+box values 3.375um 3.045um 3.535um 3.205um; paint pdc
+box values 4.17um 2.39um 4.33um 2.55um; paint pdc
+box values 4.17um 2.73um 4.33um 2.89um; paint pdc
+box values 4.17um 3.07um 4.33um 3.23um; paint pdc
 box values 0.24um 4.67um 0.4um 4.83um; paint pdc
 box values 0.24um 4.33um 0.4um 4.49um; paint pdc
-box values 0.975um 4.33um 1.135um 4.49um; paint pdc
-box values 2.06um 4.33um 2.22um 4.49um; paint pdc
+box values 0.975um 4.39um 1.135um 4.55um; paint pdc
+box values 2.06um 4.39um 2.22um 4.55um; paint pdc
 box values 2.67um 4.46um 2.83um 4.62um; paint pdc
-box values 3.18um 4.46um 3.34um 4.62um; paint pdc
-box values 3.69um 4.77um 3.85um 4.93um; paint pdc
-box values 3.69um 4.43um 3.85um 4.59um; paint pdc
+box values 3.18um 4.83um 3.34um 4.99um; paint pdc
+box values 3.18um 4.49um 3.34um 4.65um; paint pdc
+box values 3.69um 4.72um 3.85um 4.88um; paint pdc
+box values 3.69um 4.38um 3.85um 4.54um; paint pdc
+box values 4.2um 4.72um 4.36um 4.88um; paint pdc
+box values 4.2um 4.38um 4.36um 4.54um; paint pdc
 box values 0.555um 1.55um 0.715um 1.81um; paint m1
 box values 0.99um 1.13um 1.15um 1.39um; paint m1
 box values 1.48um 1.13um 1.64um 1.39um; paint m1
 box values 2.32um 1.13um 2.48um 1.39um; paint m1
 box values 2.32um 1.97um 2.48um 2.23um; paint m1
 box values 3.07um 1.55um 3.23um 1.81um; paint m1
-box values 3.53um 1.97um 3.69um 2.23um; paint m1
+box values 3.63um 1.97um 3.79um 2.23um; paint m1
 box values 0.215um 0.55um 0.375um 1.15um; paint m1
 box values 0.215um 2.27um 0.375um 3.21um; paint m1
 box values 0.77um 0um 0.93um 0.76um; paint m1
-box values 0.77um 3.02um 0.93um 3.78um; paint m1
+box values 0.77um 2.96um 0.93um 3.78um; paint m1
 box values 1.875um 0.5um 2.035um 0.76um; paint m1
-box values 1.875um 3.02um 2.035um 3.28um; paint m1
-box values 2.7um 0.5um 2.86um 0.76um; paint m1
-box values 2.7um 2.6um 2.86um 3.2um; paint m1
-box values 3.375um 0um 3.535um 0.76um; paint m1
-box values 3.375um 2.6um 3.535um 3.78um; paint m1
-box values 3.885um 0.55um 4.045um 0.81um; paint m1
-box values 3.885um 2.58um 4.045um 3.18um; paint m1
+box values 1.875um 2.96um 2.035um 3.22um; paint m1
+box values 2.7um 0.63um 2.86um 0.89um; paint m1
+box values 2.7um 2.68um 2.86um 3.28um; paint m1
+box values 3.375um 0um 3.535um 0.89um; paint m1
+box values 3.375um 2.655um 3.535um 3.78um; paint m1
+box values 4.17um 0.58um 4.33um 1.18um; paint m1
+box values 4.17um 2.34um 4.33um 3.28um; paint m1
 box values 0.215um 0.99um 0.375um 2.43um; paint m1
 box values 0.215um 1.18um 1.15um 1.34um; paint m1
-box values 1.875um 2.44um 2.035um 3.18um; paint m1
+box values 1.875um 2.44um 2.035um 3.12um; paint m1
 box values 0.555um 2.44um 2.035um 2.6um; paint m1
 box values 0.555um 1.6um 0.715um 2.6um; paint m1
 box values 1.48um 1.18um 1.64um 2.18um; paint m1
-box values 1.48um 2.02um 3.69um 2.18um; paint m1
-box values 2.32um 1.18um 4.045um 1.34um; paint m1
-box values 3.885um 0.65um 4.045um 2.74um; paint m1
+box values 1.48um 2.02um 2.48um 2.18um; paint m1
+box values 2.32um 1.18um 4.33um 1.34um; paint m1
+box values 4.17um 1.02um 4.33um 2.5um; paint m1
 box values 2.7um 1.6um 3.44um 1.76um; paint m1
+box values 3.375um 2.02um 3.92um 2.18um; paint m1
 box values 0.58um 6.17um 0.74um 6.43um; paint m1
 box values 1.37um 6.17um 1.53um 6.43um; paint m1
 box values 1.37um 5.33um 1.53um 5.59um; paint m1
 box values 1.805um 5.75um 1.965um 6.01um; paint m1
-box values 2.875um 4.91um 3.035um 5.17um; paint m1
-box values 3.335um 5.75um 3.495um 6.01um; paint m1
+box values 2.315um 4.91um 2.475um 5.17um; paint m1
+box values 3.385um 6.17um 3.545um 6.43um; paint m1
+box values 3.845um 5.75um 4.005um 6.01um; paint m1
 box values 0.24um 6.74um 0.4um 7um; paint m1
 box values 0.24um 4.28um 0.4um 4.88um; paint m1
 box values 0.975um 6.8um 1.135um 7.06um; paint m1
-box values 0.975um 4.28um 1.135um 4.54um; paint m1
+box values 0.975um 4.34um 1.135um 4.6um; paint m1
 box values 2.06um 6.8um 2.22um 7.56um; paint m1
-box values 2.06um 3.78um 2.22um 4.54um; paint m1
-box values 2.67um 6.74um 2.83um 7um; paint m1
+box values 2.06um 3.78um 2.22um 4.6um; paint m1
+box values 2.67um 6.67um 2.83um 6.93um; paint m1
 box values 2.67um 4.41um 2.83um 4.67um; paint m1
-box values 3.18um 6.74um 3.34um 7.56um; paint m1
-box values 3.18um 3.78um 3.34um 4.67um; paint m1
-box values 3.69um 6.67um 3.85um 6.93um; paint m1
-box values 3.69um 4.38um 3.85um 4.98um; paint m1
+box values 3.18um 6.74um 3.34um 7um; paint m1
+box values 3.18um 4.44um 3.34um 5.04um; paint m1
+box values 3.69um 6.74um 3.85um 7.56um; paint m1
+box values 3.69um 3.78um 3.85um 4.93um; paint m1
+box values 4.2um 6.46um 4.36um 7.06um; paint m1
+box values 4.2um 4.33um 4.36um 4.93um; paint m1
 box values 0.24um 4.72um 0.4um 6.9um; paint m1
 box values 0.58um 5.38um 0.74um 6.38um; paint m1
-box values 0.58um 5.38um 2um 5.54um; paint m1
-box values 1.37um 6.22um 2.48um 6.38um; paint m1
-box values 0.975um 4.38um 1.135um 5.12um; paint m1
-box values 0.975um 4.96um 3.035um 5.12um; paint m1
-box values 1.805um 5.8um 3.495um 5.96um; paint m1
-box values 3.69um 4.82um 3.85um 6.83um; paint m1
+box values 0.58um 5.38um 3.44um 5.54um; paint m1
+box values 1.37um 6.22um 3.545um 6.38um; paint m1
+box values 0.975um 4.44um 1.135um 5.12um; paint m1
+box values 0.975um 4.96um 2.475um 5.12um; paint m1
+box values 1.805um 5.8um 4.005um 5.96um; paint m1
+box values 4.2um 4.77um 4.36um 6.62um; paint m1
 box values 0.375um 0.695um 0.585um 0.985um; paint m1
 box values 0.375um 4.475um 0.585um 4.765um; paint m1
 box values 0.855um 6.76um 1.135um 7.1um; paint m1
-box values 0.855um 4.24um 1.135um 4.58um; paint m1
+box values 0.855um 4.3um 1.135um 4.64um; paint m1
 box values 1.815um 0.41um 2.035um 0.85um; paint m1
-box values 1.815um 2.93um 2.035um 3.37um; paint m1
+box values 1.815um 2.87um 2.035um 3.31um; paint m1
 box values 1.335um 1.115um 1.545um 1.405um; paint m1
 box values 1.335um 5.315um 1.545um 5.605um; paint m1
-box values 2.7um 0.46um 2.985um 0.8um; paint m1
-box values 2.7um 2.73um 2.985um 3.07um; paint m1
-box values 2.67um 6.715um 2.985um 7.025um; paint m1
+box values 2.7um 0.59um 2.985um 0.93um; paint m1
+box values 2.7um 2.81um 2.985um 3.15um; paint m1
+box values 2.67um 6.645um 2.985um 6.955um; paint m1
 box values 2.775um 5.735um 2.985um 6.025um; paint m1
 box values 2.67um 4.385um 2.985um 4.695um; paint m1
+box values 3.18um 6.7um 3.465um 7.04um; paint m1
+box values 3.255um 5.315um 3.465um 5.605um; paint m1
+box values 3.18um 4.57um 3.465um 4.91um; paint m1
 box values 2.295um 1.115um 2.505um 1.405um; paint m1
 box values 2.295um 6.155um 2.505um 6.445um; paint m1
 box values 3.215um 1.575um 3.505um 1.785um; paint m1
-box values 1.775um 5.355um 2.065um 5.565um; paint m1
-box values 3.695um 4.935um 3.985um 5.145um; paint m1
-box values 0um -0.22um 4.32um 0.22um; paint m1
-box values 0um 3.56um 4.32um 4um; paint m1
-box values 0um 7.34um 4.32um 7.78um; paint m1
+box values 3.695um 1.995um 3.985um 2.205um; paint m1
+box values 4.175um 4.935um 4.465um 5.145um; paint m1
+box values 0um -0.22um 4.8um 0.22um; paint m1
+box values 0um 3.56um 4.8um 4um; paint m1
+box values 0um 7.34um 4.8um 7.78um; paint m1
 box values 0.38um 0.74um 0.58um 0.94um; paint via1
 box values 0.38um 4.52um 0.58um 4.72um; paint via1
 box values 0.86um 6.83um 1.06um 7.03um; paint via1
-box values 0.86um 4.31um 1.06um 4.51um; paint via1
+box values 0.86um 4.37um 1.06um 4.57um; paint via1
 box values 1.82um 0.53um 2.02um 0.73um; paint via1
-box values 1.82um 3.05um 2.02um 3.25um; paint via1
+box values 1.82um 2.99um 2.02um 3.19um; paint via1
 box values 1.34um 1.16um 1.54um 1.36um; paint via1
 box values 1.34um 5.36um 1.54um 5.56um; paint via1
-box values 2.78um 0.53um 2.98um 0.73um; paint via1
-box values 2.78um 2.8um 2.98um 3um; paint via1
-box values 2.78um 6.77um 2.98um 6.97um; paint via1
+box values 2.78um 0.66um 2.98um 0.86um; paint via1
+box values 2.78um 2.88um 2.98um 3.08um; paint via1
+box values 2.78um 6.7um 2.98um 6.9um; paint via1
 box values 2.78um 5.78um 2.98um 5.98um; paint via1
 box values 2.78um 4.44um 2.98um 4.64um; paint via1
+box values 3.26um 6.77um 3.46um 6.97um; paint via1
+box values 3.26um 5.36um 3.46um 5.56um; paint via1
+box values 3.26um 4.64um 3.46um 4.84um; paint via1
 box values 2.3um 1.16um 2.5um 1.36um; paint via1
 box values 2.3um 6.2um 2.5um 6.4um; paint via1
 box values 0.38um 0.695um 0.58um 4.765um; paint m2
-box values 0.86um 4.265um 1.06um 7.075um; paint m2
-box values 1.82um 0.485um 2.02um 3.295um; paint m2
+box values 0.86um 4.325um 1.06um 7.075um; paint m2
+box values 1.82um 0.485um 2.02um 3.235um; paint m2
 box values 1.34um 1.115um 1.54um 5.605um; paint m2
-box values 2.78um 0.485um 2.98um 3.045um; paint m2
-box values 2.78um 4.395um 2.98um 7.015um; paint m2
+box values 2.78um 0.615um 2.98um 3.125um; paint m2
+box values 2.78um 4.395um 2.98um 6.945um; paint m2
+box values 3.26um 4.595um 3.46um 7.015um; paint m2
 box values 2.3um 1.115um 2.5um 6.445um; paint m2
-box values 0um -0.15um 4.32um 0.15um; paint psd
-box values 0um 7.41um 4.32um 7.71um; paint psd
+box values 0um -0.15um 4.8um 0.15um; paint psd
+box values 0um 7.41um 4.8um 7.71um; paint psd
 box values 0.16um -0.08um 0.32um 0.08um; paint psc
 box values 0.64um -0.08um 0.8um 0.08um; paint psc
 box values 1.12um -0.08um 1.28um 0.08um; paint psc
@@ -259,6 +286,7 @@ box values 2.56um -0.08um 2.72um 0.08um; paint psc
 box values 3.04um -0.08um 3.2um 0.08um; paint psc
 box values 3.52um -0.08um 3.68um 0.08um; paint psc
 box values 4um -0.08um 4.16um 0.08um; paint psc
+box values 4.48um -0.08um 4.64um 0.08um; paint psc
 box values 0.16um 7.48um 0.32um 7.64um; paint psc
 box values 0.64um 7.48um 0.8um 7.64um; paint psc
 box values 1.12um 7.48um 1.28um 7.64um; paint psc
@@ -268,7 +296,8 @@ box values 2.56um 7.48um 2.72um 7.64um; paint psc
 box values 3.04um 7.48um 3.2um 7.64um; paint psc
 box values 3.52um 7.48um 3.68um 7.64um; paint psc
 box values 4um 7.48um 4.16um 7.64um; paint psc
-box values 0um 3.63um 4.32um 3.93um; paint nsd
+box values 4.48um 7.48um 4.64um 7.64um; paint psc
+box values 0um 3.63um 4.8um 3.93um; paint nsd
 box values 0.16um 3.7um 0.32um 3.86um; paint nsc
 box values 0.64um 3.7um 0.8um 3.86um; paint nsc
 box values 1.12um 3.7um 1.28um 3.86um; paint nsc
@@ -278,7 +307,8 @@ box values 2.56um 3.7um 2.72um 3.86um; paint nsc
 box values 3.04um 3.7um 3.2um 3.86um; paint nsc
 box values 3.52um 3.7um 3.68um 3.86um; paint nsc
 box values 4um 3.7um 4.16um 3.86um; paint nsc
-box values -0.24um 1.75um 4.56um 5.81um; paint nwell
+box values 4.48um 3.7um 4.64um 3.86um; paint nsc
+box values -0.24um 1.75um 5.04um 5.81um; paint nwell
 
 # pins
 box values 3.215um 1.575um 3.505um 1.785um
@@ -286,35 +316,35 @@ label D c m1
 port make 1
 port class input
 port use signal
-box values 1.775um 5.355um 2.065um 5.565um
+box values 3.695um 1.995um 3.985um 2.205um
 label CLK c m1
 port make 2
 port class input
 port use signal
-box values 3.695um 4.935um 3.985um 5.145um
+box values 4.175um 4.935um 4.465um 5.145um
 label Q c m1
 port make 3
 port class output
 port use signal
-box values 0um -0.22um 4.32um 0.22um
+box values 0um -0.22um 4.8um 0.22um
 label VSS c m1
 port make 5
 port class inout
 port use ground
-box values 0um 3.56um 4.32um 4um
+box values 0um 3.56um 4.8um 4um
 label VDD c m1
 port make 4
 port class inout
 port use power
-box values 0um 7.34um 4.32um 7.78um
+box values 0um 7.34um 4.8um 7.78um
 label VSS c m1
 port make 5
 port class inout
 port use ground
 
 # boundary, LEF and pSD properties
-property FIXED_BBOX "0 0 4.32 7.56"
+property FIXED_BBOX "0 0 4.8 7.56"
 property LEFsite TundraSite
 property LEFclass CORE
 property LEFsymmetry "X Y"
-property MASKHINTS_PSD "-0.07 -0.18 4.39 0.18 -0.07 7.38 4.39 7.74 -0.07 1.76 4.39 3.6 -0.07 3.96 4.39 5.8"
+property MASKHINTS_PSD "-0.07 -0.18 4.87 0.18 -0.07 7.38 4.87 7.74 -0.07 1.76 4.87 3.6 -0.07 3.96 4.87 5.8"
