@@ -1,5 +1,5 @@
-# The flip-flop sizing bench: its searches and verdicts on a model flip-flop
-# worked out by hand, broken inputs, and the extracted cell against second decks
+# The flip-flop sizing bench: its searches and verdicts on a model flip-flop whose
+# figures follow from a hand calculation, broken inputs, and the extracted cell against second decks
 
 package require tcltest
 namespace import ::tcltest::*
