@@ -162,7 +162,7 @@ bottom  M, F1, F2 (split), TM (split), D, C                                12   
 top     TS (split), B2 (split), B1, S, break, C2, Q                        12        7
 ======  =================================================================  ========  =======
 
-In each latch the transmission gate and the clock device of the feedback share the storage node, and their clocks change sides there. ckn crosses in poly and ckp jogs in Metal1 in both latches. mb, ckn and ckp cross between the rows on Metal2. dn and m in the bottom row, and s, sb and ckp in the top row, join their NMOS and PMOS contacts on Metal2 inside their own row, because other nets pass over them on Metal1, so the cell uses Metal2 tracks 1 to 7. CLK's pin sits beside its only gate in the bottom row. The cell is 4.80 x 7.56 um (10 sites, 36.288 um2, the figure ``tdcsmp_x1.area_um2`` of ``signoff run signoff/tundra.toml``), against 49.0 um2 for the kit's sg13g2_dfrbpq_1 with its reset, and against a goal of 29.4 um2 (8 sites). Both rows need about 4.5 um: the bottom row because CLK's pin needs room beside the ckn output, and the top row because the second clock inverter needs its own column and a break. 9 sites would need the top row 0.25 um shorter, so the goal stands open in ``signoff/pending``.
+In each latch the transmission gate and the clock device of the feedback share the storage node, and their clocks change sides there. ckn crosses in poly and ckp jogs in Metal1 in both latches. mb, ckn and ckp cross between the rows on Metal2. dn and m in the bottom row, and s, sb and ckp in the top row, join their NMOS and PMOS contacts on Metal2 inside their own row, because other nets pass over them on Metal1, so the cell uses Metal2 tracks 1 to 7. CLK's pin sits beside its only gate in the bottom row. The cell is 4.80 x 7.56 um (10 sites, 36.288 um2, the figure ``tdcsmp_x1.area_um2`` of ``signoff run signoff/tundra.toml``), against 49.0 um2 for the kit's sg13g2_dfrbpq_1 with its reset, and against a goal of 29.4 um2 (8 sites). Both rows need about 4.5 um: the bottom row because CLK's pin needs room beside the ckn output, and the top row because the second clock inverter needs its own column and a break. 9 sites would need the top row 0.23 um and the bottom row 0.20 um shorter, so the goal stands open in ``signoff/pending``.
 
 dcotrim_b3_x1 and dcotrim_b3_x2
 -------------------------------
