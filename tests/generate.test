@@ -175,4 +175,37 @@ test generate-5.5 {without the fault, T0 has the long narrow leg and T2 the wide
     lsort -stride 2 $found
 } -result {NAL0 {0.30 0.55} NAL1 {0.30 0.13} NAL2 {0.56 0.13}}
 
+test generate-6.1 {the sampler fault applies to the generator and gives the input inverter CLK and the clock inverter D} -setup {
+    set copy [makeDirectory generate_sampler_fault]
+    file copy [file join $root tundra] [file join $copy tundra]
+} -body {
+    exec patch -p1 -d $copy -i [file join $root tests faults sampler_swapped.patch] >@stdout
+    set script [file join $copy probe.tcl]
+    ::tundra::write_file $script [join [list \
+        [list lappend auto_path [file join $copy tundra]] \
+        {package require tundra} \
+        [list set cell [::tundra::reader::read_cell [file join $root cells tdcsmp_x1.tcl]]] \
+        {set topology [::tundra::tdcsmp::topology $cell]} \
+        {set gates {}} \
+        {foreach device [dict get $topology devices] {
+            if {[dict get $device name] in {ND NC}} {dict set gates [dict get $device name] [dict get $device g]}
+        }} \
+        {set pins [dict get $topology plan pins]} \
+        {puts [list {*}[lsort -stride 2 $gates] D [dict get $pins D] CLK [dict get $pins CLK]]}] \n]
+    exec [info nameofexecutable] $script
+} -cleanup {
+    removeDirectory generate_sampler_fault
+} -result {NC D ND CLK D {bottom 8 5} CLK {bottom 7 4}}
+
+test generate-6.2 {without the fault, the input inverter takes D and the clock inverter CLK} -body {
+    set cell [::tundra::reader::read_cell [file join $root cells tdcsmp_x1.tcl]]
+    set topology [::tundra::tdcsmp::topology $cell]
+    set gates {}
+    foreach device [dict get $topology devices] {
+        if {[dict get $device name] in {ND NC}} {dict set gates [dict get $device name] [dict get $device g]}
+    }
+    set pins [dict get $topology plan pins]
+    list {*}[lsort -stride 2 $gates] D [dict get $pins D] CLK [dict get $pins CLK]
+} -result {NC CLK ND D D {bottom 7 4} CLK {bottom 8 5}}
+
 cleanupTests
