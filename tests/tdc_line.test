@@ -308,6 +308,7 @@ proc second_sim {netlists} {
     cd $folder
     set status [catch {exec ngspice -b second.sp 2>@1} output]
     cd $here
+    write_file [file join $folder second.log] $output
     set measured {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && [string is double -strict $value]} {
