@@ -310,7 +310,22 @@ block timing               OpenSTA on the routed block at both corners (not writ
 Benches
 =======
 
-The bench rows and their limits are the locked limits file's. The PFD transfer bench sweeps the phase error from 20 ps to 2 ns of either sign with REF at 100 MHz, fits W = g e + d to the UP minus DN width, and reports the slope g, the offset d and the dead zone, the largest error at which the offset-corrected width W - d is below half the error. The TDC line is 18 tdcdly_x1 with a tdcsmp_x1 on every tap, and only the 16 taps between the driver and the dummy are judged. The DCO ring bench, ``benches/dco_ring_x1.sp``, runs five dcotrim_b3_x1 stages with a nand2_1 on every node, as described above. EN is low while the nodes start alternately low and high, then rises at 0.2 ns. A small counter of ngspice's digital models steps the code every 15 rising edges of the reader's node, so every code gets 15 of its own cycles at either corner, and the run stops when the counter passes code 7. For each code the deck lets three cycles settle, takes the frequency from the mean period of the next ten, and times the stage that drives the reader's node, input to output at half VDD, over the same cycles. It prints the frequency and that stage delay at every code, ``model_ratio`` (f times 10 tau), ``freq_step_pct`` for the seven steps, ``range``, and the off figure with its two parts. The off run holds the code at 7, where every trim stack has one device off fewer than at code 0, and leaks most. The deck states its step, at most 20 ps with reltol 1e-3 and trapezoidal integration, and ``tests/dco_ring.test`` compares code 3 at tt with a second simulation at 5 ps, reltol 1e-4 and gear. The same test removes the four dummy readers and requires the model row to fail with the stage that drives the reader's node timed.
+The bench rows and their limits are the locked limits file's. The PFD transfer bench sweeps the phase error from 20 ps to 2 ns of either sign with REF at 100 MHz, fits W = g e + d to the UP minus DN width, and reports the slope g, the offset d and the dead zone, the largest error at which the offset-corrected width W - d is below half the error.
+
+The TDC line bench, ``benches/tdc_line.sp``, runs 18 tdcdly_x1 with a tdcsmp_x1 on every stage output. The first stage is the driver and the last, with its sampler, is the dummy, so each of the 16 judged taps is driven by a tdcdly_x1 and loaded by another one and a D pin. One CLK pulse at 0.1 ns leaves every slave holding a low Q, and CLK then stays low, so the masters follow their taps as they do before the sampling edge. A 0.8 ns pulse with 50 ps ramps enters the driver, and each tap is timed from input to output at half VDD on both edges. A TDC reads one polarity at a time and the row does not say which, so ``spread_pct`` is the worse of the two edges, each over its own 16 taps. Pooling all 32 delays would also count the rising-falling offset, which such a TDC never sees, so ``spread_pooled_pct`` is printed but judged by no row. The mean tap delay of each edge is the TDC's resolution. The step is at most 5 ps with reltol 1e-4 and trapezoidal integration, and at tt it moved no tap by more than 0.11 ps against a run at 0.25 ps with gear and reltol 1e-5. The table gives the sign-off run of this landing (``signoff run signoff/tundra.toml --only spec``), and its last row the same deck with a source on the first judged tap and a sampler alone on the last (``tests/tdc_line.test`` at tt, ``signoff sim`` of its deck at ss). In that line the first tap's rising delay is 5.2 ps (tt) and 15.5 ps (ss) short of the inner taps', and the last tap's 5.5 and 8.3 ps.
+
+=======================================  ===============  ===============
+figure                                   tt               ss
+=======================================  ===============  ===============
+``spread_pct`` (%)                       0.212            0.177
+spread, rising and falling taps (%)      0.212, 0.148     0.177, 0.145
+``spread_pooled_pct`` (%)                1.22             2.11
+``resolution_rise_ps`` (ps)              65.49            105.64
+``resolution_fall_ps`` (ps)              64.82            103.61
+spread without driver and dummy (%)      8.55             14.96
+=======================================  ===============  ===============
+
+The DCO ring bench, ``benches/dco_ring_x1.sp``, runs five dcotrim_b3_x1 stages with a nand2_1 on every node, as described above. EN is low while the nodes start alternately low and high, then rises at 0.2 ns. A small counter of ngspice's digital models steps the code every 15 rising edges of the reader's node, so every code gets 15 of its own cycles at either corner, and the run stops when the counter passes code 7. For each code the deck lets three cycles settle, takes the frequency from the mean period of the next ten, and times the stage that drives the reader's node, input to output at half VDD, over the same cycles. It prints the frequency and that stage delay at every code, ``model_ratio`` (f times 10 tau), ``freq_step_pct`` for the seven steps, ``range``, and the off figure with its two parts. The off run holds the code at 7, where every trim stack has one device off fewer than at code 0, and leaks most. The deck states its step, at most 20 ps with reltol 1e-3 and trapezoidal integration, and ``tests/dco_ring.test`` compares code 3 at tt with a second simulation at 5 ps, reltol 1e-4 and gear. The same test removes the four dummy readers and requires the model row to fail with the stage that drives the reader's node timed.
 
 CI and budgets
 ==============
