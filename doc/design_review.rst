@@ -20,7 +20,7 @@ First review
      - In a 16-tap line of two-inverter taps with a flip-flop on every tap, the two end taps ran 4.5 and 8.5 ps faster than the inner ones, a spread of 14.6 % against the 5 % limit.
      - high
      - The line is 18 tdcdly_x1, with a driver in front and a dummy tdcdly_x1 and tdcsmp_x1 behind, and only the 16 taps between them are judged, in the bench and in the block.
-     - The TDC line bench (row tdc_spread) and its end-tap test, with tdcsmp_x1. Pending until then.
+     - The TDC line bench (``benches/tdc_line.sp``, row tdc_spread) judges the 16 inner taps of that line. In ``signoff run signoff/tundra.toml --only spec`` they spread 0.21 % at tt and 0.18 % at ss. Its end-tap test in ``tests/tdc_line.test`` runs the same line without driver and dummy and requires a spread above the 5 % limit (8.55 % at tt in that test's run). The block's line is not built yet.
    * - 2
      - A legally placed cell whose Metal2 crosses the middle rail under a TopMetal1 stripe shorts to the Metal2 pad that the stripe's via stack leaves on VDD, and no router can mend it.
      - high

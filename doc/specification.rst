@@ -183,16 +183,16 @@ VDD, VSS  supply
 
 Each leg is made of fingers, and each finger is a series stack from Y to a rail: the enable device at Y, then the A device, then, in a trim leg, the device of its bit at the rail. The NMOS stack takes EN and Tk, the PMOS stack ENB and TkB. The complements come from local inverters, one for EN and one beside each trim finger. With the enable at Y, a disabled stage shows the ring node only the drains of its enable devices, and the enables of the two fingers that share a Y node meet in poly over that node.
 
-=====================  ===============  ==========================================  ======
-finger                 devices          W, NMOS and PMOS (um)                       L (um)
-=====================  ===============  ==========================================  ======
-main leg, 3 fingers    EN, A            0.56 and 0.94, 0.42 and 0.44, 0.40 and 0.82  0.13
-T0 leg                 EN, A, T0        0.30 and 0.44                               0.13, the A device 0.55
-T1 leg                 EN, A, T1        0.30 and 0.44                               0.13
-T2 leg                 EN, A, T2        0.56 and 0.82                               0.13
-EN inverter                             0.30 and 0.44                               0.13
-trim inverters, 3                       0.30 and 0.30                               0.13
-=====================  ===============  ==========================================  ======
+=====================  ===============  ==============================================  ======
+finger                 devices          W, NMOS and PMOS (um)                           L (um)
+=====================  ===============  ==============================================  ======
+main leg, 3 fingers    EN, A            0.56 and 0.94, 0.42 and 0.44, 0.40 and 0.82     0.13
+T0 leg                 EN, A, T0        0.30 and 0.44                                   0.13, the A device 0.55
+T1 leg                 EN, A, T1        0.30 and 0.44                                   0.13
+T2 leg                 EN, A, T2        0.56 and 0.82                                   0.13
+EN inverter                             0.30 and 0.44                                   0.13
+trim inverters, 3                       0.30 and 0.30                                   0.13
+=====================  ===============  ==============================================  ======
 
 No device is narrower than 0.30 um, the least width that holds a contact, so the T0 leg gets its small current from a long A device. The three main fingers differ in width because the kit's KLayout LVS deck matches the inner nodes of identical parallel stacks only with a warning, which fails our KLayout LVS check. With three different fingers no two stacks of the cell are interchangeable. The sizes come from schematic runs of a 5-stage ring with a nand2_1 on every node (``benches/sizing/dcotrim_b3_x1.py``, report in ``doc/runs/dcotrim_b3_x1_sizing.txt``). With a 0.13 um A device the T0 leg is as strong as the T1 leg, so codes 1 and 2 ran at the same frequency and code 4 below code 3. At 0.70 um the steps alternated between 2.1 and 8.1 % at tt. The 0.55 um device brings every step to between 3.8 and 7.5 % at tt.
 
@@ -267,13 +267,13 @@ Where a side input can sensitise an arc in more than one state, every state is s
 
 A three-state output is given with its function and its ``three_state`` condition. An arc from a pin that turns the output on and off is a three-state arc, and every other arc skips the side states in which the output is disabled. For each side state, an enable job floats the output at the operating point, pulls it to the other rail through 10 mS from 20 ps, and lets go 40 ps before the enable pin starts to move at 0.5 ns, so nothing loads the edge. Delay, slew and energy are then taken as for other arcs, from the slowest state at each point. At the nominal load the same run also disables the output, and that edge's energy becomes the enable pin's internal power. A disable job clamps the output at half VDD through a source, and its delay runs from 50 % of the enable pin until the driver's current into that source has fallen to 10 %. It does not depend on the load, and its transitions are written as 0. Inputs that start no arc (the DCO stage's trim bits) and a three-state output with its driver off get a capacitance job: charge over swing at the nominal point, the greatest over the states of the other inputs.
 
-=================  ==================================================================
-figure             definition
-=================  ==================================================================
-enable delay       50 % of the enable pin to 50 % of the output, which starts at the other rail
-disable delay      50 % of the enable pin until the output's driver current falls to 10 % of its enabled value, with the output clamped at half VDD; 0 to Z is cell_rise, 1 to Z cell_fall
-output capacitance charge over swing into a three-state output with its driver off
-=================  ==================================================================
+==================  ==================================================================
+figure              definition
+==================  ==================================================================
+enable delay        50 % of the enable pin to 50 % of the output, which starts at the other rail
+disable delay       50 % of the enable pin until the output's driver current falls to 10 % of its enabled value, with the output clamped at half VDD; 0 to Z is cell_rise, 1 to Z cell_fall
+output capacitance  charge over swing into a three-state output with its driver off
+==================  ==================================================================
 
 signoff's arcs check simulates the enable arcs, starting the output at the other rail, but not the disable arcs (its note: "entry types that are not simulated: three_state_disable"). The disable measurement is held instead by ``tests/characterise.test``, which compares it at one point with a second, independent ngspice deck. Flip-flops and setup and hold come with tdcsmp_x1, and the Makefile's ``UNCHARACTERISED`` keeps that cell out of the characteriser until then, with its rows in ``signoff/pending``.
 
@@ -303,7 +303,7 @@ template invariants        ``tundra/invariants.py`` on every generated cell: siz
 pending list               ``tests/pending.test``: every row has a reason, and no project row stands over a part that is built
 UP/DN load                 PFD only: UP and DN capacitance in the extracted netlist within 0.1 fF (not written yet)
 KLayout LVS                ``tundra/klayout_lvs.py``: every cell's GDS against its committed xschem netlist with the kit's sg13g2.lvs deck, failing on any mismatch, warning or unreadable report
-bench figures              slope, dead zone, mismatch and tap spread from the benches' measurements (not written yet); the DCO ring's figures are computed in its deck by ngspice's ``meas`` and ``let``
+bench figures              slope, dead zone and mismatch from the benches' measurements (not written yet); the DCO ring's and the TDC line's figures are computed in their decks by ngspice's ``meas`` and ``let``
 block timing               OpenSTA on the routed block at both corners (not written yet)
 =========================  =====================================================================
 
