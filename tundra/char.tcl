@@ -31,6 +31,31 @@ namespace eval ::tundra::char {
     variable release_share 0.1
     # an enabled driver gives at least this current (A) into a mid-rail output
     variable least_drive 1e-6
+
+    # Flip-flops. Setup and hold are taken on three of the grid's slews, by
+    # index, for the data pin and the clock alike, at the nominal load.
+    variable constraint_slews {0 2 4}
+    # a constraint's bisection stops once its bracket is this narrow (s)
+    variable resolution 5e-13
+    # a capture works while its clock-to-output delay is at most this share
+    # longer than with the data settled long before the edge
+    variable push_out 0.1
+    # and while the output ends within this share of vdd of the new level
+    variable captured_share 0.1
+    # Constraint runs last 1.5 periods of two windows each: the clock loads
+    # the old level at the start and rises again one period later. The data
+    # settles this share of a period before that edge, and the searches start
+    # from these shares of a period on either side of it.
+    variable settled_share 0.375
+    variable brackets {setup {0.25 -0.25} hold {0.25 -0.125}}
+    # slots of a sequence deck, in each of which every input may move once
+    variable slots 7
+    # A flip-flop's state cannot be set at an operating point, so its leakage
+    # is read at the end of a transient, this long after the last edge, with
+    # a maximum step of a hundredth of it. Nodes between off devices relax
+    # slowly: in tdcsmp_x1 at tt with Q high the supply current was 1.8 nA
+    # 10 ns after the last edge, 0.31 nA after 1 us and 0.293 nA after 10 us.
+    variable leakage_settle 1e-5
 }
 
 proc ::tundra::char::fail {message} {
@@ -195,8 +220,17 @@ proc ::tundra::char::description {cell topology} {
         }
     }
     foreach key [dict keys $timing] {
-        if {$key ni {outputs arcs}} {
+        if {$key ni {outputs arcs ff}} {
             fail "$name: the characteriser does not handle '$key' yet"
+        }
+    }
+    set ff {}
+    if {[dict exists $timing ff]} {
+        set ff [flip_flop $name [dict get $timing ff] $inputs]
+        dict for {pin output} [dict get $timing outputs] {
+            if {[dict exists $output three_state]} {
+                fail "$name: output $pin: a three-state flip-flop output is not handled yet"
+            }
         }
     }
     set three_states [dict create]
@@ -243,6 +277,10 @@ proc ::tundra::char::description {cell topology} {
         }
         set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
         set function [dict get $timing outputs $to function]
+        if {[llength $ff]} {
+            lappend arcs [clocked_arc $name $ff $from $to $function $when]
+            continue
+        }
         set three_state [expr {[dict exists $three_states $to] ? [dict get $three_states $to] : ""}]
         if {$three_state ne "" && [enables $inputs $three_state $from]} {
             if {![catch {states $inputs $function $from $when $three_state}]} {
@@ -260,9 +298,94 @@ proc ::tundra::char::description {cell topology} {
     if {![llength $arcs]} {
         fail "$name: no arcs"
     }
+    set constraints {}
+    if {[llength $ff]} {
+        foreach pin [dict get $ff data] {
+            lappend constraints [dict create pin $pin related [dict get $ff clocked_on] \
+                states [states [dict get $ff inputs] [dict get $ff next_state] $pin]]
+        }
+    }
     return [dict create name $name drive [dict get $cell drive] inputs $inputs outputs $outputs \
         functions [dict map {pin output} [dict get $timing outputs] {dict get $output function}] \
-        three_states $three_states arcs $arcs]
+        three_states $three_states arcs $arcs ff $ff constraints $constraints]
+}
+
+# A flip-flop that takes next_state, a function of the other inputs, at the
+# rising edge of the pin it is clocked on. `data` lists the pins that
+# next_state depends on, each of which gets setup and hold constraints.
+proc ::tundra::char::flip_flop {name ff inputs} {
+    foreach key [dict keys $ff] {
+        if {$key ni {states clocked_on next_state}} {
+            fail "$name: ff: the characteriser does not handle '$key' yet"
+        }
+    }
+    foreach key {states clocked_on next_state} {
+        if {![dict exists $ff $key]} {
+            fail "$name: ff has no $key"
+        }
+    }
+    set names [dict get $ff states]
+    if {[llength $names] != 2 || [lindex $names 0] eq [lindex $names 1]} {
+        fail "$name: ff states must be two names, the state and its inverse, not '$names'"
+    }
+    foreach state $names {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $state] || $state in $inputs} {
+            fail "$name: ff state '$state' must be a name that is no input pin"
+        }
+    }
+    set clock [dict get $ff clocked_on]
+    if {$clock ni $inputs} {
+        fail "$name: ff is clocked on '$clock', but only the rising edge of one input pin is handled"
+    }
+    set others [lsearch -all -inline -not -exact $inputs $clock]
+    set next [dict get $ff next_state]
+    foreach state [assignments $others] {
+        if {[catch {evaluate $next $state} message]} {
+            fail "$name: ff next_state: $message"
+        }
+    }
+    set data {}
+    foreach pin $others {
+        if {![catch {states $others $next $pin}]} {
+            lappend data $pin
+        }
+    }
+    if {![llength $data]} {
+        fail "$name: ff next_state '$next' depends on no input"
+    }
+    return [dict create states $names clocked_on $clock next_state $next inputs $others data $data]
+}
+
+# Value of an output of a flip-flop whose state is `state`
+proc ::tundra::char::stored {ff function state} {
+    lassign [dict get $ff states] name inverse
+    evaluate $function [dict create $name $state $inverse [expr {!$state}]]
+}
+
+# The clock-to-output arc of a flip-flop. Each state sets the side pins and
+# gives the output after the first data pin is captured low and high; the
+# clock job captures low, high and low again.
+proc ::tundra::char::clocked_arc {name ff from to function when} {
+    if {$from ne [dict get $ff clocked_on]} {
+        fail "$name: arc from $from to $to: a flip-flop's output moves only on its clock, [dict get $ff clocked_on]"
+    }
+    if {$when ne ""} {
+        fail "$name: arc from $from to $to: a clocked arc with a when is not handled yet"
+    }
+    lassign [dict get $ff states] state inverse
+    if {[catch {stored $ff $function 0} low] || [catch {stored $ff $function 1} high]} {
+        fail "$name: output $to: its function '$function' must name only $state and $inverse"
+    }
+    if {$low == $high} {
+        fail "$name: output $to: its function '$function' does not follow $state"
+    }
+    set data [lindex [dict get $ff data] 0]
+    set states {}
+    foreach state [states [dict get $ff inputs] [dict get $ff next_state] $data] {
+        lappend states [dict create side [dict get $state side] data $data \
+            low [stored $ff $function [dict get $state low]] high [stored $ff $function [dict get $state high]]]
+    }
+    return [dict create from $from to $to when {} type rising_edge states $states sense non_unate]
 }
 
 proc ::tundra::char::grid {drive} {
@@ -823,7 +946,7 @@ proc ::tundra::char::run_job {folder job} {
     variable max_step
     set id [dict get $job id]
     set type [dict get $job type]
-    if {$type ni {arc enable disable capacitance leakage}} {
+    if {$type ni {arc enable disable capacitance leakage clock pin held constraint}} {
         fail "$id: job type $type is not known"
     }
     set deck [file join $folder $id.sp]
@@ -833,7 +956,9 @@ proc ::tundra::char::run_job {folder job} {
     set results [dict create]
     set runs 0
     set status [catch {
-        if {$type eq "leakage"} {
+        if {$type in {clock pin held constraint}} {
+            lassign [run_flip_flop_job $session $folder $job] results runs
+        } elseif {$type eq "leakage"} {
             set results [run_leakage $session $job]
             set runs [llength [dict get $job points]]
         } else {
@@ -949,6 +1074,9 @@ proc ::tundra::char::capacitance_pins {description} {
 # disable job for a three-state arc, one for each pin of capacitance_pins,
 # and the leakage
 proc ::tundra::char::jobs {description corner header netlist grid} {
+    if {[dict exists $description ff] && [llength [dict get $description ff]]} {
+        return [flip_flop_jobs $description $corner $header $netlist $grid]
+    }
     set name [dict get $description name]
     set corner_name [dict get $corner name]
     set vdd [dict get $corner vdd]
@@ -1011,6 +1139,9 @@ proc ::tundra::char::library {plan corner results} {
     variable enable_start
     variable release_share
     set description [dict get $plan description]
+    if {[dict exists $description ff] && [llength [dict get $description ff]]} {
+        return [flip_flop_library $plan $corner $results]
+    }
     set grid [dict get $plan grid]
     set name [dict get $description name]
     set corner_name [dict get $corner name]
@@ -1085,10 +1216,7 @@ proc ::tundra::char::library {plan corner results} {
         lappend leakage [list [state_when $inputs_state] $power]
     }
 
-    set header [list \
-        "Generated by tundra/characterise.tcl from the netlist that signoff extract writes for $name." \
-        "ngspice 45 with the kit's models at [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C, maximum step [format %g [expr {$max_step * 1e12}]] ps, $options." \
-        "Cell wiring is Magic's nominal R and C at both corners: the kit's res and cap corners select only resistor and MIM models, which this cell does not use."]
+    set header [header_lines $name $corner]
     if {[dict size [dict get $description three_states]]} {
         lappend header \
             "Three-state outputs: an enable edge starts with the output pulled from its floating level to the other rail through [format %g [expr {$hold * 1e3}]] mS from 20 ps and let go 40 ps before the enable pin moves at [format %g [expr {$enable_start * 1e12}]] ps. A disable delay runs from 50 % of the enable pin until the driver's current into the output, clamped at half vdd, has fallen to [format %g [expr {$release_share * 100}]] % of its enabled value, so it does not depend on the load. The energy of a disable edge is the enable pin's internal power, the greatest over the side states at the nominal load. An output's capacitance is charge over swing with the output disabled."
@@ -1097,6 +1225,14 @@ proc ::tundra::char::library {plan corner results} {
         comment "tundra-pll $name, $corner_name, nominal cell wiring" \
         slews [dict get $grid slews] loads [dict get $grid loads] \
         cell [dict create name $name area [dict get $plan area] leakage $leakage inputs $inputs outputs $outputs]]
+}
+
+proc ::tundra::char::header_lines {name corner} {
+    variable max_step
+    variable options
+    list "Generated by tundra/characterise.tcl from the netlist that signoff extract writes for $name." \
+        "ngspice 45 with the kit's models at [dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C, maximum step [format %g [expr {$max_step * 1e12}]] ps, $options." \
+        "Cell wiring is Magic's nominal R and C at both corners: the kit's res and cap corners select only resistor and MIM models, which this cell does not use."
 }
 
 # Slew and load of the nominal point for a drive, in ns and pF
@@ -1136,4 +1272,813 @@ proc ::tundra::char::pushed_out {delay reference {share 0.1}} {
         return 0
     }
     expr {$delay <= (1.0 + $share) * $reference}
+}
+
+# Flip-flops
+
+# Deck of a flip-flop job whose inputs move in slots. Slot K starts K windows
+# after `start`, and in it each input ramps from level_PIN_K to
+# level_PIN_K+1 over its own ramp, so an input that keeps its level makes no
+# edge there.
+proc ::tundra::char::sequence_deck {description corner header netlist} {
+    variable options
+    variable slots
+    set name [dict get $description name]
+    set ports [subckt_ports $netlist $name]
+    set lines [list "* tundra characterisation of $name at [dict get $corner name]" $header \
+        ".param load=1e-15 window=1e-9 start=[start_of plain]"]
+    foreach pin [dict get $description inputs] {
+        set node [string tolower $pin]
+        set levels {}
+        for {set k 0} {$k <= $slots} {incr k} {
+            lappend levels level_${node}_$k=0
+        }
+        lappend lines ".param ramp_$node=1e-10 [join $levels]"
+    }
+    lappend lines ".include \"$netlist\"" "xdut [string tolower $ports] $name" "vvdd vdd 0 {vdd}" "vvss vss 0 0"
+    foreach pin [dict get $description inputs] {
+        set node [string tolower $pin]
+        set points [list 0 "{level_${node}_0*vdd}"]
+        for {set k 0} {$k < $slots} {incr k} {
+            lappend points "{start+$k*window}" "{level_${node}_$k*vdd}" \
+                "{start+$k*window+ramp_$node}" "{level_${node}_[expr {$k + 1}]*vdd}"
+        }
+        lappend lines "v$node $node 0 pwl([join $points])"
+    }
+    foreach pin [dict get $description outputs] {
+        set node [string tolower $pin]
+        lappend lines "cload_$node $node 0 {load}"
+    }
+    lappend lines ".option $options" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Deck of a constraint job. The clock rises at `start` to load the output
+# with the data's old level, falls half a period later and rises again with
+# its 50 % crossing at `capture`. The data pin moves from its old to its new
+# level at `first` and to its last level at `second`, both 50 % crossings.
+proc ::tundra::char::constraint_deck {description corner header netlist pin} {
+    variable options
+    set name [dict get $description name]
+    set clock [dict get $description ff clocked_on]
+    if {$pin ni [dict get $description ff data]} {
+        fail "$name: a constraint deck moves a data pin of the flip-flop, not '$pin'"
+    }
+    set ports [subckt_ports $netlist $name]
+    set clock_node [string tolower $clock]
+    set node [string tolower $pin]
+    set lines [list "* tundra characterisation of $name at [dict get $corner name]" $header \
+        ".param load=1e-15 start=[start_of plain] period=2e-9 capture=2.1e-9 first=1e-9 second=3e-9" \
+        ".param ramp_$clock_node=1e-10 ramp_$node=1e-10 level_old=0 level_new=1 level_last=1"]
+    set sides [lsearch -all -inline -not -exact [dict get $description inputs] $clock]
+    set sides [lsearch -all -inline -not -exact $sides $pin]
+    foreach side $sides {
+        lappend lines ".param level_[string tolower $side]=0"
+    }
+    lappend lines ".include \"$netlist\"" "xdut [string tolower $ports] $name" "vvdd vdd 0 {vdd}" "vvss vss 0 0"
+    set ramp ramp_$clock_node
+    lappend lines "v$clock_node $clock_node 0 pwl(0 0 {start} 0 {start+$ramp} {vdd} {start+period/2} {vdd} {start+period/2+$ramp} 0 {capture-$ramp/2} 0 {capture+$ramp/2} {vdd})"
+    set ramp ramp_$node
+    lappend lines "v$node $node 0 pwl(0 {level_old*vdd} {first-$ramp/2} {level_old*vdd} {first+$ramp/2} {level_new*vdd} {second-$ramp/2} {level_new*vdd} {second+$ramp/2} {level_last*vdd})"
+    foreach side $sides {
+        set side_node [string tolower $side]
+        lappend lines "v$side_node $side_node 0 {level_$side_node*vdd}"
+    }
+    foreach output [dict get $description outputs] {
+        set output_node [string tolower $output]
+        lappend lines "cload_$output_node $output_node 0 {load}"
+    }
+    lappend lines ".option $options" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Parameters of a sequence deck: each pin's levels, padded with its last one
+proc ::tundra::char::sequence_params {levels ramps} {
+    variable slots
+    set params [dict create]
+    dict for {pin list} $levels {
+        set node [string tolower $pin]
+        if {[llength $list] > $slots + 1} {
+            fail "$pin: [llength $list] levels for [expr {$slots + 1}] slot boundaries"
+        }
+        for {set k 0} {$k <= $slots} {incr k} {
+            dict set params level_${node}_$k [lindex $list [expr {min($k, [llength $list] - 1)}]]
+        }
+        dict set params ramp_$node [dict get $ramps $pin]
+    }
+    return $params
+}
+
+proc ::tundra::char::ramp_of {slew} {
+    variable thresholds
+    lassign $thresholds middle low high
+    expr {$slew * 1e-9 / ($high - $low)}
+}
+
+proc ::tundra::char::nominal_ramp {grid} {
+    variable nominal
+    ramp_of [lindex [dict get $grid slews] [dict get $nominal slew]]
+}
+
+# Outputs of a flip-flop with its state at `state`, as a dict
+proc ::tundra::char::held_outputs {description state} {
+    set values [dict create]
+    foreach pin [dict get $description outputs] {
+        dict set values $pin [stored [dict get $description ff] [dict get $description functions $pin] $state]
+    }
+    return $values
+}
+
+# Points of a clock job: every state at every slew and load. The clock loads
+# the data's low level in slot 0, captures its high level in slot 3 and its
+# low level again in slot 6. Side pins keep the state's levels.
+proc ::tundra::char::clock_points {description arc grid} {
+    set clock [dict get $arc from]
+    set data_ramp [nominal_ramp $grid]
+    set points {}
+    set state_index 0
+    foreach state [dict get $arc states] {
+        set data [dict get $state data]
+        set slew_index 0
+        foreach slew [dict get $grid slews] {
+            set ramp [ramp_of $slew]
+            set load_index 0
+            foreach load [dict get $grid loads] {
+                set farads [expr {$load * 1e-12}]
+                set levels [dict create $clock {0 1 0 0 1 0 0 1} $data {0 0 0 1 1 1 0}]
+                set ramps [dict create $clock $ramp $data $data_ramp]
+                dict for {pin value} [dict get $state side] {
+                    dict set levels $pin $value
+                    dict set ramps $pin $data_ramp
+                }
+                set params [sequence_params $levels $ramps]
+                dict set params load $farads
+                dict set params window [window [expr {max($ramp, $data_ramp)}] $farads]
+                lappend points [dict create state $state_index slew $slew_index load $load_index params $params edges 7]
+                incr load_index
+            }
+            incr slew_index
+        }
+        incr state_index
+    }
+    return $points
+}
+
+# Points of a flip-flop input's own job at the nominal load, in which the
+# output keeps its level: every state at every slew. The clock is measured
+# falling in slot 1 and rising in slot 2, with the data equal to the stored
+# level. A data pin is measured in slots 2 and 3, with the clock low or high
+# and either level stored.
+proc ::tundra::char::pin_points {description pin grid} {
+    variable nominal
+    set ff [dict get $description ff]
+    set clock [dict get $ff clocked_on]
+    set others [dict get $ff inputs]
+    if {$pin ni [dict get $description inputs]} {
+        fail "$pin is not an input of [dict get $description name]"
+    }
+    set load [expr {[lindex [dict get $grid loads] [dict get $nominal load]] * 1e-12}]
+    set other_ramp [nominal_ramp $grid]
+    set points {}
+    set slew_index 0
+    foreach slew [dict get $grid slews] {
+        set ramp [ramp_of $slew]
+        set ramps [dict create]
+        foreach input [dict get $description inputs] {
+            dict set ramps $input [expr {$input eq $pin ? $ramp : $other_ramp}]
+        }
+        set cases {}
+        set state_name [lindex [dict get $ff states] 0]
+        if {$pin eq $clock} {
+            foreach side [assignments $others] {
+                set held [evaluate [dict get $ff next_state] $side]
+                lappend cases [dict replace $side $clock {0 1 0 1}] [dict merge $side [dict create $state_name $held]] {1 fall 2 rise} $held 3
+            }
+        } else {
+            set sides [lsearch -all -inline -not -exact $others $pin]
+            foreach side [assignments $sides] {
+                foreach first {0 1} {
+                    set held [evaluate [dict get $ff next_state] [dict replace $side $pin $first]]
+                    foreach level {0 1} {
+                        set levels [dict replace $side $clock [list 0 1 $level] $pin [list $first $first $first [expr {!$first}] $first]]
+                        set measured [expr {$first ? {2 fall 3 rise} : {2 rise 3 fall}}]
+                        lappend cases $levels [dict merge $side [dict create $clock $level $pin $first $state_name $held]] $measured $held 4
+                    }
+                }
+            }
+        }
+        foreach {levels state measured held edges} $cases {
+            set params [sequence_params $levels $ramps]
+            dict set params load $load
+            dict set params window [window [expr {max($ramp, $other_ramp)}] $load]
+            lappend points [dict create state $state slew $slew_index params $params edges $edges \
+                measured $measured outputs [held_outputs $description $held]]
+        }
+        incr slew_index
+    }
+    return $points
+}
+
+# Points of a flip-flop's leakage job: every level of the inputs with either
+# state stored. The clock loads the state in slot 0 from data levels that
+# give it, moves to its level in slot 1, and the data move to theirs in slot 2.
+proc ::tundra::char::held_points {description grid} {
+    variable nominal
+    variable leakage_settle
+    set ff [dict get $description ff]
+    set clock [dict get $ff clocked_on]
+    set others [dict get $ff inputs]
+    set ramp [nominal_ramp $grid]
+    set load [expr {[lindex [dict get $grid loads] [dict get $nominal load]] * 1e-12}]
+    set ramps [dict create]
+    foreach input [dict get $description inputs] {
+        dict set ramps $input $ramp
+    }
+    set points {}
+    foreach inputs [assignments [dict get $description inputs]] {
+        foreach held {0 1} {
+            set loading ""
+            set wanted [dict remove $inputs $clock]
+            foreach candidate [list $wanted {*}[assignments $others]] {
+                if {[evaluate [dict get $ff next_state] $candidate] == $held} {
+                    set loading $candidate
+                    break
+                }
+            }
+            if {$loading eq ""} {
+                continue
+            }
+            set levels [dict create $clock [list 0 1 [dict get $inputs $clock]]]
+            foreach pin $others {
+                dict set levels $pin [list [dict get $loading $pin] [dict get $loading $pin] [dict get $loading $pin] [dict get $inputs $pin]]
+            }
+            set params [sequence_params $levels $ramps]
+            dict set params load $load
+            dict set params window [window $ramp $load]
+            set outputs [held_outputs $description $held]
+            lappend points [dict create state [dict merge $inputs $outputs] params $params edges 3 \
+                settle $leakage_settle outputs $outputs]
+        }
+    }
+    return $points
+}
+
+# Points of one constraint job, the constrained pin's edge at one clock
+# slew: every state of the side pins at each constraint slew of the pin
+proc ::tundra::char::constraint_points {constraint grid clock_slew} {
+    variable constraint_slews
+    variable nominal
+    set load [expr {[lindex [dict get $grid loads] [dict get $nominal load]] * 1e-12}]
+    set slews [dict get $grid slews]
+    set clock_ramp [ramp_of [lindex $slews $clock_slew]]
+    set clock_node [string tolower [dict get $constraint related]]
+    set node [string tolower [dict get $constraint pin]]
+    set points {}
+    set state_index 0
+    foreach state [dict get $constraint states] {
+        foreach slew_index $constraint_slews {
+            set ramp [ramp_of [lindex $slews $slew_index]]
+            set params [dict create load $load ramp_$clock_node $clock_ramp ramp_$node $ramp \
+                period [expr {2.0 * [window [expr {max($ramp, $clock_ramp)}] $load]}]]
+            dict for {pin value} [dict get $state side] {
+                dict set params level_[string tolower $pin] $value
+            }
+            lappend points [dict create state $state_index slew $slew_index params $params]
+        }
+        incr state_index
+    }
+    return $points
+}
+
+# Data levels of a constraint: a setup moves the data once, to the level
+# captured; a hold's data settles at the level captured and then leaves it
+# by the named edge. Returns the old and new data levels.
+proc ::tundra::char::constraint_levels {kind edge} {
+    set rising [expr {$edge eq "rise"}]
+    if {$kind eq "setup"} {
+        return [list [expr {!$rising}] $rising]
+    }
+    return [list $rising [expr {!$rising}]]
+}
+
+# Jobs of a flip-flop at one corner: the clock-to-output arc, each input's
+# own job, the leakage, and for each constrained pin a job for each of
+# setup and hold, each edge and each clock slew
+proc ::tundra::char::flip_flop_jobs {description corner header netlist grid} {
+    variable constraint_slews
+    set name [dict get $description name]
+    set corner_name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set sequence [sequence_deck $description $corner $header $netlist]
+    set jobs {}
+    set number 0
+    foreach arc [dict get $description arcs] {
+        lappend jobs [dict create id [job_id $name $corner_name arc[incr number]] type clock vdd $vdd arc $arc \
+            deck $sequence points [clock_points $description $arc $grid]]
+    }
+    foreach constraint [dict get $description constraints] {
+        set pin [dict get $constraint pin]
+        set deck [constraint_deck $description $corner $header $netlist $pin]
+        foreach kind {setup hold} {
+            foreach edge {rise fall} {
+                foreach clock_slew $constraint_slews {
+                    lappend jobs [dict create id [job_id $name $corner_name ${kind}_${pin}_${edge}_$clock_slew] type constraint \
+                        vdd $vdd kind $kind edge $edge pin $pin clock [dict get $constraint related] clock_slew $clock_slew \
+                        states [dict get $constraint states] output [lindex [dict get $description outputs] 0] \
+                        function [dict get $description functions [lindex [dict get $description outputs] 0]] \
+                        ff [dict get $description ff] deck $deck points [constraint_points $constraint $grid $clock_slew]]
+                }
+            }
+        }
+    }
+    foreach pin [dict get $description inputs] {
+        lappend jobs [dict create id [job_id $name $corner_name pin_$pin] type pin vdd $vdd pin $pin \
+            deck $sequence points [pin_points $description $pin $grid]]
+    }
+    lappend jobs [dict create id [job_id $name $corner_name leakage] type held vdd $vdd \
+        inputs [dict get $description inputs] outputs [dict get $description outputs] \
+        deck $sequence points [held_points $description $grid]]
+    return $jobs
+}
+
+# One transient of a flip-flop job, and its waveform
+proc ::tundra::char::transient {session folder id params stop vectors {step {}}} {
+    variable max_step
+    variable transients
+    if {$step eq ""} {
+        set step $max_step
+    }
+    set wave_path [file join $folder $id.wave]
+    set commands {}
+    dict for {name value} $params {
+        lappend commands "alterparam $name=$value"
+    }
+    file delete $wave_path
+    lappend commands reset "tran 1e-12 $stop 0 $step" "wrdata [file tail $wave_path] [join $vectors { }]"
+    ::tundra::session::run $session [join $commands \n]
+    incr transients
+    ::tundra::measure::read_wrdata $wave_path $vectors
+}
+
+# Runs a flip-flop job in an open session, and returns its results keyed by
+# point and the number of analyses
+proc ::tundra::char::run_flip_flop_job {session folder job} {
+    variable transients 0
+    variable start
+    set id [dict get $job id]
+    set type [dict get $job type]
+    set vdd [dict get $job vdd]
+    if {$type eq "constraint"} {
+        return [list [run_constraint $session $folder $job] $transients]
+    }
+    set results [dict create]
+    foreach point [dict get $job points] {
+        set params [dict get $point params]
+        set stop [expr {$start + [dict get $point edges] * [dict get $params window] + 1e-11}]
+        set step ""
+        switch -- $type {
+            clock {
+                set arc [dict get $job arc]
+                set clock [string tolower [dict get $arc from]]
+                set vectors [list v($clock) v([string tolower [dict get $arc to]]) i(vvdd) i(v$clock)]
+                set key [list [dict get $point state] [dict get $point slew] [dict get $point load]]
+                set where "state [dict get $point state], slew [dict get $point slew], load [dict get $point load]"
+            }
+            pin {
+                set node [string tolower [dict get $job pin]]
+                set vectors [list v($node) i(v$node) i(vvdd)]
+                set key [list [dict get $point state] [dict get $point slew]]
+                set where "state [state_when [dict get $point state]], slew [dict get $point slew]"
+            }
+            held {
+                set step [expr {[dict get $point settle] / 100.0}]
+                set at [expr {$stop + [dict get $point settle]}]
+                set stop [expr {$at + $step}]
+                set vectors [list i(vvdd)]
+                foreach pin [dict get $job inputs] {
+                    lappend vectors i(v[string tolower $pin])
+                }
+                set key [dict get $point state]
+                set where "state [state_when $key]"
+            }
+            default {
+                fail "$id: job type $type is not known"
+            }
+        }
+        foreach pin [dict keys [expr {[dict exists $point outputs] ? [dict get $point outputs] : {}}]] {
+            lappend vectors v([string tolower $pin])
+        }
+        set wave [transient $session $folder $id $params $stop $vectors $step]
+        if {[catch {
+            switch -- $type {
+                clock {set measured [measure_clock $wave $arc [lindex [dict get $arc states] [dict get $point state]] $params $vdd]}
+                pin {set measured [measure_pin $wave [dict get $job pin] $point $vdd]}
+                held {set measured [measure_held $wave [dict get $job inputs] $point $at $vdd]}
+            }
+        } message]} {
+            fail "$id at $where: $message"
+        }
+        dict set results $key $measured
+    }
+    return [list $results $transients]
+}
+
+# Measurements of one clock job point: delay, slew and energy of both
+# captures, and the clock's charge over swing, the greater of the two rising
+# edges that capture and of the falling edges in slots 1 and 4
+proc ::tundra::char::measure_clock {wave arc state params vdd} {
+    variable thresholds
+    variable settle_share
+    variable start
+    set clock [string tolower [dict get $arc from]]
+    set to [string tolower [dict get $arc to]]
+    set window [dict get $params window]
+    set load [dict get $params load]
+    set times [dict get $wave time]
+    set supply [dict get $wave i(vvdd)]
+    set source [dict get $wave i(v$clock)]
+    set low [dict get $state low]
+
+    # the first edge loaded the level that the low data gives
+    ::tundra::measure::settled $wave v($to) [expr {$low ? $vdd : 0.0}] $vdd [expr {$start + 3 * $window}] $settle_share
+
+    set result [dict create]
+    set rises {}
+    foreach {slot level} [list 3 [dict get $state high] 6 $low] {
+        set begin [expr {$start + $slot * $window}]
+        set finish [expr {$begin + $window}]
+        set direction [expr {$level ? "rise" : "fall"}]
+        set measured [::tundra::measure::edge $wave v($clock) v($to) rise $direction $vdd $begin $thresholds]
+        if {[dict get $measured input_at] > $finish} {
+            fail "$clock crosses half vdd after its window ends"
+        }
+        if {[dict get $measured output_at] > $finish} {
+            fail "$to crosses half vdd after its window ends"
+        }
+        ::tundra::measure::settled $wave v($to) [expr {$level ? $vdd : 0.0}] $vdd $finish $settle_share
+        set energy [drawn $times $supply $begin $finish $vdd]
+        if {$direction eq "rise"} {
+            set energy [expr {$energy - $load * $vdd * $vdd}]
+        }
+        dict set result $direction [dict create \
+            delay [expr {[dict get $measured delay] * 1e9}] \
+            slew [expr {[dict get $measured slew] * 1e9}] \
+            energy [expr {$energy * 1e12}]]
+        lappend rises [expr {-[::tundra::measure::integral $times $source $begin $finish] / $vdd * 1e12}]
+    }
+    set falls {}
+    foreach slot {1 4} {
+        set begin [expr {$start + $slot * $window}]
+        lappend falls [expr {[::tundra::measure::integral $times $source $begin [expr {$begin + $window}]] / $vdd * 1e12}]
+    }
+    dict set result capacitance_rise [tcl::mathfunc::max {*}$rises]
+    dict set result capacitance_fall [tcl::mathfunc::max {*}$falls]
+    return $result
+}
+
+# Measurements of one point of an input's own job: the energy and charge
+# over swing of each measured edge, with every output kept at its level
+proc ::tundra::char::measure_pin {wave pin point vdd} {
+    variable settle_share
+    variable start
+    set node [string tolower $pin]
+    set params [dict get $point params]
+    set window [dict get $params window]
+    set times [dict get $wave time]
+    set supply [dict get $wave i(vvdd)]
+    set source [dict get $wave i(v$node)]
+    set result [dict create]
+    foreach {slot direction} [dict get $point measured] {
+        set begin [expr {$start + $slot * $window}]
+        set finish [expr {$begin + $window}]
+        dict for {output level} [dict get $point outputs] {
+            set name v([string tolower $output])
+            ::tundra::measure::settled $wave $name [expr {$level ? $vdd : 0.0}] $vdd $begin $settle_share
+            lassign [::tundra::measure::extremes $times [dict get $wave $name] $begin $finish] lowest highest
+            if {$level ? $lowest < 0.5 * $vdd : $highest > 0.5 * $vdd} {
+                fail "$output crosses half vdd while $pin moves"
+            }
+            ::tundra::measure::settled $wave $name [expr {$level ? $vdd : 0.0}] $vdd $finish $settle_share
+        }
+        set charge [::tundra::measure::integral $times $source $begin $finish]
+        dict set result energy_$direction [expr {[drawn $times $supply $begin $finish $vdd] * 1e12}]
+        dict set result capacitance_$direction [expr {($direction eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
+    }
+    return $result
+}
+
+# Leakage in pW of one state: the power that every source delivers at the
+# end of the run, each at its last level
+proc ::tundra::char::measure_held {wave inputs point stop vdd} {
+    variable settle_share
+    variable slots
+    dict for {output level} [dict get $point outputs] {
+        ::tundra::measure::settled $wave v([string tolower $output]) [expr {$level ? $vdd : 0.0}] $vdd $stop $settle_share
+    }
+    set times [dict get $wave time]
+    set power [expr {-$vdd * [::tundra::measure::value_at $times [dict get $wave i(vvdd)] $stop]}]
+    foreach pin $inputs {
+        set node [string tolower $pin]
+        set level [dict get $point params level_${node}_$slots]
+        set power [expr {$power - $level * $vdd * [::tundra::measure::value_at $times [dict get $wave i(v$node)] $stop]}]
+    }
+    set power [expr {$power * 1e12}]
+    if {$power <= 0} {
+        fail "the sources deliver [format %.4g $power] pW: not a leakage"
+    }
+    return $power
+}
+
+# Delay of a capture: from the clock's 50 % crossing at `capture` to the
+# output's last crossing of half vdd towards its new level, or empty, and
+# the level that the output ends at, or empty between the rails
+proc ::tundra::char::observe_capture {wave params clock to old new vdd stop} {
+    variable settle_share
+    variable captured_share
+    set times [dict get $wave time]
+    set capture [dict get $params capture]
+    set ramp [dict get $params ramp_[string tolower $clock]]
+    set middle [expr {0.5 * $vdd}]
+    set clock_at [::tundra::measure::cross $times [dict get $wave v([string tolower $clock])] $middle rise [expr {$capture - $ramp}]]
+    if {abs($clock_at - $capture) > 1e-13} {
+        fail "$clock crosses half vdd at [format %.4g $clock_at] s, not at [format %.4g $capture] s"
+    }
+    set output [dict get $wave v([string tolower $to])]
+    set begin [expr {$capture - 0.5 * $ramp}]
+    ::tundra::measure::settled $wave v([string tolower $to]) [expr {$old ? $vdd : 0.0}] $vdd $begin $settle_share
+    set value [::tundra::measure::value_at $times $output $stop]
+    set final [expr {$value <= $captured_share * $vdd ? 0 : ($value >= (1.0 - $captured_share) * $vdd ? 1 : "")}]
+    set towards [expr {$new ? "rise" : "fall"}]
+    set delay ""
+    foreach t0 [lrange $times 0 end-1] v0 [lrange $output 0 end-1] t1 [lrange $times 1 end] v1 [lrange $output 1 end] {
+        if {$t1 < $begin} {
+            continue
+        }
+        if {$t0 > $stop} {
+            break
+        }
+        set at [::tundra::measure::segment_cross $t0 $v0 $t1 $v1 $middle $towards]
+        if {$at ne "" && $at >= $begin && $at <= $stop} {
+            set delay [expr {$at - $clock_at}]
+        }
+    }
+    return [dict create delay $delay final $final]
+}
+
+# Whether the flip-flop captures with its data pin's edge `value` before
+# the clock (setup) or after it (hold), within the push-out of `reference`
+proc ::tundra::char::constraint_works {session folder job params levels reference value} {
+    variable push_out
+    variable settled_share
+    lassign $levels old new output_old output_new
+    set period [dict get $params period]
+    set capture [dict get $params capture]
+    set stop [dict get $params stop]
+    if {[dict get $job kind] eq "setup"} {
+        dict set params first [expr {$capture - $value}]
+        dict set params second [expr {$stop + $period}]
+        dict set params level_last $new
+    } else {
+        dict set params first [expr {$capture - $settled_share * $period}]
+        dict set params second [expr {$capture + $value}]
+        dict set params level_last $old
+    }
+    dict set params level_old $old
+    dict set params level_new $new
+    set seen [capture_run $session $folder $job $params $output_old $output_new]
+    if {[dict get $seen final] ne $output_new} {
+        return 0
+    }
+    pushed_out [dict get $seen delay] $reference $push_out
+}
+
+proc ::tundra::char::capture_run {session folder job params output_old output_new} {
+    set clock [dict get $job clock]
+    set to [dict get $job output]
+    set stop [dict get $params stop]
+    set vectors [list v([string tolower $clock]) v([string tolower $to])]
+    set run_params [dict remove $params stop]
+    set wave [transient $session $folder [dict get $job id] $run_params [expr {$stop + 1e-11}] $vectors]
+    observe_capture $wave $params $clock $to $output_old $output_new [dict get $job vdd] $stop
+}
+
+# Halvings that bring a bracket down to the resolution
+proc ::tundra::char::halvings {safe unsafe} {
+    variable resolution
+    expr {max(1, int(ceil(log(abs($unsafe - $safe) / $resolution) / log(2.0))))}
+}
+
+# Setup or hold of every point of a constraint job, in ns: the reference
+# delay with the data settled, then a bisection on the push-out of it
+proc ::tundra::char::run_constraint {session folder job} {
+    variable start
+    variable settled_share
+    variable brackets
+    variable settle_share
+    set ff [dict get $job ff]
+    set pin [dict get $job pin]
+    set kind [dict get $job kind]
+    set vdd [dict get $job vdd]
+    lassign [constraint_levels $kind [dict get $job edge]] old new
+    set results [dict create]
+    foreach point [dict get $job points] {
+        set state [lindex [dict get $job states] [dict get $point state]]
+        set where "[dict get $job id] at state [dict get $point state], slew [dict get $point slew]"
+        set levels [list $old $new]
+        foreach level [list $old $new] {
+            lappend levels [stored $ff [dict get $job function] [evaluate [dict get $ff next_state] [dict replace [dict get $state side] $pin $level]]]
+        }
+        set params [dict get $point params]
+        set period [dict get $params period]
+        set ramp [dict get $params ramp_[string tolower [dict get $job clock]]]
+        dict set params capture [expr {$start + $period + 0.5 * $ramp}]
+        dict set params stop [expr {$start + 1.5 * $period}]
+
+        # with the data settled long before
+        set settled [dict replace $params first [expr {[dict get $params capture] - $settled_share * $period}] \
+            second [expr {[dict get $params stop] + $period}] level_old $old level_new $new level_last $new]
+        if {[catch {capture_run $session $folder $job $settled {*}[lrange $levels 2 3]} seen]} {
+            fail "$where: $seen"
+        }
+        if {[dict get $seen delay] eq "" || [dict get $seen final] ne [lindex $levels 3]} {
+            fail "$where: [dict get $job output] does not take its new level with the data settled before the clock"
+        }
+        set reference [dict get $seen delay]
+
+        lassign [dict get $brackets $kind] safe unsafe
+        set safe [expr {$safe * $period}]
+        set unsafe [expr {$unsafe * $period}]
+        set probe [list ::tundra::char::constraint_works $session $folder $job $params $levels $reference]
+        if {[catch {bisect $probe $safe $unsafe [halvings $safe $unsafe]} value]} {
+            fail "$where: $value"
+        }
+        dict set results [list [dict get $point state] [dict get $point slew]] \
+            [dict create constraint [expr {$value * 1e9}] reference [expr {$reference * 1e9}]]
+    }
+    return $results
+}
+
+# Capacitance at the nominal slew and energy rows of an input's own job,
+# each the greatest over the states
+proc ::tundra::char::pin_figures {pin results grid} {
+    variable nominal
+    set slews [llength [dict get $grid slews]]
+    set capacitance [dict create]
+    set power [dict create rise [lrepeat $slews {}] fall [lrepeat $slews {}]]
+    dict for {key point} $results {
+        lassign $key state slew
+        foreach edge {rise fall} {
+            foreach name [list energy_$edge capacitance_$edge] {
+                if {![dict exists $point $name]} {
+                    fail "$pin: no $name in state [state_when $state] at slew $slew"
+                }
+            }
+            set energy [dict get $point energy_$edge]
+            set row [dict get $power $edge]
+            if {[lindex $row $slew] eq "" || $energy > [lindex $row $slew]} {
+                lset row $slew $energy
+            }
+            dict set power $edge $row
+            if {$slew == [dict get $nominal slew]} {
+                set value [dict get $point capacitance_$edge]
+                if {![dict exists $capacitance $edge] || $value > [dict get $capacitance $edge]} {
+                    dict set capacitance $edge $value
+                }
+            }
+        }
+    }
+    foreach edge {rise fall} {
+        if {"" in [dict get $power $edge]} {
+            fail "$pin: a slew has no $edge energy"
+        }
+        if {![dict exists $capacitance $edge]} {
+            fail "$pin: no $edge capacitance at the nominal slew"
+        }
+    }
+    return [list $capacitance $power]
+}
+
+# Constraint tables of one pin and kind from values keyed by state, edge,
+# the pin's slew and the clock's slew: rows over the pin's constraint slews
+# (index_1), each over the clock's (index_2), the greatest over the states
+proc ::tundra::char::constraint_tables {states values} {
+    variable constraint_slews
+    set tables [dict create]
+    foreach edge {rise fall} {
+        set rows {}
+        set givers {}
+        foreach slew $constraint_slews {
+            set row {}
+            set given {}
+            foreach clock_slew $constraint_slews {
+                set worst ""
+                set giver ""
+                for {set s 0} {$s < $states} {incr s} {
+                    set key [list $s $edge $slew $clock_slew]
+                    if {![dict exists $values $key]} {
+                        fail "no $edge constraint for state $s at slew $slew, clock slew $clock_slew"
+                    }
+                    if {$worst eq "" || [dict get $values $key] > $worst} {
+                        set worst [dict get $values $key]
+                        set giver $s
+                    }
+                }
+                lappend row $worst
+                lappend given $giver
+            }
+            lappend rows $row
+            lappend givers $given
+        }
+        dict set tables $edge $rows
+        dict set tables ${edge}_state $givers
+    }
+    return $tables
+}
+
+# The Liberty data of a flip-flop at one corner from its jobs' results
+proc ::tundra::char::flip_flop_library {plan corner results} {
+    variable constraint_slews
+    variable resolution
+    variable push_out
+    variable captured_share
+    variable settled_share
+    variable leakage_settle
+    variable slots
+    set description [dict get $plan description]
+    set grid [dict get $plan grid]
+    set name [dict get $description name]
+    set corner_name [dict get $corner name]
+    set where "$name at $corner_name"
+    set ff [dict get $description ff]
+    set clock [dict get $ff clocked_on]
+
+    # clock to output
+    set outputs [dict create]
+    foreach pin [dict get $description outputs] {
+        dict set outputs $pin [dict create function [dict get $description functions $pin] arcs {}]
+    }
+    set clock_capacitance ""
+    set number 0
+    foreach arc [dict get $description arcs] {
+        set points [job_results $results [job_id $name $corner_name arc[incr number]] $where]
+        set to [dict get $arc to]
+        set arcs [dict get $outputs $to arcs]
+        lappend arcs [dict create type rising_edge related $clock sense [dict get $arc sense] when {} \
+            tables [arc_tables $arc $grid $points]]
+        dict set outputs $to arcs $arcs
+        set clock_capacitance [greater $clock_capacitance [arc_capacitance $arc $points]]
+    }
+
+    # inputs, with the constraints of the data pins
+    set inputs [dict create]
+    foreach pin [dict get $description inputs] {
+        if {[catch {pin_figures $pin [job_results $results [job_id $name $corner_name pin_$pin] $where] $grid} figures]} {
+            fail "$where: $figures"
+        }
+        lassign $figures capacitance power
+        if {$pin eq $clock} {
+            set capacitance [greater $capacitance $clock_capacitance]
+            dict set capacitance clock 1
+        }
+        dict set capacitance power $power
+        dict set inputs $pin $capacitance
+    }
+    foreach constraint [dict get $description constraints] {
+        set pin [dict get $constraint pin]
+        set groups {}
+        foreach kind {setup hold} {
+            set values [dict create]
+            foreach edge {rise fall} {
+                foreach clock_slew $constraint_slews {
+                    dict for {key point} [job_results $results [job_id $name $corner_name ${kind}_${pin}_${edge}_$clock_slew] $where] {
+                        lassign $key state slew
+                        dict set values [list $state $edge $slew $clock_slew] [dict get $point constraint]
+                    }
+                }
+            }
+            if {[catch {constraint_tables [llength [dict get $constraint states]] $values} tables]} {
+                fail "$where: $kind of $pin: $tables"
+            }
+            lappend groups [dict create type ${kind}_rising related [dict get $constraint related] tables $tables]
+        }
+        dict set inputs $pin constraints $groups
+    }
+
+    set leakage {}
+    dict for {state power} [job_results $results [job_id $name $corner_name leakage] $where] {
+        lappend leakage [list [state_when $state] $power]
+    }
+
+    set slews [dict get $grid slews]
+    set constraint_index [lmap slew $constraint_slews {lindex $slews $slew}]
+    set header [header_lines $name $corner]
+    lappend header \
+        "Flip-flop: every run first loads the state with one clock pulse. Clock to output is taken with the data settled before the edge, and the output must start at the other level. The clock's internal power is that of its edges that leave the output at its level, with the data equal to it, and the data pin's that of its edges with the clock low or high, the greatest over the states. An output's internal power is the whole energy of the clock edge that moves it." \
+        "Setup and hold: the data pin's 50 % crossing before (setup) or after (hold) the clock's, at the nominal load. A capture works while the output ends within [format %g [expr {$captured_share * 100}]] % of vdd of its new level and its clock to output is at most [format %g [expr {$push_out * 100}]] % longer than with the data settled [format %g $settled_share] of a run period before the edge. Each value is bisected to [format %g [expr {$resolution * 1e12}]] ps or finer and is the passing end of the last bracket. rise_constraint is the data pin rising: for setup the level captured is high, for hold the level held is low." \
+        "Leakage: the power that every source delivers [format %g [expr {$leakage_settle * 1e6}]] us after the last edge of a run that set the state, for each level of the inputs and the output."
+    return [dict create name tundra_${name}_$corner_name corner $corner header $header \
+        comment "tundra-pll $name, $corner_name, nominal cell wiring" \
+        slews $slews loads [dict get $grid loads] constraint_slews $constraint_index \
+        cell [dict create name $name area [dict get $plan area] leakage $leakage inputs $inputs outputs $outputs \
+            ff [dict create states [dict get $ff states] clocked_on $clock next_state [dict get $ff next_state]]]]
 }

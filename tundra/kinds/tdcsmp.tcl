@@ -132,6 +132,12 @@ proc ::tundra::tdcsmp::topology {cell} {
         ports {{D input} {CLK input} {Q output} {VDD power} {VSS ground}} \
         devices $devices \
         plan $plan \
+        timing {
+            ff {states {IQ IQN} clocked_on CLK next_state D}
+            outputs {Q {function IQ}}
+            arcs {{from CLK to Q}}
+        } \
         verilog "reg Q;\n    always @(posedge CLK) Q <= D;" \
-        about {TDC sampling flip-flop: static master-slave, Q takes D at the rising edge of CLK. D enters through an inverter.}]
+        about {TDC sampling flip-flop: static master-slave, Q takes D at the rising edge of CLK. D enters through an inverter.} \
+        kit {cells {sg13g2_dfrbpq_1} pins {D D CLK CLK Q Q} about {the kit's smallest flip-flop with a single Q output, which a TDC line of kit cells would use, with RESET_B held high}}]
 }
