@@ -261,4 +261,117 @@ test liberty-6.3 {two enable arcs from one pin are refused} -body {
     ::tundra::verilog_specify [::tundra::liberty::parse [::tundra::liberty::write $library]] tinv 0.04 0.001
 } -returnCodes error -result {tinv: two three_state_enable arcs from EN to Y}
 
+# a two by two library of one flip-flop, Q takes D at the rising edge of
+# CLK, with constraints on a two by two grid of its own
+proc ff_sample {} {
+    set tables [dict create \
+        rise [dict create delay {{0.16 0.19} {0.17 0.2}} slew {{0.03 0.05} {0.031 0.051}} energy {{0.019 0.0191} {0.0192 0.0193}}] \
+        fall [dict create delay {{0.2 0.23} {0.21 0.24}} slew {{0.028 0.048} {0.029 0.049}} energy {{0.021 0.0211} {0.0212 0.0213}}]]
+    set setup [dict create rise {{0.065 0.041} {0.076 0.052}} fall {{0.073 0.05} {0.084 0.061}}]
+    set hold [dict create rise {{-0.033 -0.02} {-0.04 -0.027}} fall {{-0.014 0.001} {-0.021 -0.006}}]
+    set inputs [dict create \
+        D [dict create rise 0.00234 fall 0.00235 power {rise {0.01 0.0102} fall {0.0115 0.0117}} \
+            constraints [list [dict create type setup_rising related CLK tables $setup] [dict create type hold_rising related CLK tables $hold]]] \
+        CLK [dict create rise 0.00308 fall 0.00307 clock 1 power {rise {0.011 0.0112} fall {0.014 0.0142}}]]
+    set arc [dict create type rising_edge related CLK sense non_unate when {} tables $tables]
+    set cell [dict create name dff area 36.288 leakage {{!D&!CLK&!Q 328.0} {D&CLK&Q 316.9}} inputs $inputs \
+        outputs [dict create Q [dict create function IQ arcs [list $arc]]] \
+        ff {states {IQ IQN} clocked_on CLK next_state D}]
+    return [dict create name tundra_dff_typ corner {name typ process tt vdd 1.2 temp 25} \
+        header {{made by a test}} comment "test library" slews {0.015 0.04} loads {0.001 0.003} \
+        constraint_slews {0.015 0.1} cell $cell]
+}
+
+proc dff_group {library pin type} {
+    foreach timing [::tundra::liberty::children [::tundra::liberty::child [::tundra::liberty::child $library cell dff] pin $pin] timing] {
+        if {[dict get $timing attributes timing_type] eq $type} {
+            return $timing
+        }
+    }
+    error "no $type timing on $pin"
+}
+
+test liberty-7.1 {a flip-flop reads back with its ff group, its clock pin, its rising_edge arc and D's setup and hold} -body {
+    set library [::tundra::liberty::parse [::tundra::liberty::write [ff_sample]]]
+    set cell [::tundra::liberty::child $library cell dff]
+    set ff [::tundra::liberty::child $cell ff]
+    set template [::tundra::liberty::child $library lu_table_template constraint_template]
+    set setup [dff_group $library D setup_rising]
+    set hold [dff_group $library D hold_rising]
+    set edge [dff_group $library Q rising_edge]
+    list [dict get $ff args] [dict get $ff attributes] [::tundra::liberty::attribute [::tundra::liberty::child $cell pin CLK] clock] \
+        [dict exists [::tundra::liberty::child $cell pin D] attributes clock] \
+        [dict get $template attributes] [dict get $template complex] \
+        [dict get $setup attributes] [::tundra::liberty::read_table [::tundra::liberty::child $setup rise_constraint]] \
+        [lindex [::tundra::liberty::read_table [::tundra::liberty::child $hold fall_constraint]] 2] \
+        [dict get $edge attributes] [lindex [::tundra::liberty::read_table [::tundra::liberty::child $edge cell_fall]] 2] \
+        [::tundra::liberty::attribute [::tundra::liberty::child $cell pin Q] function]
+} -result {{IQ IQN} {clocked_on CLK next_state D} true 0 {variable_1 constrained_pin_transition variable_2 related_pin_transition} {{index_1 {{0.015, 0.1}}} {index_2 {{0.015, 0.1}}}} {related_pin CLK timing_type setup_rising} {{0.015 0.1} {0.015 0.1} {{0.065 0.041} {0.076 0.052}}} {{-0.014 0.001} {-0.021 -0.006}} {related_pin CLK timing_sense non_unate timing_type rising_edge} {{0.2 0.23} {0.21 0.24}} IQ}
+
+proc change_dff {libraryName args} {
+    upvar 1 $libraryName library
+    dict set library {*}$args
+}
+
+foreach {number change message} {
+    7.2 {dict unset library constraint_slews} {tundra_dff_typ: constraints but no constraint slews}
+    7.3 {dict set library constraint_slews {0.1 0.015}} {tundra_dff_typ: index values must rise strictly}
+    7.4 {dict set library cell inputs D constraints [list [dict create type setup_falling related CLK tables {}]]} {D: constraint type setup_falling is not written}
+    7.5 {dict set library cell inputs D constraints [list [dict create type setup_rising related D tables {rise {{0.1 0.1} {0.1 0.1}} fall {{0.1 0.1} {0.1 0.1}}}]]} {D: a setup_rising constraint against D, which clocks no flip-flop of the cell}
+    7.6 {dict set library cell inputs D constraints [list [dict create type hold_rising related CLK tables {rise {{0.1 nan} {0.1 0.1}} fall {{0.1 0.1} {0.1 0.1}}}]]} {'nan' is not a number}
+    7.7 {dict set library cell inputs D constraints [list [dict create type hold_rising related CLK tables {rise {{0.1 0.1}} fall {{0.1 0.1} {0.1 0.1}}}]]} {rise_constraint: 1 rows for 2 slews}
+    7.8 {dict unset library cell ff; dict unset library cell inputs D constraints} {Q: a rising_edge arc from CLK, which clocks no flip-flop of the cell}
+    7.9 {dict set library cell ff clocked_on C} {D: a setup_rising constraint against CLK, which clocks no flip-flop of the cell}
+    7.9.1 {dict set library cell ff clocked_on C; dict unset library cell inputs D constraints; dict set library cell outputs Q arcs {}} {dff: the flip-flop is clocked on C, which is no input}
+} {
+    test liberty-$number "a flip-flop library with a bad part is not written" -body {
+        set library [ff_sample]
+        eval $change
+        ::tundra::liberty::write $library
+    } -returnCodes error -match glob -result $message
+}
+
+test liberty-7.10 {OpenSTA and Yosys read a written flip-flop library without a warning} -setup {
+    set folder [makeDirectory ff_read]
+} -body {
+    set path [file join $folder dff.lib]
+    ::tundra::write_file $path [::tundra::liberty::write [ff_sample]]
+    set sta [exec sh -c "printf 'read_liberty %s\\nexit\\n' '$path' | sta -no_init -no_splash 2>&1"]
+    set yosys [exec yosys -q -p "read_liberty -lib $path" 2>@1]
+    list [regexp -nocase {warning|error} $sta] $sta [regexp -nocase {warning|error} $yosys] $yosys
+} -cleanup {
+    removeDirectory ff_read
+} -result {0 {} 0 {}}
+
+test liberty-7.11 {the clock arc is an edge path from D, and setup and hold are each D edge's table at one slew on D and CLK, not swapped} -body {
+    set library [::tundra::liberty::parse [::tundra::liberty::write [ff_sample]]]
+    ::tundra::verilog_specify $library dff 0.015 0.003
+} -result {{(posedge CLK => (Q +: D)) = (0.1900, 0.2300);} {$setup(posedge D, posedge CLK, 0.0650);} {$setup(negedge D, posedge CLK, 0.0730);} {$hold(posedge CLK, posedge D, -0.0330);} {$hold(posedge CLK, negedge D, -0.0140);}}
+
+test liberty-7.12 {a constraint between the index points is interpolated on both indices} -body {
+    # rise setup at 0.04 ns on D and CLK: share 0.025 / 0.085 = 0.29412 of each step,
+    # 0.065 + 0.29412 x (0.041 - 0.065) = 0.057941 and 0.076 + 0.29412 x (0.052 - 0.076) = 0.068941,
+    # then 0.057941 + 0.29412 x 0.011 = 0.061176
+    set library [::tundra::liberty::parse [::tundra::liberty::write [ff_sample]]]
+    lindex [::tundra::verilog_specify $library dff 0.04 0.003] 1
+} -result {$setup(posedge D, posedge CLK, 0.0612);}
+
+test liberty-7.13 {an output that is the inverse state has negative polarity} -body {
+    set library [ff_sample]
+    dict set library cell outputs Q function IQN
+    lindex [::tundra::verilog_specify [::tundra::liberty::parse [::tundra::liberty::write $library]] dff 0.015 0.003] 0
+} -result {(posedge CLK => (Q -: D)) = (0.1900, 0.2300);}
+
+test liberty-7.14 {a next state that is not one pin gives no data source, and is refused} -body {
+    set library [ff_sample]
+    dict set library cell ff next_state D&CLK
+    ::tundra::verilog_specify [::tundra::liberty::parse [::tundra::liberty::write $library]] dff 0.015 0.003
+} -returnCodes error -result {dff: next_state 'D&CLK' is not one pin, so the edge path has no data source}
+
+test liberty-7.15 {a rising_edge arc in a Liberty without its ff group is refused} -body {
+    set text [::tundra::liberty::write [ff_sample]]
+    regsub {    ff \(IQ,IQN\) \{[^\}]*\}\n} $text {} text
+    ::tundra::verilog_specify [::tundra::liberty::parse $text] dff 0.015 0.003
+} -returnCodes error -result {dff: 0 flip-flops are clocked on CLK, not one}
+
 cleanupTests

@@ -97,9 +97,25 @@ proc ::tundra::liberty::write {library} {
     }
     positive "area of [dict get $cell name]" [dict get $cell area]
     set input_power 0
+    set constrained 0
     dict for {pin input} [dict get $cell inputs] {
         if {[dict exists $input power]} {
             set input_power 1
+        }
+        if {[dict exists $input constraints]} {
+            set constrained 1
+        }
+    }
+    if {$constrained} {
+        if {![dict exists $library constraint_slews]} {
+            fail "$name: constraints but no constraint slews"
+        }
+        set constraint_slews [dict get $library constraint_slews]
+        foreach value $constraint_slews {
+            positive "a constraint index value" $value
+        }
+        if {[lsort -real -unique $constraint_slews] ne $constraint_slews} {
+            fail "$name: index values must rise strictly"
         }
     }
 
@@ -158,6 +174,14 @@ proc ::tundra::liberty::write {library} {
             "    index_1 (\"[numbers $slews]\");" \
             "  \}"
     }
+    if {$constrained} {
+        lappend lines "  lu_table_template (constraint_template) \{" \
+            "    variable_1 : constrained_pin_transition;" \
+            "    variable_2 : related_pin_transition;" \
+            "    index_1 (\"[numbers $constraint_slews]\");" \
+            "    index_2 (\"[numbers $constraint_slews]\");" \
+            "  \}"
+    }
 
     # cell, leakage by input state
     lappend lines "  cell ([dict get $cell name]) \{" "    area : [number [dict get $cell area]];"
@@ -184,11 +208,38 @@ proc ::tundra::liberty::write {library} {
         positive "rise capacitance of $pin" $rise
         positive "fall capacitance of $pin" $fall
         lappend lines "    pin ($pin) \{" \
-            "      direction : input;" \
+            "      direction : input;"
+        if {[dict exists $capacitance clock] && [dict get $capacitance clock]} {
+            lappend lines "      clock : true;"
+        }
+        lappend lines \
             "      capacitance : [number [expr {0.5 * ($rise + $fall)}]];" \
             "      rise_capacitance : [number $rise];" \
             "      fall_capacitance : [number $fall];" \
             "      max_transition : [number $max_transition];"
+        if {[dict exists $capacitance constraints]} {
+            foreach group [dict get $capacitance constraints] {
+                set type [dict get $group type]
+                if {$type ni {setup_rising hold_rising}} {
+                    fail "$pin: constraint type $type is not written"
+                }
+                if {![dict exists $cell ff] || [dict get $group related] ne [dict get $cell ff clocked_on]} {
+                    fail "$pin: a $type constraint against [dict get $group related], which clocks no flip-flop of the cell"
+                }
+                lappend lines "      timing () \{" \
+                    "        related_pin : \"[dict get $group related]\";" \
+                    "        timing_type : $type;"
+                foreach edge {rise fall} {
+                    foreach row [dict get $group tables $edge] {
+                        foreach value $row {
+                            number $value
+                        }
+                    }
+                    lappend lines [table "        " ${edge}_constraint constraint_template $constraint_slews $constraint_slews [dict get $group tables $edge]]
+                }
+                lappend lines "      \}"
+            }
+        }
         if {[dict exists $capacitance power]} {
             lappend lines "      internal_power () \{"
             dict for {edge row} [dict get $capacitance power] {
@@ -223,10 +274,13 @@ proc ::tundra::liberty::write {library} {
         lappend lines "      max_capacitance : [number [lindex $loads end]];"
         foreach arc [dict get $output arcs] {
             set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
-            if {$type ni {combinational three_state_enable three_state_disable}} {
+            if {$type ni {combinational three_state_enable three_state_disable rising_edge}} {
                 fail "$pin: timing type $type is not written"
             }
-            if {$type ne "combinational" && ![dict exists $output three_state]} {
+            if {$type eq "rising_edge" && (![dict exists $cell ff] || [dict get $arc related] ne [dict get $cell ff clocked_on])} {
+                fail "$pin: a rising_edge arc from [dict get $arc related], which clocks no flip-flop of the cell"
+            }
+            if {$type in {three_state_enable three_state_disable} && ![dict exists $output three_state]} {
                 fail "$pin: a $type arc on an output that has no three_state"
             }
             # a disabled output makes no edge, so a disable arc's transitions are 0
@@ -276,6 +330,16 @@ proc ::tundra::liberty::write {library} {
                 "      \}"
         }
         lappend lines "    \}"
+    }
+    if {[dict exists $cell ff]} {
+        set ff [dict get $cell ff]
+        if {![dict exists $cell inputs [dict get $ff clocked_on]]} {
+            fail "[dict get $cell name]: the flip-flop is clocked on [dict get $ff clocked_on], which is no input"
+        }
+        lappend lines "    ff ([join [dict get $ff states] ,]) \{" \
+            "      clocked_on : \"[dict get $ff clocked_on]\";" \
+            "      next_state : \"[dict get $ff next_state]\";" \
+            "    \}"
     }
     lappend lines "  \}" "\}"
     return "[join $lines \n]\n"

@@ -53,10 +53,13 @@ proc ::tundra::verilog_condition {when} {
 # one slew and load of its tables. A three-state pin's enable and disable
 # arcs make one path of six delays, in Verilog's order 01, 10, 0z, z1, 1z,
 # z0; its 01 and 10 are the enable's, because only an enable drives the
-# output from that pin.
+# output from that pin. A flip-flop's clock arc becomes an edge path, and
+# its setup and hold tables a check for each data edge, read at the same
+# slew on the data pin and the clock.
 proc ::tundra::verilog_specify {library cell_name slew load} {
     set cell [::tundra::liberty::child $library cell $cell_name]
     set lines {}
+    set checks {}
     foreach pin [::tundra::liberty::children $cell pin] {
         set output [lindex [dict get $pin args] 0]
         set paths {}
@@ -66,12 +69,20 @@ proc ::tundra::verilog_specify {library cell_name slew load} {
             if {[dict exists $timing attributes timing_type]} {
                 set type [dict get $timing attributes timing_type]
             }
-            if {$type ni {combinational three_state_enable three_state_disable}} {
+            if {$type ni {combinational three_state_enable three_state_disable rising_edge setup_rising hold_rising}} {
                 ::tundra::refuse "$cell_name: timing type $type of $output has no specify form yet"
             }
             set related [::tundra::liberty::attribute $timing related_pin]
+            if {$type in {setup_rising hold_rising}} {
+                lappend checks {*}[verilog_checks $timing $type $output $related $slew]
+                continue
+            }
             set rise [::tundra::liberty::lookup [::tundra::liberty::read_table [::tundra::liberty::child $timing cell_rise]] $slew $load]
             set fall [::tundra::liberty::lookup [::tundra::liberty::read_table [::tundra::liberty::child $timing cell_fall]] $slew $load]
+            if {$type eq "rising_edge"} {
+                lappend lines "(posedge $related => ($output [verilog_polarity $cell $pin $related] [verilog_source $cell $related])) = ([format %.4f $rise], [format %.4f $fall]);"
+                continue
+            }
             set condition ""
             if {[dict exists $timing attributes when]} {
                 set condition "if ([::tundra::verilog_condition [dict get $timing attributes when]]) "
@@ -107,6 +118,58 @@ proc ::tundra::verilog_specify {library cell_name slew load} {
     }
     if {![llength $lines]} {
         ::tundra::refuse "$cell_name: the Liberty holds no timing arc"
+    }
+    return [concat $lines $checks]
+}
+
+# The flip-flop clocked on `clock`, from the cell's ff group
+proc ::tundra::verilog_flip_flop {cell clock} {
+    set found {}
+    foreach ff [::tundra::liberty::children $cell ff] {
+        if {[::tundra::liberty::attribute $ff clocked_on] eq $clock} {
+            lappend found $ff
+        }
+    }
+    if {[llength $found] != 1} {
+        ::tundra::refuse "[lindex [dict get $cell args] 0]: [llength $found] flip-flops are clocked on $clock, not one"
+    }
+    return [lindex $found 0]
+}
+
+# The data source of an edge path: the flip-flop's next state, one pin
+proc ::tundra::verilog_source {cell clock} {
+    set next [::tundra::liberty::attribute [verilog_flip_flop $cell $clock] next_state]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $next]} {
+        ::tundra::refuse "[lindex [dict get $cell args] 0]: next_state '$next' is not one pin, so the edge path has no data source"
+    }
+    return $next
+}
+
+# +: where the output is the flip-flop's state, -: where it is its inverse
+proc ::tundra::verilog_polarity {cell pin clock} {
+    set ff [verilog_flip_flop $cell $clock]
+    lassign [dict get $ff args] state inverse
+    set function [::tundra::liberty::attribute $pin function]
+    if {$function eq $state} {
+        return "+:"
+    }
+    if {$function eq $inverse} {
+        return "-:"
+    }
+    ::tundra::refuse "[lindex [dict get $cell args] 0]: [lindex [dict get $pin args] 0] = $function follows neither $state nor $inverse"
+}
+
+# $setup or $hold of each edge of a data pin, from its constraint tables at
+# the same slew on the pin and the clock
+proc ::tundra::verilog_checks {timing type pin clock slew} {
+    set lines {}
+    foreach {edge table} {posedge rise_constraint negedge fall_constraint} {
+        set value [format %.4f [::tundra::liberty::lookup [::tundra::liberty::read_table [::tundra::liberty::child $timing $table]] $slew $slew]]
+        if {$type eq "setup_rising"} {
+            lappend lines "\$setup($edge $pin, posedge $clock, $value);"
+        } else {
+            lappend lines "\$hold(posedge $clock, $edge $pin, $value);"
+        }
     }
     return $lines
 }
