@@ -14,7 +14,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 # cells whose Liberty is not made yet, each with its row in signoff/pending
-UNCHARACTERISED := tdcsmp_x1
+UNCHARACTERISED :=
 LIB_CELLS := $(filter-out $(UNCHARACTERISED),$(CELLS))
 SOURCES := $(wildcard tundra/*.tcl tundra/kinds/*.tcl)
 B := build
@@ -109,8 +109,10 @@ $(LIBS): $(B)/char/report.txt
 $(LIB_CELLS:%=$(B)/views/verilog/%.v): $(B)/views/verilog/%.v: cells/%.tcl $(SOURCES) $(B)/views/lib/$(TYPICAL)/%.lib
 	tclsh tundra/write_verilog.tcl $@ $< $(B)/views/lib/$(TYPICAL)/$*.lib
 
+ifneq ($(UNCHARACTERISED),)
 $(UNCHARACTERISED:%=$(B)/views/verilog/%.v): $(B)/views/verilog/%.v: cells/%.tcl $(SOURCES)
 	tclsh tundra/write_verilog.tcl $@ $<
+endif
 
 # datasheet: figures from the Liberty, picture from the GDS
 $(B)/doc/datasheets/%.png: $(B)/gds/%.gds tundra/render_layout.py

@@ -285,4 +285,129 @@ test characterise-3.3 {a driver that never lets go fails its disable job and nam
     removeDirectory stuck_job
 } -returnCodes error -match glob -result {tsinv_x1_typ_1p20V_25C_arc2_disable at state 0, slew 0: y is still driven with * A when its window ends}
 
+# tdcsmp_x1's setup and hold at the first grid point, 15 ps on D and CLK,
+# in a deck of its own at a 1 ps step whose delays ngspice measures. Each
+# constraint must work 2 ps past its table value and be disturbed 2 ps short
+# of it, by the definition that the Liberty header states: Q ends within
+# 10 % of vdd of its new level, at most 10 % later than with D settled. Here
+# setup is 64 ps with D rising and 75 ps with D falling, hold -29 and -13 ps,
+# so 2 ps catches a swapped edge, a swapped sign and a factor of 2.
+set ff_netlist [file join $root build extracted tdcsmp_x1.spice]
+set ff_typical [file join $root views lib typ_1p20V_25C tdcsmp_x1.lib]
+
+# ngspice lines of one case: D's levels and crossings, the run and its measures
+proc ff_case {name old new last first second} {
+    set edge [expr {$new ? "rise" : "fall"}]
+    list "alterparam old=$old" "alterparam new=$new" "alterparam last=$last" "alterparam first=$first" "alterparam second=$second" \
+        reset "tran 1p 3.6n 0 1p" "meas tran ${name}_at when v(q)=0.6 $edge=last" "meas tran ${name}_q find v(q) at=3.59n"
+}
+
+test characterise-4.1 {setup and hold of the typical Liberty at 15 ps hold in a second simulation: the cell works 2 ps past each and is disturbed 2 ps short} -setup {
+    set folder [run_folder second_constraint]
+} -body {
+    foreach path [list $ff_netlist $ff_typical] {
+        if {![file exists $path]} {
+            error "$path is missing: the test suite runs after `make lib` and `make views`"
+        }
+    }
+    set library [::tundra::liberty::parse [slurp $ff_typical]]
+    set pin [::tundra::liberty::child [::tundra::liberty::child $library cell tdcsmp_x1] pin D]
+    set bounds [dict create]
+    foreach timing [::tundra::liberty::children $pin timing] {
+        set kind [string map {_rising {}} [dict get $timing attributes timing_type]]
+        foreach edge {rise fall} {
+            lassign [::tundra::liberty::read_table [::tundra::liberty::child $timing ${edge}_constraint]] index_1 index_2 rows
+            if {[lindex $index_1 0] != 0.015 || [lindex $index_2 0] != 0.015} {
+                error "the constraint tables do not start at 15 ps"
+            }
+            dict set bounds ${kind}_$edge [expr {[lindex $rows 0 0] * 1e-9}]
+        }
+    }
+
+    # D settled 0.9 ns before the edge, then each constraint 2 ps past and short
+    set lines [concat [ff_case ref_rise 0 1 1 1.6n 5n] [ff_case ref_fall 1 0 0 1.6n 5n]]
+    foreach {side shift} {in 2e-12 out -2e-12} {
+        foreach {edge old new} {rise 0 1 fall 1 0} {
+            lappend lines {*}[ff_case setup_${edge}_$side $old $new $new [expr {2.5e-9 - [dict get $bounds setup_$edge] - $shift}] 5n]
+        }
+        foreach {edge old new} {rise 1 0 fall 0 1} {
+            lappend lines {*}[ff_case hold_${edge}_$side $old $new $old 1.6n [expr {2.5e-9 + [dict get $bounds hold_$edge] + $shift}]]
+        }
+    }
+    set corner [::tundra::corners::find [::tundra::corners::read $limits] typ_1p20V_25C]
+    set deck [string map [list HEADER [::tundra::corners::header $corner $models] NETLIST $ff_netlist CASES [join $lines \n]] \
+        [slurp [file join $cases second_sim_constraint.sp]]]
+    ::tundra::write_file [file join $folder second_sim_constraint.sp] $deck
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b second_sim_constraint.sp 2>@1} output]
+    cd $here
+    set measured {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
+            dict set measured $key $value
+        }
+    }
+    foreach key {ref_rise_at ref_rise_q ref_fall_at ref_fall_q} {
+        if {![dict exists $measured $key]} {
+            error "ngspice printed no $key (exit $status)"
+        }
+    }
+
+    # whether Q took its new level in time; a Q that never crossed did not
+    set verdicts {}
+    foreach kind {setup hold} {
+        foreach {edge new} [expr {$kind eq "setup" ? {rise 1 fall 0} : {rise 0 fall 1}}] {
+            set reference [expr {[dict get $measured ref_[expr {$new ? "rise" : "fall"}]_at] - 2.5e-9}]
+            foreach side {in out} {
+                set name ${kind}_${edge}_$side
+                if {![dict exists $measured ${name}_q]} {
+                    error "ngspice printed no ${name}_q (exit $status)"
+                }
+                set captured [expr {abs([dict get $measured ${name}_q] - $new * 1.2) <= 0.12}]
+                set late [expr {![dict exists $measured ${name}_at] || [dict get $measured ${name}_at] - 2.5e-9 > 1.1 * $reference}]
+                lappend verdicts $name [expr {$captured && !$late ? "works" : "disturbed"}]
+            }
+        }
+    }
+
+    # the references against the Liberty's clock to Q at 15 ps and 3 fF, within 1 %
+    set edge [::tundra::liberty::child [::tundra::liberty::child [::tundra::liberty::child $library cell tdcsmp_x1] pin Q] timing]
+    foreach {kind name} {cell_rise ref_rise cell_fall ref_fall} {
+        set table [::tundra::liberty::lookup [::tundra::liberty::read_table [::tundra::liberty::child $edge $kind]] 0.015 0.003]
+        lappend verdicts $kind [within $table [expr {([dict get $measured ${name}_at] - 2.5e-9) * 1e9}] 0.01]
+    }
+    set verdicts
+} -cleanup {
+    removeDirectory second_constraint
+} -result {setup_rise_in works setup_rise_out disturbed setup_fall_in works setup_fall_out disturbed hold_rise_in works hold_rise_out disturbed hold_fall_in works hold_fall_out disturbed cell_rise 1 cell_fall 1}
+
+# the jobs of tdcsmp_x1 at the typical corner on another netlist, each cut
+# down to its first point
+proc ff_jobs {netlist} {
+    set cell [::tundra::reader::read_cell [file join $::root cells tdcsmp_x1.tcl]]
+    set description [::tundra::char::description $cell [::tundra::tdcsmp::topology $cell]]
+    set corner [::tundra::corners::find [::tundra::corners::read $::limits] typ_1p20V_25C]
+    set jobs [dict create]
+    foreach job [::tundra::char::jobs $description $corner [::tundra::corners::header $corner $::models] $netlist [::tundra::char::grid x1]] {
+        dict set job points [lrange [dict get $job points] 0 0]
+        dict set jobs [string range [dict get $job id] 24 end] $job
+    }
+    return $jobs
+}
+
+test characterise-4.2 {a buffer in the place of the flip-flop fails its clock job, its setup search and its D job, each naming the point} -setup {
+    set folder [run_folder transparent_job]
+} -body {
+    set jobs [ff_jobs [file join $cases transparent tdcsmp_x1.spice]]
+    set messages {}
+    foreach name {arc1 setup_D_rise_0 pin_D} {
+        catch {::tundra::char::run_job $folder [dict get $jobs $name]} message
+        lappend messages $message
+    }
+    set messages
+} -cleanup {
+    removeDirectory transparent_job
+} -match glob -result {{tdcsmp_x1_typ_1p20V_25C_arc1 at state 0, slew 0, load 0: v(q) is at * V at * s, not within 1 % of vdd of 0.0 V} {tdcsmp_x1_typ_1p20V_25C_setup_D_rise_0 at state 0, slew 0: v(q) is at * V at * s, not within 1 % of vdd of 0.0 V} {tdcsmp_x1_typ_1p20V_25C_pin_D at state !CLK&!D&!IQ, slew 0: Q crosses half vdd while D moves}}
+
 cleanupTests

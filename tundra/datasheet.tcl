@@ -83,17 +83,17 @@ proc ::datasheet::group {pin type from when timing_type cell_name to} {
 
 # Figures of one cell at the nominal point from a parsed library. `pins` maps
 # our pin names to the library's. A kit cell is compared on its unconditional
-# combinational arcs only.
+# combinational and clock arcs only.
 # The kit's three-state outputs count their own rise or fall capacitance in
 # the load index (sg13g2_einvn_2's tables start at 1 fF plus it), so they are
 # read at the nominal load plus that capacitance.
-proc ::datasheet::figures {library cell_name shown pins slew load {kit 0}} {
+proc ::datasheet::figures {library cell_name shown constraints pins slew load {kit 0}} {
     set cell [::tundra::liberty::child $library cell $cell_name]
     set result [dict create area [::tundra::liberty::attribute $cell area] \
         leakage [::tundra::liberty::attribute $cell cell_leakage_power]]
     foreach arc $shown {
         set type [dict get $arc type]
-        if {$kit && $type ne "combinational"} {
+        if {$kit && $type ni {combinational rising_edge}} {
             continue
         }
         set from [dict get $arc from]
@@ -116,7 +116,7 @@ proc ::datasheet::figures {library cell_name shown pins slew load {kit 0}} {
         }
         set timing [group $pin timing $their_from $when $type $cell_name $their_to]
         set tables {delay_rise timing cell_rise rise delay_fall timing cell_fall fall}
-        if {$type eq "combinational"} {
+        if {$type in {combinational rising_edge}} {
             set power [group $pin internal_power $their_from $when "" $cell_name $their_to]
             lappend tables slew_rise timing rise_transition rise slew_fall timing fall_transition fall \
                 energy_rise power rise_power rise energy_fall power fall_power fall
@@ -130,6 +130,19 @@ proc ::datasheet::figures {library cell_name shown pins slew load {kit 0}} {
     foreach pin [::tundra::liberty::children $cell pin] {
         if {[dict exists $pin attributes capacitance]} {
             dict set result capacitance [lindex [dict get $pin args] 0] [expr {1000.0 * [dict get $pin attributes capacitance]}]
+        }
+    }
+
+    # setup and hold of each data pin at the same slew on it and the clock
+    foreach constraint $constraints {
+        set pin [::tundra::liberty::child $cell pin [dict get $pins [dict get $constraint pin]]]
+        set clock [dict get $pins [dict get $constraint clock]]
+        foreach kind {setup hold} {
+            set timing [group $pin timing $clock "" ${kind}_rising $cell_name [dict get $constraint pin]]
+            foreach edge {rise fall} {
+                set value [::tundra::liberty::lookup [::tundra::liberty::read_table [::tundra::liberty::child $timing ${edge}_constraint]] $slew $slew]
+                dict set result constraints [dict get $constraint pin] ${kind}_$edge [expr {$value * 1000.0}]
+            }
         }
     }
     return $result
@@ -218,7 +231,9 @@ proc ::datasheet::shown_arcs {topology kit name} {
         set when [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
         set output [dict get $topology timing outputs $to]
         set entry [dict create id [list $from $to $when] from $from to $to when $when label "" type combinational]
-        if {$when ne ""} {
+        if {[dict exists $topology timing ff clocked_on] && $from eq [dict get $topology timing ff clocked_on]} {
+            dict set entry type rising_edge
+        } elseif {$when ne ""} {
             if {![dict size $labels]} {
                 ::tundra::refuse "$name: its arcs have conditions, and its kit comparison names none to show"
             }
@@ -238,6 +253,23 @@ proc ::datasheet::shown_arcs {topology kit name} {
         }
     }
     return $shown
+}
+
+# Data pins of a flip-flop, each with the clock that its setup and hold
+# are taken against: the inputs that its next state names
+proc ::datasheet::constrained_pins {topology} {
+    if {![dict exists $topology timing ff]} {
+        return {}
+    }
+    set ff [dict get $topology timing ff]
+    set constraints {}
+    foreach port [dict get $topology ports] {
+        lassign $port pin direction
+        if {$direction eq "input" && $pin ne [dict get $ff clocked_on] && [regexp "\\m$pin\\M" [dict get $ff next_state]]} {
+            lappend constraints [dict create pin $pin clock [dict get $ff clocked_on]]
+        }
+    }
+    return $constraints
 }
 
 # Which corner each --bench file holds, from its name
@@ -384,7 +416,11 @@ proc ::datasheet::ports_section {sheet} {
             continue
         }
         set function ""
-        if {[dict exists $outputs $pin function]} {
+        if {[dict exists $topology timing ff] && [dict exists $outputs $pin function] \
+            && [dict get $outputs $pin function] eq [lindex [dict get $topology timing ff states] 0]} {
+            set ff [dict get $topology timing ff]
+            set function "$pin takes [dict get $ff next_state] at the rising edge of [dict get $ff clocked_on]"
+        } elseif {[dict exists $outputs $pin function]} {
             set function "$pin = [dict get $outputs $pin function]"
             if {[dict exists $outputs $pin three_state]} {
                 append function ", high impedance while [dict get $outputs $pin three_state]"
@@ -419,7 +455,7 @@ proc ::datasheet::timing_section {sheet} {
         if {[dict get $arc label] ne ""} {
             lappend conditions "[dict get $arc label] ([dict get $arc when])"
         }
-        if {[dict get $arc type] eq "combinational"} {
+        if {[dict get $arc type] in {combinational rising_edge}} {
             lappend compared $arc
         } else {
             lappend enables $arc
@@ -434,6 +470,16 @@ proc ::datasheet::timing_section {sheet} {
     if {[llength $enables]} {
         set arc [lindex $enables 0]
         append text " An enable delay runs from [dict get $arc from] to [dict get $arc to], with [dict get $arc to] starting at the other rail, as in the Liberty's three-state enable tables."
+    }
+    foreach constraint $constraints {
+        set index [lmap k $::tundra::char::constraint_slews {expr {1000 * [lindex [dict get [::tundra::char::grid $drive] slews] $k]}}]
+        set at "they are taken at this slew"
+        foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+            if {$slew * 1000 > $low && $slew * 1000 < $high} {
+                set at "at this slew they are interpolated between [format %g $low] and [format %g $high] ps"
+            }
+        }
+        append text " Setup is how long [dict get $constraint pin] must be stable before [dict get $constraint clock] rises and hold how long after, both between 50 % crossings with [format %g [expr {$slew * 1000}]] ps slews on both pins, and either may be negative. Our tables are bisected on a [format %g [expr {$::tundra::char::push_out * 100}]] % push-out of the clock-to-output delay over its settled value, and $at."
     }
     set about "the kit cell that is placed instead"
     if {[dict exists $kit about]} {
@@ -455,6 +501,9 @@ proc ::datasheet::timing_section {sheet} {
     }
     if {[llength $enables]} {
         append text " Its enable delays are not compared."
+    }
+    if {[llength $constraints]} {
+        append text " Its setup and hold come from its own characterisation, whose pass criterion its Liberty does not state, so the windows compare the two cells only roughly."
     }
     if {[llength $assembly]} {
         append text " Area is compared with the kit assembly below instead."
@@ -494,7 +543,19 @@ proc ::datasheet::timing_section {sheet} {
             [list "energy$at, $to rising (fJ)" [concat $key energy_rise] %.2f] \
             [list "energy$at, $to falling (fJ)" [concat $key energy_fall] %.2f]
     }
-    lappend rows [list "leakage, mean of the input states (pW)" leakage %.1f]
+    foreach constraint $constraints {
+        set pin [dict get $constraint pin]
+        foreach kind {setup hold} {
+            foreach {edge word} {rise rising fall falling} {
+                lappend rows [list "$kind, $pin $word (ps)" [list constraints $pin ${kind}_$edge] %.1f]
+            }
+        }
+    }
+    if {[llength $constraints]} {
+        lappend rows [list "leakage, mean of the input and stored states (pW)" leakage %.1f]
+    } else {
+        lappend rows [list "leakage, mean of the input states (pW)" leakage %.1f]
+    }
     foreach row $rows {
         lassign $row label key format
         set text "| $label |"
@@ -522,6 +583,16 @@ proc ::datasheet::timing_section {sheet} {
         set to [dict get [lindex $compared 0] to]
         set area_ratio [expr {[dict get $mine area] / [dict get $kit_figures area]}]
         lappend lines "Against $kit_name at $typical, $name takes [format %.2f $area_ratio] times the area, its mean $from to $to delay is [lindex $delays 0] times the kit cell's and its internal energy per pair of edges [lindex $energies 0] times." ""
+        foreach constraint $constraints {
+            set pin [dict get $constraint pin]
+            set parts {}
+            foreach {edge word} {rise rising fall falling} {
+                set window [expr {[dict get $mine constraints $pin setup_$edge] + [dict get $mine constraints $pin hold_$edge]}]
+                set kit_window [expr {[dict get $kit_figures constraints $pin setup_$edge] + [dict get $kit_figures constraints $pin hold_$edge]}]
+                lappend parts "[format %.1f $window] ps with $pin $word (the kit cell's [format %.1f $kit_window] ps)"
+            }
+            lappend lines "Its setup plus hold window at $typical is [series $parts]." ""
+        }
     } else {
         # one sentence for each pair of pins, over its conditions
         set pairs [dict create]
@@ -644,6 +715,7 @@ proc ::datasheet::run {argv} {
     lassign [::tundra::char::nominal_point $drive] slew load
     set kit [kit $topology $name [expr {[dict exists $options --kit] ? [dict get $options --kit] : ""}]]
     set shown [shown_arcs $topology $kit $name]
+    set constraints [constrained_pins $topology]
 
     # ring bench figures
     set ringed [expr {[dict get $cell kind] in [dict get $ring kinds]}]
@@ -690,16 +762,16 @@ proc ::datasheet::run {argv} {
                 }
             }
         }
-        dict set ours $corner_name [figures $library $name $shown $identity $slew $load]
+        dict set ours $corner_name [figures $library $name $shown $constraints $identity $slew $load]
         set text [slurp [file join [dict get $options --kit-libs] sg13g2_stdcell_$corner_name.lib]]
         set part [::tundra::liberty::parse [::tundra::liberty::cell_text $text $kit_cell]]
-        dict set theirs $corner_name [figures $part $kit_cell $shown [dict get $kit pins] $slew $load 1]
+        dict set theirs $corner_name [figures $part $kit_cell $shown $constraints [dict get $kit pins] $slew $load 1]
         if {$corner_name eq $typical} {
             set assembly [assembly_areas $kit $text]
         }
     }
     set sheet [dict create name $name drive $drive topology $topology corners $corners typical $typical \
-        slew $slew load $load kit $kit shown $shown ours $ours theirs $theirs assembly $assembly \
+        slew $slew load $load kit $kit shown $shown constraints $constraints ours $ours theirs $theirs assembly $assembly \
         width $width height $height sites $sites bits $bits rings $rings]
 
     # page

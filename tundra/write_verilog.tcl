@@ -20,7 +20,11 @@ lassign $argv out path lib
         set library [::tundra::liberty::parse [::tundra::read_text $lib "no Liberty for [dict get $cell name]"]]
         lassign [::tundra::char::nominal_point [dict get $cell drive]] slew load
         set specify [::tundra::verilog_specify $library [dict get $cell name] $slew $load]
-        set source "views/[file join {*}[lrange [file split $lib] end-2 end]] (delays at $slew ns input slew and $load pF load)"
+        set source "views/[file join {*}[lrange [file split $lib] end-2 end]] (delays at $slew ns input slew and $load pF load"
+        if {[lsearch -glob $specify {$setup*}] >= 0} {
+            append source ", setup and hold at $slew ns on the data pin and the clock"
+        }
+        append source ")"
         set text [::tundra::verilog_model $cell $topology $specify $source]
     }
     ::tundra::write_file $out $text
