@@ -390,4 +390,96 @@ test datasheet-6.1 {dcostage's own kit key is the comparison that these tests us
 
 removeDirectory datasheet_dco
 
+# tdcsmp_x1, from the committed views and the build's characterisation report
+
+proc ff_row {label} {
+    page_row [slurp [file join $::root doc datasheets tdcsmp_x1.md]] $label
+}
+
+test datasheet-5.1 {the kit columns are sg13g2_dfrbpq_1's setup and hold tables at 40 ps on D and CLK, interpolated as in the comment, and its pin capacitances} -body {
+    # kit typical tables at D and CLK slews of 18.6 and 516.36 ps, share
+    # 21.4 / 497.76 = 0.042993 of the step on both indices.
+    # setup, D rising: 112.479, 40.1797 (D 18.6 ps), 274.294, 185.892 ps (D 516.36 ps):
+    # 109.371 and 270.493 ps along CLK, then 109.371 + 0.042993 x 161.123 = 116.298 ps.
+    # hold, D rising: -58.6846, -5.23815, -194.428, -140.055 ps:
+    # -56.387 and -192.090 ps along CLK, then -56.387 - 0.042993 x 135.704 = -62.221 ps.
+    # Its pins' capacitance attributes are 1.41954 fF (D) and 2.76976 fF (CLK).
+    list [lindex [ff_row {setup, D rising (ps)}] 2] [lindex [ff_row {hold, D rising (ps)}] 2] \
+        [lindex [ff_row {D capacitance (fF)}] 2] [lindex [ff_row {CLK capacitance (fF)}] 2]
+} -result {116.3 -62.2 1.42 2.77}
+
+test datasheet-5.2 {our columns are the Liberty's clock to Q at the grid point, its constraints at 40 ps and its pin capacitances, rise and fall not swapped} -body {
+    set expected {}
+    foreach corner {typ_1p20V_25C slow_1p08V_125C} {
+        set library [::tundra::liberty::parse [slurp [file join $root views lib $corner tdcsmp_x1.lib]]]
+        set cell [::tundra::liberty::child $library cell tdcsmp_x1]
+        set edge [::tundra::liberty::child [::tundra::liberty::child $cell pin Q] timing]
+        foreach kind {cell_rise cell_fall} {
+            dict lappend expected $kind [format %.1f [expr {1000 * [lindex [::tundra::liberty::read_table [::tundra::liberty::child $edge $kind]] 2 1 1]}]]
+        }
+        foreach pin {D CLK} {
+            dict lappend expected $pin [format %.2f [expr {1000 * [::tundra::liberty::attribute [::tundra::liberty::child $cell pin $pin] capacitance]}]]
+        }
+        foreach timing [::tundra::liberty::children [::tundra::liberty::child $cell pin D] timing] {
+            foreach kind {rise_constraint fall_constraint} {
+                dict lappend expected [dict get $timing attributes timing_type]/$kind \
+                    [format %.1f [expr {1000 * [::tundra::liberty::lookup [::tundra::liberty::read_table [::tundra::liberty::child $timing $kind]] 0.04 0.04]}]]
+            }
+        }
+    }
+    set shown [dict create \
+        cell_rise [lrange [ff_row {CLK to Q delay, Q rising (ps)}] 0 1] cell_fall [lrange [ff_row {CLK to Q delay, Q falling (ps)}] 0 1] \
+        setup_rising/rise_constraint [lrange [ff_row {setup, D rising (ps)}] 0 1] setup_rising/fall_constraint [lrange [ff_row {setup, D falling (ps)}] 0 1] \
+        hold_rising/rise_constraint [lrange [ff_row {hold, D rising (ps)}] 0 1] hold_rising/fall_constraint [lrange [ff_row {hold, D falling (ps)}] 0 1] \
+        D [lrange [ff_row {D capacitance (fF)}] 0 1] CLK [lrange [ff_row {CLK capacitance (fF)}] 0 1]]
+    set differ {}
+    dict for {key values} $expected {
+        if {$values ne [dict get $shown $key]} {
+            lappend differ "$key: $values in the Liberty, [dict get $shown $key] on the page"
+        }
+    }
+    set differ
+} -result {}
+
+test datasheet-5.3 {tdcsmp_x1's page from the committed views is the committed page, byte for byte} -setup {
+    set out [makeDirectory datasheet_tdcsmp]
+} -body {
+    set report [file join $root build char report.txt]
+    if {![file exists $report]} {
+        error "$report is missing: the test suite runs after `make lib`"
+    }
+    exec [info nameofexecutable] [file join $root tundra datasheet.tcl] --cell [file join $root cells tdcsmp_x1.tcl] \
+        --libs [file join $root views lib] --lef [file join $root views lef tdcsmp_x1.lef] --report $report \
+        --limits [file join $root signoff tundra.limits.toml] --kit-libs $kit_libs --picture tdcsmp_x1.png \
+        --out [file join $out tdcsmp_x1.md]
+    expr {[slurp [file join $out tdcsmp_x1.md]] eq [slurp [file join $root doc datasheets tdcsmp_x1.md]]}
+} -cleanup {
+    removeDirectory datasheet_tdcsmp
+} -result 1
+
+test datasheet-5.4 {a flip-flop Liberty without D's hold is refused and writes no page} -setup {
+    set folder [makeDirectory datasheet_ff_case]
+} -body {
+    ::tundra::write_file [file join $folder report.txt] "cell tdcsmp_x1 analyses 2 (typ_1p20V_25C 1, slow_1p08V_125C 1) wall 1.0 s\n"
+    foreach corner $corner_names {
+        file mkdir [file join $folder lib $corner]
+        set text [slurp [file join $root views lib $corner tdcsmp_x1.lib]]
+        if {$corner eq "slow_1p08V_125C"} {
+            set changed [string map {hold_rising setup_falling} $text]
+            if {$changed eq $text} {
+                error "the Liberty has no hold_rising"
+            }
+            set text $changed
+        }
+        ::tundra::write_file [file join $folder lib $corner tdcsmp_x1.lib] $text
+    }
+    set status [catch {exec [info nameofexecutable] [file join $root tundra datasheet.tcl] --cell [file join $root cells tdcsmp_x1.tcl] \
+        --libs [file join $folder lib] --lef [file join $root views lef tdcsmp_x1.lef] --report [file join $folder report.txt] \
+        --limits [file join $root signoff tundra.limits.toml] --kit-libs $kit_libs --picture tdcsmp_x1.png \
+        --out [file join $folder out.md]} message]
+    list $status [string match {*tdcsmp_x1 has no timing from CLK to D (hold_rising)*} $message] [file exists [file join $folder out.md]]
+} -cleanup {
+    removeDirectory datasheet_ff_case
+} -result {1 1 0}
+
 cleanupTests

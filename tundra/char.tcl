@@ -1801,7 +1801,7 @@ proc ::tundra::char::observe_capture {wave params clock to old new vdd stop} {
     set middle [expr {0.5 * $vdd}]
     set clock_at [::tundra::measure::cross $times [dict get $wave v([string tolower $clock])] $middle rise [expr {$capture - $ramp}]]
     if {abs($clock_at - $capture) > 1e-13} {
-        fail "$clock crosses half vdd at [format %.4g $clock_at] s, not at [format %.4g $capture] s"
+        fail "$clock crosses half vdd at [format %.2f [expr {$clock_at * 1e12}]] ps, not at [format %.2f [expr {$capture * 1e12}]] ps"
     }
     set output [dict get $wave v([string tolower $to])]
     set begin [expr {$capture - 0.5 * $ramp}]

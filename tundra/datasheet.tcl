@@ -132,6 +132,11 @@ proc ::datasheet::figures {library cell_name shown constraints pins slew load {k
             dict set result capacitance [lindex [dict get $pin args] 0] [expr {1000.0 * [dict get $pin attributes capacitance]}]
         }
     }
+    dict for {ours theirs} $pins {
+        if {[dict exists $result capacitance $theirs]} {
+            dict set result pin_capacitance $ours [dict get $result capacitance $theirs]
+        }
+    }
 
     # setup and hold of each data pin at the same slew on it and the clock
     foreach constraint $constraints {
@@ -548,6 +553,15 @@ proc ::datasheet::timing_section {sheet} {
         foreach kind {setup hold} {
             foreach {edge word} {rise rising fall falling} {
                 lappend rows [list "$kind, $pin $word (ps)" [list constraints $pin ${kind}_$edge] %.1f]
+            }
+        }
+    }
+    set compared_pins {}
+    foreach constraint $constraints {
+        foreach pin [list [dict get $constraint pin] [dict get $constraint clock]] {
+            if {$pin ni $compared_pins} {
+                lappend compared_pins $pin
+                lappend rows [list "$pin capacitance (fF)" [list pin_capacitance $pin] %.2f]
             }
         }
     }
