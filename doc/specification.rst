@@ -247,7 +247,7 @@ The schematic is the source of truth. The build writes every view under ``build/
 Characterisation
 ================
 
-The characteriser, ``tundra/characterise.tcl``, simulates the netlist that ``signoff extract`` writes from the layout (Magic, RC), which is also the netlist that signoff's own decks simulate. Each corner's ngspice header has the same model sections, seed, temperature and supply as those decks. A fixed pool of workers shares the cores, each with its own run folder and one ngspice thread. A job is one arc at one corner, or the leakage of a cell at one corner. Its worker keeps one ngspice session for the whole job and steps through the grid with ``alterparam``, so the models are loaded once per arc. Every transient runs with a 10 ps maximum step, reltol 1e-4 and gear integration, and the Liberty header states them.
+The characteriser, ``tundra/characterise.tcl``, simulates the netlist that ``signoff extract`` writes from the layout (Magic, RC), which is also the netlist that signoff's own decks simulate. Each corner's ngspice header has the same model sections, seed, temperature and supply as those decks. A fixed pool of workers shares the cores, each with its own run folder and one ngspice thread. A job is one arc at one corner, the leakage of a cell at one corner, or a part of a flip-flop's figures (below). Its worker keeps one ngspice session for the whole job and steps through the grid with ``alterparam``, so the models are loaded once per arc. Every transient runs with a 10 ps maximum step, reltol 1e-4 and gear integration, and the Liberty header states them.
 
 Each grid point is one transient: the input rises, the output settles, the input falls and the output settles again, so one run gives both edges. Waveforms come back through ``wrdata`` and are measured in Tcl (``tundra/measure.tcl``).
 
@@ -275,7 +275,16 @@ disable delay      50 % of the enable pin until the output's driver current fall
 output capacitance charge over swing into a three-state output with its driver off
 =================  ==================================================================
 
-signoff's arcs check simulates the enable arcs, starting the output at the other rail, but not the disable arcs (its note: "entry types that are not simulated: three_state_disable"). The disable measurement is held instead by ``tests/characterise.test``, which compares it at one point with a second, independent ngspice deck. Flip-flops and setup and hold come with tdcsmp_x1, and the Makefile's ``UNCHARACTERISED`` keeps that cell out of the characteriser until then, with its rows in ``signoff/pending``.
+signoff's arcs check simulates the enable arcs, starting the output at the other rail, but not the disable arcs (its note: "entry types that are not simulated: three_state_disable"). The disable measurement is held instead by ``tests/characterise.test``, which compares it at one point with a second, independent ngspice deck.
+
+A flip-flop's kind gives an ``ff`` entry with its state, the clock pin and the next state (tdcsmp_x1: ``IQ IQN``, ``CLK``, ``D``). Its state cannot be set at an operating point, so every run first loads it with a clock pulse. The clock job captures D low, high and low again in one transient at each CLK slew and load and gives Q's rising_edge tables, whose energy is the whole energy of the clock edge. CLK and D each have a job at the nominal load in which Q keeps its level (CLK with D equal to Q, D with CLK low and high and either level stored), and the greatest over those states gives the pin's capacitance and internal power. Leakage is read 10 us after the last edge of a run that set D, CLK and Q, because nodes between off devices relax for microseconds. Setup and hold are taken for D rising and falling at 3 fF on a 3 x 3 grid of D slew and CLK slew, 15, 100 and 600 ps, one job for each kind and D edge at one CLK slew. A run loads the old level, clocks again one period (two windows) later and ends half a period after that edge. For setup D moves once, and for hold it settles at the new level 3/8 of a period before the edge and leaves it afterwards, so the hold of D rising keeps a 0. A capture works while Q ends within 10 % of VDD of its new level and its clock to Q is at most 10 % longer than with D settled, which each point measures first. The search starts a quarter period on either side of the edge (for hold an eighth before it), refuses a bracket whose ends do not straddle the limit, and halves it to below 0.5 ps, and the passing end is written. The Verilog model gets the edge path ``(posedge CLK => (Q +: D))`` and a ``$setup`` and a ``$hold`` check for each D edge, read at 40 ps on both pins, where the tables are interpolated between 15 and 100 ps. signoff's arcs check simulates one grid point of each constraint, and ``tests/characterise.test`` holds all four at the 15 ps point against a deck of its own. The datasheet sets the cell beside sg13g2_dfrbpq_1 with RESET_B high, the kit's smallest flip-flop with one output.
+
+=================  ==================================================================
+figure             definition
+=================  ==================================================================
+setup              50 % of D to 50 % of CLK's rising edge, the shortest for which the capture works; rise_constraint is D rising
+hold               50 % of CLK's rising edge to 50 % of D leaving the captured level; rise_constraint is D rising, which leaves a 0
+=================  ==================================================================
 
 The Verilog model takes its specify delays from the typical Liberty at 40 ps and 3 fF, and the datasheet reads both Liberty files at the same point, beside the kit cell that is placed instead, read from the kit's own Liberty. An arc with a ``when`` becomes a conditional path, and an enable pin's arcs become one six-delay path whose 01 and 10 entries are the enable delays. The DCO stage's datasheet also compares its area with the kit cells that a user would assemble for the same function and code weights, and shows the ring bench's frequency at every code.
 

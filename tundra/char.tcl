@@ -53,8 +53,9 @@ namespace eval ::tundra::char {
     # A flip-flop's state cannot be set at an operating point, so its leakage
     # is read at the end of a transient, this long after the last edge, with
     # a maximum step of a hundredth of it. Nodes between off devices relax
-    # slowly: in tdcsmp_x1 at tt with Q high the supply current was 1.8 nA
-    # 10 ns after the last edge, 0.31 nA after 1 us and 0.293 nA after 10 us.
+    # slowly: in a run of the extracted tdcsmp_x1 at tt with D, CLK and Q
+    # high, the supply current was 1.8 nA 10 ns after the last edge, 0.31 nA
+    # after 1 us and 0.293 nA after 10 us.
     variable leakage_settle 1e-5
 }
 
