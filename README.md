@@ -25,11 +25,11 @@ tclsh tundra/generate.tcl --topology my_plan.tcl build/try cells/tdcsmp_x1.tcl
 
 ## Characterisation
 
-`make lib` extracts each cell's layout with `signoff extract` (Magic, RC) and characterises that netlist with `tundra/characterise.tcl` at the two corners of the locked limits. A pool of workers (`WORKERS`, by default one for each core that `nproc` reports) shares the cores. Each worker has its own run folder under `build/char/` and keeps one ngspice session for a whole arc, stepping through the grid with `alterparam`, so the models load once per arc. ngspice runs one thread with seed 1, a 10 ps maximum step and reltol 1e-4, and the model sections, temperature and supply are those of signoff's own decks. Each cell and corner prints a progress line, and `build/char/report.txt` gives the analyses and wall time of each cell. A cell named in the Makefile's `UNCHARACTERISED` (today tdcsmp_x1, whose setup and hold are not characterised yet) gets no Liberty, datasheet or specify delays, and stands in `signoff/pending` for them.
+`make lib` extracts each cell's layout with `signoff extract` (Magic, RC) and characterises that netlist with `tundra/characterise.tcl` at the two corners of the locked limits. A pool of workers (`WORKERS`, by default one for each core that `nproc` reports) shares the cores. Each worker has its own run folder under `build/char/` and keeps one ngspice session for a whole arc, stepping through the grid with `alterparam`, so the models load once per arc. ngspice runs one thread with seed 1, a 10 ps maximum step and reltol 1e-4, and the model sections, temperature and supply are those of signoff's own decks. Each cell and corner prints a progress line, and `build/char/report.txt` gives the analyses and wall time of each cell. The flip-flop tdcsmp_x1 also gets setup and hold, bisected on a 3 x 3 grid of D and CLK slews. A cell named in the Makefile's `UNCHARACTERISED` (empty today) gets no Liberty, datasheet or specify delays, and must stand in `signoff/pending` for them.
 
 The grid has five input slews (15 to 600 ps, 20 to 80 %) and five loads (1 to 50 fF for x1), and max_transition is the largest slew. Delays are taken at 50 % of VDD. Energy is what the supplies give beyond leakage and, on a rising output, the load's CV2. Pin capacitance is the charge over the swing at 40 ps and 3 fF, and leakage is the power of every source at each input state. Where side inputs can sensitise an arc in several ways, each table entry is taken from the slowest state. The typical Liberty gives the Verilog specify delays at 40 ps and 3 fF, and both Liberty files give the datasheet in `doc/datasheets/`.
 
-`make bench` runs the DCO ring bench, `benches/dco_ring_x1.sp`, with `signoff sim` on the extracted cells at both corners and keeps its figures in `build/bench/` for the datasheet. `python3 benches/sizing/dcotrim_b3_x1.py` repeats the schematic runs that sized the DCO stage. `make sizing` measures the extracted tdcsmp_x1 beside the kit's extracted sg13g2_dfrbpq_1 at both corners and writes `doc/runs/tdcsmp_x1_sizing.txt`. It took 15 minutes on two cores and is not part of `make test`.
+`make bench` runs the DCO ring bench, `benches/dco_ring_x1.sp`, with `signoff sim` on the extracted cells at both corners and keeps its figures in `build/bench/` for the datasheet. Sign-off also runs the TDC line bench, `benches/tdc_line.sp`, which judges the tap spread of 18 tdcdly_x1 with a tdcsmp_x1 on every tap. `python3 benches/sizing/dcotrim_b3_x1.py` repeats the schematic runs that sized the DCO stage. `make sizing` measures the extracted tdcsmp_x1 beside the kit's extracted sg13g2_dfrbpq_1 at both corners and writes `doc/runs/tdcsmp_x1_sizing.txt`. It took 15 minutes on two cores and is not part of `make test`.
 
 `make klayout_lvs` runs the kit's KLayout LVS deck (`sg13g2.lvs`) on each cell's GDS against its committed xschem netlist with `tundra/klayout_lvs.py`. Any mismatch, warning or unreadable report fails it.
 
@@ -44,7 +44,7 @@ Abutment with the kit's cells is judged by signoff's abutment check. `library.ab
 | cell | function | state |
 |---|---|---|
 | tdcdly_x1 | TDC delay element, Y = A | layout (3 sites), LVS, LEF, Liberty at both corners, Verilog with delays, [datasheet](doc/datasheets/tdcdly_x1.md) |
-| tdcsmp_x1 | TDC sampling flip-flop, Q takes D at the rising edge of CLK | layout (10 sites), LVS, LEF, Verilog function; Liberty and datasheet pending |
+| tdcsmp_x1 | TDC sampling flip-flop, Q takes D at the rising edge of CLK | layout (10 sites), LVS, LEF, Liberty at both corners with setup and hold, Verilog with delays and timing checks, TDC line bench, [datasheet](doc/datasheets/tdcsmp_x1.md) |
 | dcotrim_b3_x1 | DCO stage, Y = !A while EN is high and floating while EN is low, three trim bits | layout (12 sites), LVS, LEF, Liberty at both corners with a three-state output and an arc for each trim code, Verilog with delays, ring bench, [datasheet](doc/datasheets/dcotrim_b3_x1.md) |
 
 The other cells of the first release are listed in `signoff/pending` until they are drawn.
