@@ -153,6 +153,8 @@ area (um2)                                      36.288      48.989      36.288  
 
 Two targets are not met, and both stand in ``signoff/pending``. Q falling takes 1.27 times the kit's clock to Q at tt, and the window of D falling is 59 ps. Both follow from ckp coming one inverter after ckn. The slave passes a falling s only through its NMOS on ckp, and S's PMOS, which then pulls sb up, is at most 0.56 um under its gate contact on track 6. The master's PMOS on ckp is the last device to let go of m, so a D that falls just after the decision point still disturbs m until ckp rises. The kit's cell is single-height, 12.96 um wide, with both clock inverters at 0.74 and 1.12 um.
 
+Its datasheet, ``doc/datasheets/tdcsmp_x1.md``, gives the characterised figures at both corners beside sg13g2_dfrbpq_1, read from the kit's Liberty. That Liberty gives the kit cell 172.4 and 169.4 ps of clock to Q at tt, 40 ps and 3 fF, where the sizing bench's run of its extracted layout gives 150.6 and 161.3 ps, so the targets above are judged on the sizing bench, which runs both cells alike.
+
 The bottom row holds the master and the clock inverter that CLK drives, and the top row the slave, the second clock inverter and the output.
 
 ======  =================================================================  ========  =======
