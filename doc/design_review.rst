@@ -30,7 +30,7 @@ First review
      - About 8,000 transients at 0.5 to 1 s each fill 57 minutes on 2 cores before sign-off starts.
      - high
      - Setup and hold on 3 x 3 grids, one ngspice session per arc stepping with alterparam, budgets for 2 cores, and every CI step's wall time printed.
-     - ``.ci/run`` prints each step's time. The characteriser keeps one ngspice session per job and steps its grid with ``alterparam`` (``tundra/char.tcl``), and each run reports its analyses and wall time per cell. For tdcdly_x1 at both corners that is 54 analyses in 3.2 s on 8 workers and 3.0 s on 2 workers with 2 cores (``doc/runs``). tdcsmp_x1, with setup and hold bisected on 3 x 3 grids of D and CLK slews, takes 1,262 of the 2,868 analyses at both corners, and the whole characterisation took 296 s on 8 workers in the clean-clone ``.ci/run`` of the sampler's landing.
+     - ``.ci/run`` prints each step's time. The characteriser keeps one ngspice session per job and steps its grid with ``alterparam`` (``tundra/char.tcl``), and each run reports its analyses and wall time per cell. For tdcdly_x1 at both corners that is 54 analyses in 3.2 s on 8 workers and 3.0 s on 2 workers with 2 cores (``doc/runs``). tdcsmp_x1, with setup and hold bisected on 3 x 3 grids of D and CLK slews, takes 1,282 of the 2,888 analyses at both corners, and the whole characterisation took 301 s on 8 workers (``make`` in a working tree of the sampler's landing, ``build/char/report.txt``).
    * - 4
      - With W = e + d and no dead zone, the first rule read exactly 2 abs(d) as dead zone, so an offset at its 1 ps limit failed the 2 ps dead-zone row.
      - medium

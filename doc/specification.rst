@@ -279,7 +279,7 @@ output capacitance  charge over swing into a three-state output with its driver 
 
 signoff's arcs check simulates the enable arcs, starting the output at the other rail, but not the disable arcs (its note: "entry types that are not simulated: three_state_disable"). The disable measurement is held instead by ``tests/characterise.test``, which compares it at one point with a second, independent ngspice deck.
 
-A flip-flop's kind gives an ``ff`` entry with its state, the clock pin and the next state (tdcsmp_x1: ``IQ IQN``, ``CLK``, ``D``). Its state cannot be set at an operating point, so every run first loads it with a clock pulse. The clock job captures D low, high and low again in one transient at each CLK slew and load and gives Q's rising_edge tables, whose energy is the whole energy of the clock edge. CLK and D each have a job at the nominal load in which Q keeps its level (CLK with D equal to Q, D with CLK low and high and either level stored), and the greatest over those states gives the pin's capacitance and internal power. Leakage is read 10 us after the last edge of a run that set D, CLK and Q, because nodes between off devices relax for microseconds. Setup and hold are taken for D rising and falling at 3 fF on a 3 x 3 grid of D slew and CLK slew, 15, 100 and 600 ps, one job for each kind and D edge at one CLK slew. A run loads the old level, clocks again one period (two windows) later and ends half a period after that edge. For setup D moves once, and for hold it settles at the new level 3/8 of a period before the edge and leaves it afterwards, so the hold of D rising keeps a 0. A capture works while Q ends within 10 % of VDD of its new level and its clock to Q is at most 10 % longer than with D settled, which each point measures first. The search starts a quarter period on either side of the edge (for hold an eighth before it), refuses a bracket whose ends do not straddle the limit, and halves it to below 0.5 ps, and the passing end is written. The Verilog model gets the edge path ``(posedge CLK => (Q +: D))`` and a ``$setup`` and a ``$hold`` check for each D edge, read at 40 ps on both pins, where the tables are interpolated between 15 and 100 ps. signoff's arcs check simulates one grid point of each constraint, and ``tests/characterise.test`` holds all four at the 15 ps point against a deck of its own. The datasheet sets the cell beside sg13g2_dfrbpq_1 with RESET_B high, the kit's smallest flip-flop with one output.
+A flip-flop's kind gives an ``ff`` entry with its state, the clock pin and the next state (tdcsmp_x1: ``IQ IQN``, ``CLK``, ``D``). Its state cannot be set at an operating point, so every run first loads it with a clock pulse. The clock job captures D low, high and low again in one transient at each CLK slew and load and gives Q's rising_edge tables, whose energy is the whole energy of the clock edge. CLK and D each have a job at the nominal load in which Q keeps its level, and the greatest over its states gives the pin's capacitance. CLK's internal power is given for each level of D and Q, as the kit's flip-flops give it. With D equal to Q both edges are measured. With D at the other level, D moves while CLK is high and the falling edge that opens the master on it is measured, and the rising edge is written as 0 because Q's arc carries the whole energy of the edge that moves Q. D's internal power is given with CLK low and with CLK high, each the greatest over the stored levels. With CLK low the master follows D, and with CLK high only the input inverter switches, so the two differ by about a factor of five. Leakage is read 10 us after the last edge of a run that set D, CLK and Q, because nodes between off devices relax for microseconds. Setup and hold are taken for D rising and falling at 3 fF on a 3 x 3 grid of D slew and CLK slew, 15, 100 and 600 ps, one job for each kind and D edge at one CLK slew. A run loads the old level, clocks again one period (two windows) later and ends half a period after that edge. For setup D moves once, and for hold it settles at the new level 3/8 of a period before the edge and leaves it afterwards, so the hold of D rising keeps a 0. A capture works while Q ends within 10 % of VDD of its new level and its clock to Q is at most 10 % longer than with D settled, which each point measures first. The search starts a quarter period on either side of the edge (for hold an eighth before it), refuses a bracket whose ends do not straddle the limit, and halves it to below 0.5 ps, and the passing end is written. The Verilog model gets the edge path ``(posedge CLK => (Q +: D))`` and a ``$setup`` and a ``$hold`` check for each D edge, read at 40 ps on both pins, where the tables are interpolated between 15 and 100 ps. signoff's arcs check simulates one grid point of each constraint, and ``tests/characterise.test`` holds all four at the 15 ps point against a deck of its own. The datasheet sets the cell beside sg13g2_dfrbpq_1 with RESET_B high, the kit's smallest flip-flop with one output.
 
 =================  ==================================================================
 figure             definition

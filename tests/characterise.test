@@ -382,6 +382,70 @@ test characterise-4.1 {setup and hold of the typical Liberty at 15 ps hold in a 
     removeDirectory second_constraint
 } -result {setup_rise_in works setup_rise_out disturbed setup_fall_in works setup_fall_out disturbed hold_rise_in works hold_rise_out disturbed hold_fall_in works hold_fall_out disturbed cell_rise 1 cell_fall 1}
 
+# Energy within 5 %. With D away from Q the falling edge also turns the
+# master over, which costs about 1.75 times as much, so swapped states fail.
+test characterise-4.3 {CLK's falling energy in the typical Liberty, with D at Q's level and away from it, agrees with ngspice at 40 ps and a 1 ps step} -setup {
+    set folder [run_folder second_clock_energy]
+} -body {
+    foreach path [list $ff_netlist $ff_typical] {
+        if {![file exists $path]} {
+            error "$path is missing: the test suite runs after `make lib` and `make views`"
+        }
+    }
+    set corner [::tundra::corners::find [::tundra::corners::read $limits] typ_1p20V_25C]
+    set deck [string map [list HEADER [::tundra::corners::header $corner $models] NETLIST $ff_netlist] \
+        [slurp [file join $cases second_sim_clock_energy.sp]]]
+    ::tundra::write_file [file join $folder second_sim_clock_energy.sp] $deck
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b second_sim_clock_energy.sp 2>@1} output]
+    cd $here
+    set measured {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
+            dict set measured $key $value
+        }
+    }
+    set vdd [dict get $corner vdd]
+    set simulated {}
+    foreach level {0 1} {
+        foreach key [list charge_$level before_$level after_$level q_$level] {
+            if {![dict exists $measured $key]} {
+                error "ngspice printed no $key (exit $status)"
+            }
+        }
+        if {[dict get $measured q_$level] > 0.1 * $vdd} {
+            error "Q is not held low with D at $level"
+        }
+        set leakage [expr {0.5 * ([dict get $measured before_$level] + [dict get $measured after_$level]) * 1.5e-9}]
+        dict set simulated $level [expr {-$vdd * ([dict get $measured charge_$level] - $leakage) * 1e12}]
+    }
+
+    set clock [::tundra::liberty::child [::tundra::liberty::child [::tundra::liberty::parse [slurp $ff_typical]] cell tdcsmp_x1] pin CLK]
+    set verdicts {}
+    foreach power [::tundra::liberty::children $clock internal_power] {
+        set when [::tundra::liberty::attribute $power when]
+        if {$when ni {!D&!Q D&!Q}} {
+            continue
+        }
+        set level [expr {$when eq "D&!Q"}]
+        set row {}
+        foreach item [dict get [::tundra::liberty::child $power fall_power] complex] {
+            lassign $item name args
+            dict set row $name [split [string map {" " {}} [lindex $args 0]] ,]
+        }
+        set at [lsearch -real [dict get $row index_1] 0.04]
+        if {$at < 0} {
+            error "CLK's fall_power when $when has no 40 ps point"
+        }
+        set table [lindex [dict get $row values] $at]
+        lappend verdicts $when [within $table [dict get $simulated $level] 0.05]
+    }
+    lappend verdicts [expr {[dict get $simulated 1] > 1.5 * [dict get $simulated 0]}]
+} -cleanup {
+    removeDirectory second_clock_energy
+} -result {!D&!Q 1 D&!Q 1 1}
+
 # the jobs of tdcsmp_x1 at the typical corner on another netlist, each cut
 # down to its first point
 proc ff_jobs {netlist} {
@@ -408,6 +472,6 @@ test characterise-4.2 {a buffer in the place of the flip-flop fails its clock jo
     set messages
 } -cleanup {
     removeDirectory transparent_job
-} -match glob -result {{tdcsmp_x1_typ_1p20V_25C_arc1 at state 0, slew 0, load 0: v(q) is at * V at * s, not within 1 % of vdd of 0.0 V} {tdcsmp_x1_typ_1p20V_25C_setup_D_rise_0 at state 0, slew 0: v(q) is at * V at * s, not within 1 % of vdd of 0.0 V} {tdcsmp_x1_typ_1p20V_25C_pin_D at state !CLK&!D&!IQ, slew 0: Q crosses half vdd while D moves}}
+} -match glob -result {{tdcsmp_x1_typ_1p20V_25C_arc1 at state 0, slew 0, load 0: v(q) is at * V at * s, not within 1 % of vdd of 0.0 V} {tdcsmp_x1_typ_1p20V_25C_setup_D_rise_0 at state 0, slew 0: v(q) is at * V at * s, not within 1 % of vdd of 0.0 V} {tdcsmp_x1_typ_1p20V_25C_pin_D at state !CLK&!D&!Q, slew 0: Q crosses half vdd while D moves}}
 
 cleanupTests

@@ -270,9 +270,9 @@ proc ff_sample {} {
     set setup [dict create rise {{0.065 0.041} {0.076 0.052}} fall {{0.073 0.05} {0.084 0.061}}]
     set hold [dict create rise {{-0.033 -0.02} {-0.04 -0.027}} fall {{-0.014 0.001} {-0.021 -0.006}}]
     set inputs [dict create \
-        D [dict create rise 0.00234 fall 0.00235 power {rise {0.01 0.0102} fall {0.0115 0.0117}} \
+        D [dict create rise 0.00234 fall 0.00235 powers {!CLK {rise {0.01 0.0102} fall {0.0115 0.0117}} CLK {rise {0.002 0.0021} fall {0.0025 0.0026}}} \
             constraints [list [dict create type setup_rising related CLK tables $setup] [dict create type hold_rising related CLK tables $hold]]] \
-        CLK [dict create rise 0.00308 fall 0.00307 clock 1 power {rise {0.011 0.0112} fall {0.014 0.0142}}]]
+        CLK [dict create rise 0.00308 fall 0.00307 clock 1 powers {!D&!Q {rise {0.011 0.0112} fall {0.014 0.0142}} D&!Q {rise {0.0 0.0} fall {0.021 0.0212}}}]]
     set arc [dict create type rising_edge related CLK sense non_unate when {} tables $tables]
     set cell [dict create name dff area 36.288 leakage {{!D&!CLK&!Q 328.0} {D&CLK&Q 316.9}} inputs $inputs \
         outputs [dict create Q [dict create function IQ arcs [list $arc]]] \
@@ -307,6 +307,24 @@ test liberty-7.1 {a flip-flop reads back with its ff group, its clock pin, its r
         [dict get $edge attributes] [lindex [::tundra::liberty::read_table [::tundra::liberty::child $edge cell_fall]] 2] \
         [::tundra::liberty::attribute [::tundra::liberty::child $cell pin Q] function]
 } -result {{IQ IQN} {clocked_on CLK next_state D} true 0 {variable_1 constrained_pin_transition variable_2 related_pin_transition} {{index_1 {{0.015, 0.1}}} {index_2 {{0.015, 0.1}}}} {related_pin CLK timing_type setup_rising} {{0.015 0.1} {0.015 0.1} {{0.065 0.041} {0.076 0.052}}} {{-0.014 0.001} {-0.021 -0.006}} {related_pin CLK timing_sense non_unate timing_type rising_edge} {{0.2 0.23} {0.21 0.24}} IQ}
+
+test liberty-7.1.1 {each input power group of the flip-flop has its when, and CLK's rising edge with D away from Q is 0} -body {
+    set cell [::tundra::liberty::child [::tundra::liberty::parse [::tundra::liberty::write [ff_sample]]] cell dff]
+    set found {}
+    foreach pin {CLK D} {
+        foreach power [::tundra::liberty::children [::tundra::liberty::child $cell pin $pin] internal_power] {
+            lappend found $pin [::tundra::liberty::attribute $power when]
+            foreach edge {rise fall} {
+                foreach item [dict get [::tundra::liberty::child $power ${edge}_power] complex] {
+                    if {[lindex $item 0] eq "values"} {
+                        lappend found [string map {, {}} [lindex $item 1 0]]
+                    }
+                }
+            }
+        }
+    }
+    set found
+} -result {CLK !D&!Q {0.011 0.0112} {0.014 0.0142} CLK D&!Q {0 0} {0.021 0.0212} D !CLK {0.01 0.0102} {0.0115 0.0117} D CLK {0.002 0.0021} {0.0025 0.0026}}
 
 proc change_dff {libraryName args} {
     upvar 1 $libraryName library

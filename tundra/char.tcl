@@ -1427,9 +1427,10 @@ proc ::tundra::char::clock_points {description arc grid} {
 
 # Points of a flip-flop input's own job at the nominal load, in which the
 # output keeps its level: every state at every slew. The clock is measured
-# falling in slot 1 and rising in slot 2, with the data equal to the stored
-# level. A data pin is measured in slots 2 and 3, with the clock low or high
-# and either level stored.
+# falling in slot 1 and rising in slot 2 with the data equal to the stored
+# level, and falling in slot 2 with the data at the other level. A data pin
+# is measured in slots 2 and 3, with the clock low or high and either level
+# stored.
 proc ::tundra::char::pin_points {description pin grid} {
     variable nominal
     set ff [dict get $description ff]
@@ -1449,11 +1450,27 @@ proc ::tundra::char::pin_points {description pin grid} {
             dict set ramps $input [expr {$input eq $pin ? $ramp : $other_ramp}]
         }
         set cases {}
-        set state_name [lindex [dict get $ff states] 0]
         if {$pin eq $clock} {
             foreach side [assignments $others] {
                 set held [evaluate [dict get $ff next_state] $side]
-                lappend cases [dict replace $side $clock {0 1 0 1}] [dict merge $side [dict create $state_name $held]] {1 fall 2 rise} $held 3
+                lappend cases [dict replace $side $clock {0 1 0 1}] $side {1 fall 2 rise} {} $held 3
+            }
+
+            # The data move while the clock is high, so its falling edge opens
+            # the master on the other level. The rising edge that follows moves
+            # the output, and the output's arc carries that edge's energy.
+            foreach side [assignments $others] {
+                set held [evaluate [dict get $ff next_state] $side]
+                foreach other [assignments $others] {
+                    if {[evaluate [dict get $ff next_state] $other] != $held} {
+                        set levels [dict create $clock {0 1 1 0}]
+                        dict for {input level} $side {
+                            dict set levels $input [list $level $level [dict get $other $input]]
+                        }
+                        lappend cases $levels $other {2 fall} rise $held 3
+                        break
+                    }
+                }
             }
         } else {
             set sides [lsearch -all -inline -not -exact $others $pin]
@@ -1463,17 +1480,19 @@ proc ::tundra::char::pin_points {description pin grid} {
                     foreach level {0 1} {
                         set levels [dict replace $side $clock [list 0 1 $level] $pin [list $first $first $first [expr {!$first}] $first]]
                         set measured [expr {$first ? {2 fall 3 rise} : {2 rise 3 fall}}]
-                        lappend cases $levels [dict merge $side [dict create $clock $level $pin $first $state_name $held]] $measured $held 4
+                        lappend cases $levels [dict merge $side [dict create $clock $level $pin $first]] $measured {} $held 4
                     }
                 }
             }
         }
-        foreach {levels state measured held edges} $cases {
+        foreach {levels side measured carried held edges} $cases {
+            set outputs [held_outputs $description $held]
+            set state [dict merge $side $outputs]
             set params [sequence_params $levels $ramps]
             dict set params load $load
             dict set params window [window [expr {max($ramp, $other_ramp)}] $load]
             lappend points [dict create state $state slew $slew_index params $params edges $edges \
-                measured $measured outputs [held_outputs $description $held]]
+                measured $measured carried $carried outputs $outputs]
         }
         incr slew_index
     }
@@ -1765,6 +1784,10 @@ proc ::tundra::char::measure_pin {wave pin point vdd} {
         dict set result energy_$direction [expr {[drawn $times $supply $begin $finish $vdd] * 1e12}]
         dict set result capacitance_$direction [expr {($direction eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
     }
+    foreach direction [dict get $point carried] {
+        dict set result energy_$direction 0.0
+    }
+    dict set result carried [dict get $point carried]
     return $result
 }
 
@@ -1919,28 +1942,46 @@ proc ::tundra::char::run_constraint {session folder job} {
     return $results
 }
 
-# Capacitance at the nominal slew and energy rows of an input's own job,
-# each the greatest over the states
-proc ::tundra::char::pin_figures {pin results grid} {
+# Capacitance at the nominal slew, the greatest over the states, and energy
+# rows of an input's own job for each level of the pins in `when`, each the
+# greatest over the other states. An edge that a point carries in an arc has
+# no capacitance there and an energy of 0.
+proc ::tundra::char::pin_figures {pin results grid {when {}}} {
     variable nominal
     set slews [llength [dict get $grid slews]]
     set capacitance [dict create]
-    set power [dict create rise [lrepeat $slews {}] fall [lrepeat $slews {}]]
+    set groups [dict create]
     dict for {key point} $results {
         lassign $key state slew
+        set group [dict create]
+        foreach name $when {
+            if {![dict exists $state $name]} {
+                fail "$pin: state [state_when $state] does not give $name"
+            }
+            dict set group $name [dict get $state $name]
+        }
+        set group [state_when $group]
+        if {![dict exists $groups $group]} {
+            dict set groups $group [dict create rise [lrepeat $slews {}] fall [lrepeat $slews {}]]
+        }
+        set carried [expr {[dict exists $point carried] ? [dict get $point carried] : {}}]
         foreach edge {rise fall} {
-            foreach name [list energy_$edge capacitance_$edge] {
+            set names [list energy_$edge]
+            if {$edge ni $carried} {
+                lappend names capacitance_$edge
+            }
+            foreach name $names {
                 if {![dict exists $point $name]} {
                     fail "$pin: no $name in state [state_when $state] at slew $slew"
                 }
             }
             set energy [dict get $point energy_$edge]
-            set row [dict get $power $edge]
+            set row [dict get $groups $group $edge]
             if {[lindex $row $slew] eq "" || $energy > [lindex $row $slew]} {
                 lset row $slew $energy
             }
-            dict set power $edge $row
-            if {$slew == [dict get $nominal slew]} {
+            dict set groups $group $edge $row
+            if {$slew == [dict get $nominal slew] && $edge ni $carried} {
                 set value [dict get $point capacitance_$edge]
                 if {![dict exists $capacitance $edge] || $value > [dict get $capacitance $edge]} {
                     dict set capacitance $edge $value
@@ -1948,15 +1989,19 @@ proc ::tundra::char::pin_figures {pin results grid} {
             }
         }
     }
-    foreach edge {rise fall} {
-        if {"" in [dict get $power $edge]} {
-            fail "$pin: a slew has no $edge energy"
+    dict for {group power} $groups {
+        foreach edge {rise fall} {
+            if {"" in [dict get $power $edge]} {
+                fail "$pin: a slew has no $edge energy[expr {$group eq {} ? {} : " when $group"}]"
+            }
         }
+    }
+    foreach edge {rise fall} {
         if {![dict exists $capacitance $edge]} {
             fail "$pin: no $edge capacitance at the nominal slew"
         }
     }
-    return [list $capacitance $power]
+    return [list $capacitance $groups]
 }
 
 # Constraint tables of one pin and kind from values keyed by state, edge,
@@ -2033,15 +2078,20 @@ proc ::tundra::char::flip_flop_library {plan corner results} {
     # inputs, with the constraints of the data pins
     set inputs [dict create]
     foreach pin [dict get $description inputs] {
-        if {[catch {pin_figures $pin [job_results $results [job_id $name $corner_name pin_$pin] $where] $grid} figures]} {
+        if {$pin eq $clock} {
+            set when [concat [dict get $ff inputs] [dict get $description outputs]]
+        } else {
+            set when [list $clock]
+        }
+        if {[catch {pin_figures $pin [job_results $results [job_id $name $corner_name pin_$pin] $where] $grid $when} figures]} {
             fail "$where: $figures"
         }
-        lassign $figures capacitance power
+        lassign $figures capacitance powers
         if {$pin eq $clock} {
             set capacitance [greater $capacitance $clock_capacitance]
             dict set capacitance clock 1
         }
-        dict set capacitance power $power
+        dict set capacitance powers $powers
         dict set inputs $pin $capacitance
     }
     foreach constraint [dict get $description constraints] {
@@ -2074,7 +2124,7 @@ proc ::tundra::char::flip_flop_library {plan corner results} {
     set constraint_index [lmap slew $constraint_slews {lindex $slews $slew}]
     set header [header_lines $name $corner]
     lappend header \
-        "Flip-flop: every run first loads the state with one clock pulse. Clock to output is taken with the data settled before the edge, and the output must start at the other level. The clock's internal power is that of its edges that leave the output at its level, with the data equal to it, and the data pin's that of its edges with the clock low or high, the greatest over the states. An output's internal power is the whole energy of the clock edge that moves it." \
+        "Flip-flop: every run first loads the state with one clock pulse. Clock to output is taken with the data settled before the edge, and the output must start at the other level. The clock's internal power is given for each level of the data and the output. With the data at the output's level both edges leave the output as it is. With the data at the other level the falling edge opens the master on it, and the rising edge is 0, because the output's arc carries the whole energy of the edge that moves it. The data pin's internal power is given with the clock low and high, the greatest over the stored levels." \
         "Setup and hold: the data pin's 50 % crossing before (setup) or after (hold) the clock's, at the nominal load. A capture works while the output ends within [format %g [expr {$captured_share * 100}]] % of vdd of its new level and its clock to output is at most [format %g [expr {$push_out * 100}]] % longer than with the data settled [format %g $settled_share] of a run period before the edge. Each value is bisected to [format %g [expr {$resolution * 1e12}]] ps or finer and is the passing end of the last bracket. rise_constraint is the data pin rising: for setup the level captured is high, for hold the level held is low." \
         "Leakage: the power that every source delivers [format %g [expr {$leakage_settle * 1e6}]] us after the last edge of a run that set the state, for each level of the inputs and the output."
     return [dict create name tundra_${name}_$corner_name corner $corner header $header \

@@ -99,7 +99,7 @@ proc ::tundra::liberty::write {library} {
     set input_power 0
     set constrained 0
     dict for {pin input} [dict get $cell inputs] {
-        if {[dict exists $input power]} {
+        if {[dict exists $input power] || [dict exists $input powers]} {
             set input_power 1
         }
         if {[dict exists $input constraints]} {
@@ -240,9 +240,19 @@ proc ::tundra::liberty::write {library} {
                 lappend lines "      \}"
             }
         }
+        set groups {}
         if {[dict exists $capacitance power]} {
+            lappend groups {} [dict get $capacitance power]
+        }
+        if {[dict exists $capacitance powers]} {
+            lappend groups {*}[dict get $capacitance powers]
+        }
+        foreach {when power} $groups {
             lappend lines "      internal_power () \{"
-            dict for {edge row} [dict get $capacitance power] {
+            if {$when ne ""} {
+                lappend lines "        when : \"$when\";"
+            }
+            dict for {edge row} $power {
                 if {$edge ni {rise fall}} {
                     fail "internal power of $pin on a $edge edge"
                 }

@@ -41,4 +41,4 @@ Its setup plus hold window at typ_1p20V_25C is 34.3 ps with D rising (the kit ce
 
 ## How the figures were made
 
-The figures come from the characterisation run of `make lib`: tundra/characterise.tcl ran ngspice 45 with the kit's models on the RC netlist that `signoff extract` writes from the layout, 1262 analyses at 2 corners. Cell wiring is Magic's nominal R and C at both corners. The kit's figures are its own Liberty tables, interpolated.
+The figures come from the characterisation run of `make lib`: tundra/characterise.tcl ran ngspice 45 with the kit's models on the RC netlist that `signoff extract` writes from the layout, 1282 analyses at 2 corners. Cell wiring is Magic's nominal R and C at both corners. The kit's figures are its own Liberty tables, interpolated.
