@@ -141,12 +141,12 @@ test tdc_line-1.1 {each tap figure is the delay of its own stage, and the driver
             lappend problems "resolution_${edge}_ps [figure $found resolution_${edge}_ps], mean [mean $values]"
         }
         if {![near [figure $found spread_${edge}_pct] [spread $values] 0.001]} {
-            lappend problems "spread_${edge}_pct [figure $found spread_${edge}_pct], by hand [spread $values]"
+            lappend problems "spread_${edge}_pct [figure $found spread_${edge}_pct], from the stage delays [spread $values]"
         }
     }
     set pooled [spread [concat $rise $fall]]
     if {![near [figure $found spread_pooled_pct] $pooled 0.001]} {
-        lappend problems "spread_pooled_pct [figure $found spread_pooled_pct], by hand $pooled"
+        lappend problems "spread_pooled_pct [figure $found spread_pooled_pct], from the stage delays $pooled"
     }
     foreach edge {rise fall} {
         if {![near [figure $found tap_slew_${edge}_ps] 30 0.001]} {
