@@ -91,11 +91,12 @@ $(B)/invariants/%.txt: $(B)/gds/%.gds $(B)/views/lef/%.lef tundra/invariants.py 
 	    --gds $(B)/gds/$*.gds --cell $* > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
-# RC netlist of the layout, the one that signoff's own decks simulate
+# RC netlist of the layout, the one that signoff's own decks simulate. Each
+# extraction has its own report folder, since signoff empties it first.
 $(B)/extracted/%.spice: $(B)/gds/%.gds views/spice/%.spice signoff/tundra.toml
 	@mkdir -p $(B)/log
 	rm -f $@
-	signoff extract signoff/tundra.toml $* > $(B)/log/extract_$*.log 2>&1 || { cat $(B)/log/extract_$*.log; exit 1; }
+	signoff extract signoff/tundra.toml $* --out $(B)/extract/$* > $(B)/log/extract_$*.log 2>&1 || { cat $(B)/log/extract_$*.log; exit 1; }
 	test -s $@ || { cat $(B)/log/extract_$*.log; echo "make: signoff extract wrote no $@"; exit 1; }
 
 # Liberty of every cell at every corner, one pool for all of them
@@ -186,8 +187,11 @@ signoff:
 tests:
 	tclsh tests/all.tcl
 
-# from source: a clean build, sign-off, then the tests, each step timed
-STEP = begin=$$(date +%s); $(MAKE) --no-print-directory $(1); echo "make: step $(1) took $$(( $$(date +%s) - begin )) s"
+# from source: a clean build, sign-off, then the tests, each step timed. A
+# step runs its targets side by side, so the DCO ring bench runs beside the
+# characteriser, whose own pool takes WORKERS cores.
+JOBS ?= $(shell nproc)
+STEP = begin=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) $(1); echo "make: step $(1) took $$(( $$(date +%s) - begin )) s"
 
 test: tools
 	rm -rf $(B)
@@ -210,6 +214,6 @@ sizing: $(B)/extracted/tdcsmp_x1.spice $(B)/extracted/sg13g2_dfrbpq_1.spice $(B)
 $(B)/extracted/sg13g2_dfrbpq_1.spice: signoff/tundra.toml
 	@mkdir -p $(B)/log
 	rm -f $@
-	signoff extract signoff/tundra.toml sg13g2_dfrbpq_1 > $(B)/log/extract_sg13g2_dfrbpq_1.log 2>&1 \
+	signoff extract signoff/tundra.toml sg13g2_dfrbpq_1 --out $(B)/extract/sg13g2_dfrbpq_1 > $(B)/log/extract_sg13g2_dfrbpq_1.log 2>&1 \
 	    || { cat $(B)/log/extract_sg13g2_dfrbpq_1.log; exit 1; }
 	test -s $@ || { cat $(B)/log/extract_sg13g2_dfrbpq_1.log; echo "make: signoff extract wrote no $@"; exit 1; }

@@ -39,10 +39,10 @@ proc library_table {library group kind} {
     ::tundra::liberty::read_table [::tundra::liberty::child [::tundra::liberty::child $pin $group] $kind]
 }
 
-# Delays within 1 %, slews, energies and the pin capacitance within 3 %. Rise
-# and fall differ by 9 % in delay and by a factor of 1.8 in energy at this
-# point, so swapped edges fail too.
-test characterise-1.1 {the typical Liberty at 0.6 ns and 50 fF agrees with ngspice's own measures at a 1 ps step} -setup {
+# Energies and the pin capacitance within 3 %. Rise and fall differ by a
+# factor of 1.8 in energy at this point, so swapped edges fail too. Delays
+# and slews are signoff's arcs check.
+test characterise-1.1 {the typical Liberty's energies and pin capacitance at 0.6 ns and 50 fF agree with ngspice's own measures at a 1 ps step} -setup {
     set folder [run_folder second_sim]
 } -body {
     if {![file exists $netlist]} {
@@ -61,7 +61,7 @@ test characterise-1.1 {the typical Liberty at 0.6 ns and 50 fF agrees with ngspi
             dict set measured $name $value
         }
     }
-    foreach name {rise_delay fall_delay rise_slew fall_slew rise_charge fall_charge rise_input fall_input low_current high_current end_current} {
+    foreach name {rise_charge fall_charge rise_input fall_input low_current high_current end_current} {
         if {![dict exists $measured $name]} {
             error "ngspice printed no $name (exit $status)"
         }
@@ -79,16 +79,12 @@ test characterise-1.1 {the typical Liberty at 0.6 ns and 50 fF agrees with ngspi
     set at {0.6 0.05}
     set cell [::tundra::liberty::child $library cell tdcdly_x1]
     list \
-        [within [::tundra::liberty::lookup [library_table $library timing cell_rise] {*}$at] [expr {[dict get $measured rise_delay] * 1e9}] 0.01] \
-        [within [::tundra::liberty::lookup [library_table $library timing cell_fall] {*}$at] [expr {[dict get $measured fall_delay] * 1e9}] 0.01] \
-        [within [::tundra::liberty::lookup [library_table $library timing rise_transition] {*}$at] [expr {[dict get $measured rise_slew] * 1e9}] 0.03] \
-        [within [::tundra::liberty::lookup [library_table $library timing fall_transition] {*}$at] [expr {[dict get $measured fall_slew] * 1e9}] 0.03] \
         [within [::tundra::liberty::lookup [library_table $library internal_power rise_power] {*}$at] $rise_energy 0.03] \
         [within [::tundra::liberty::lookup [library_table $library internal_power fall_power] {*}$at] $fall_energy 0.03] \
         [within [::tundra::liberty::attribute [::tundra::liberty::child $cell pin A] capacitance] $capacitance 0.03]
 } -cleanup {
     removeDirectory second_sim
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1}
 
 test characterise-1.2 {halving the maximum step moves no figure of the typical arc by more than its bound} -setup {
     set folder [run_folder halved]
@@ -370,17 +366,10 @@ test characterise-4.1 {setup and hold of the typical Liberty at 15 ps hold in a 
             }
         }
     }
-
-    # the references against the Liberty's clock to Q at 15 ps and 3 fF, within 1 %
-    set edge [::tundra::liberty::child [::tundra::liberty::child [::tundra::liberty::child $library cell tdcsmp_x1] pin Q] timing]
-    foreach {kind name} {cell_rise ref_rise cell_fall ref_fall} {
-        set table [::tundra::liberty::lookup [::tundra::liberty::read_table [::tundra::liberty::child $edge $kind]] 0.015 0.003]
-        lappend verdicts $kind [within $table [expr {([dict get $measured ${name}_at] - 2.5e-9) * 1e9}] 0.01]
-    }
     set verdicts
 } -cleanup {
     removeDirectory second_constraint
-} -result {setup_rise_in works setup_rise_out disturbed setup_fall_in works setup_fall_out disturbed hold_rise_in works hold_rise_out disturbed hold_fall_in works hold_fall_out disturbed cell_rise 1 cell_fall 1}
+} -result {setup_rise_in works setup_rise_out disturbed setup_fall_in works setup_fall_out disturbed hold_rise_in works hold_rise_out disturbed hold_fall_in works hold_fall_out disturbed}
 
 # Energy within 5 %. With D away from Q the falling edge also turns the
 # master over, which costs about 1.75 times as much, so swapped states fail.

@@ -10,6 +10,7 @@ lappend auto_path [file join $root tundra]
 package require tundra
 
 set names {v(a) v(y) i(vvdd) i(va)}
+set arc_names [concat $names v(charge_vdd) v(charge_a)]
 
 proc near {a b {tolerance 1e-9}} {
     expr {abs($a - $b) <= $tolerance * max(abs($a), abs($b), 1e-30)}
@@ -18,12 +19,14 @@ proc near {a b {tolerance 1e-9}} {
 # arc.wave, at vdd 1.2 V: A rises from 1.0 to 1.1 ns and Y from 1.2 to 1.4 ns;
 # A falls from 2.0 to 2.1 ns and Y from 2.2 to 2.5 ns. The supply draws 10 uA
 # throughout, plus triangles of 1 mA over 0.2 ns and 0.5 mA over 0.3 ns; A's
-# source gives triangles of 24 uA over 0.2 ns.
+# source gives triangles of 24 uA over 0.2 ns. As in the characteriser's
+# decks, v(charge_X) is the integrator of source X's current over 1 nF: the
+# running integral of the current less its value at 0, negated, over 1 nF.
 
 test measure-1.1 {a wrdata file is read column by column} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     list [dict keys $wave] [llength [dict get $wave time]] [lindex [dict get $wave v(y)] 4]
-} -result {{time v(a) v(y) i(vvdd) i(va)} 12 6.00000000e-01}
+} -result {{time v(a) v(y) i(vvdd) i(va) v(charge_vdd) v(charge_a)} 12 6.00000000e-01}
 
 foreach {number file message} {
     1.2 missing.wave {*no waveform file}
@@ -40,11 +43,11 @@ foreach {number file message} {
 }
 
 test measure-1.9 {a column asked for under another name fails} -body {
-    ::tundra::measure::read_wrdata [file join $cases arc.wave] {v(a) v(z) i(vvdd) i(va)}
+    ::tundra::measure::read_wrdata [file join $cases arc.wave] {v(a) v(z) i(vvdd) i(va) v(charge_vdd) v(charge_a)}
 } -returnCodes error -match glob -result {*column 'v(y)' where 'v(z)' was asked for}
 
 test measure-2.1 {crossings are interpolated between points} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     set times [dict get $wave time]
     list [near [::tundra::measure::cross $times [dict get $wave v(a)] 0.6 rise] 1.05e-9] \
         [near [::tundra::measure::cross $times [dict get $wave v(a)] 0.6 fall] 2.05e-9] \
@@ -52,7 +55,7 @@ test measure-2.1 {crossings are interpolated between points} -body {
 } -result {1 1 1}
 
 test measure-2.2 {a level just below the peak is crossed, one just above is not} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     set times [dict get $wave time]
     set below [::tundra::measure::cross $times [dict get $wave v(y)] 1.1999 rise]
     list [expr {$below > 1.39e-9 && $below < 1.4e-9}] \
@@ -60,30 +63,30 @@ test measure-2.2 {a level just below the peak is crossed, one just above is not}
 } -result {1 1 {no rise through 1.2001 after -inf}}
 
 test measure-2.3 {a crossing before the start time is not taken} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     ::tundra::measure::cross [dict get $wave time] [dict get $wave v(a)] 0.6 rise 1.06e-9
 } -returnCodes error -result {no rise through 0.6 after 1.06e-9}
 
 test measure-3.1 {the integral of a triangle is half its base times its height} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     set times [dict get $wave time]
     # 24 uA over 0.2 ns: 2.4 fC
     near [::tundra::measure::integral $times [dict get $wave i(va)] 1.0e-9 1.2e-9] -2.4e-15
 } -result 1
 
 test measure-3.2 {an integral between points takes the interpolated ends} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     # the first half of the triangle: 1.2 fC
     near [::tundra::measure::integral [dict get $wave time] [dict get $wave i(va)] 0.5e-9 1.1e-9] -1.2e-15
 } -result 1
 
 test measure-3.3 {a time outside the waveform fails} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     ::tundra::measure::value_at [dict get $wave time] [dict get $wave v(a)] 3.02e-9
 } -returnCodes error -match glob -result {time 3.02e-9 lies outside the waveform*}
 
 test measure-4.1 {an edge gives the delay from 50 % to 50 % and the slew from 20 % to 80 %} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     set rise [::tundra::measure::edge $wave v(a) v(y) rise rise 1.2 1e-9]
     set fall [::tundra::measure::edge $wave v(a) v(y) fall fall 1.2 2e-9]
     # rise: 1.30 - 1.05 ns and 1.36 - 1.24 ns; fall: 2.35 - 2.05 ns and 0.6 x 0.3 ns
@@ -92,12 +95,12 @@ test measure-4.1 {an edge gives the delay from 50 % to 50 % and the slew from 20
 } -result {1 1 1 1}
 
 test measure-4.2 {an output edge of the wrong sense is not found} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     ::tundra::measure::edge $wave v(a) v(y) fall rise 1.2 2e-9
 } -returnCodes error -result {no rise through 0.6 after 2e-9}
 
 test measure-4.3 {an output just outside 1 % of its rail has not settled, one just inside has} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     # Y rises at 6 V/ns between 1.3 and 1.4 ns: 11.88 mV below the rail at 1.39802 ns
     set inside [::tundra::measure::settled $wave v(y) 1.2 1.2 1.39802e-9]
     list [near $inside 1.18812 1e-6] [catch {::tundra::measure::settled $wave v(y) 1.2 1.2 1.39798e-9} message] $message
@@ -107,7 +110,7 @@ test measure-5.1 {an arc point's figures against the hand calculation} -setup {
     set saved $::tundra::char::start
     set ::tundra::char::start 1e-9
 } -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     set arc {from A to Y}
     set state {side {} low 0 high 1}
     set point [::tundra::char::measure_arc $wave $arc $state {window 1e-9 load 1e-14} 1.2]
@@ -126,7 +129,7 @@ test measure-5.2 {an inverting arc asked of a buffer's waveform fails, because Y
     set saved $::tundra::char::start
     set ::tundra::char::start 1e-9
 } -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     ::tundra::char::measure_arc $wave {from A to Y} {side {} low 1 high 0} {window 1e-9 load 1e-14} 1.2
 } -cleanup {
     set ::tundra::char::start $saved
@@ -136,7 +139,7 @@ test measure-5.3 {an output that has not settled when its window ends fails} -se
     set saved $::tundra::char::start
     set ::tundra::char::start 1e-9
 } -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     # a window of 0.395 ns ends while Y still rises
     ::tundra::char::measure_arc $wave {from A to Y} {side {} low 0 high 1} {window 0.395e-9 load 1e-14} 1.2
 } -cleanup {
@@ -144,7 +147,7 @@ test measure-5.3 {an output that has not settled when its window ends fails} -se
 } -returnCodes error -match glob -result {v(y) is at*not within 1 % of vdd*}
 
 test measure-6.1 {extremes take the points inside and both interpolated ends} -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $names]
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
     # Y rises 1.3 to 1.4 ns and falls 2.2 to 2.5 ns: 0.6 V at 1.3 ns, 0.6 V at 2.35 ns
     list [::tundra::measure::extremes [dict get $wave time] [dict get $wave v(y)] 1.3e-9 2.35e-9] \
         [catch {::tundra::measure::extremes [dict get $wave time] [dict get $wave v(y)] 2e-9 1e-9} message] $message
@@ -155,7 +158,7 @@ test measure-6.1 {extremes take the points inside and both interpolated ends} -b
 # disabled, is kicked to 1.25 V. The supply draws 10 uA throughout, plus
 # triangles of 1 mA over 0.2 ns and 0.2 mA over 0.2 ns. EN's source gives
 # 24 uA over 0.2 ns on the rise and takes 12 uA over 0.2 ns on the fall.
-set enable_names {v(en) v(y) i(vvdd) i(ven)}
+set enable_names {v(en) v(y) i(vvdd) i(ven) v(charge_vdd) v(charge_en)}
 set enable_arc {from EN to Y}
 set high_state {side {A 0} enable 1 value 1}
 
@@ -323,11 +326,26 @@ test measure-9.1 {a pin's capacitance is charge over swing in each window, again
     set saved $::tundra::char::start
     set ::tundra::char::start 1e-9
 } -body {
-    set wave [::tundra::measure::read_wrdata [file join $cases capacitance.wave] {v(y) i(vy)}]
+    set wave [::tundra::measure::read_wrdata [file join $cases capacitance.wave] {v(y) i(vy) v(charge_y)}]
     set point [::tundra::char::measure_capacitance $wave Y {window 1e-9} 1.2]
     list [near [dict get $point capacitance_rise] 0.0015 1e-6] [near [dict get $point capacitance_fall] 0.0013 1e-6]
 } -cleanup {
     set ::tundra::char::start $saved
 } -result {1 1}
+
+# The integrator holds the operating point's current, 10 uA here, which the
+# charge adds back: from 1.2 to 1.4 ns the supply gives 0.1 pC of its
+# triangle and 2 fC of that current.
+test measure-10.1 {the charge of a source is read from its integrator, with the operating point's current added back} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
+    list [near [::tundra::char::charge $wave vdd 1.2e-9 1.4e-9] -1.02e-13 1e-6] \
+        [near [::tundra::char::charge $wave a 1.0e-9 1.2e-9] -2.4e-15 1e-6] [near [::tundra::char::charge $wave a 2.0e-9 2.2e-9] 2.4e-15 1e-6]
+} -result {1 1 1}
+
+test measure-10.2 {a waveform without a source's integrator or its current fails} -body {
+    set wave [::tundra::measure::read_wrdata [file join $cases arc.wave] $arc_names]
+    list [catch {::tundra::char::charge [dict remove $wave v(charge_vdd)] vdd 1.2e-9 1.4e-9} message] $message \
+        [catch {::tundra::char::charge [dict remove $wave i(va)] a 1.2e-9 1.4e-9} message] $message
+} -result {1 {the waveform has no v(charge_vdd)} 1 {the waveform has no i(va)}}
 
 cleanupTests

@@ -12,9 +12,23 @@ namespace eval ::tundra::char {
     variable thresholds {0.5 0.2 0.8}
     # an output must be within this share of vdd of its rail when its window ends
     variable settle_share 0.01
+    # Window of an edge: base (s) + ramps * the input's ramp + per_farad (s/F)
+    # * the load. dcotrim_b3_x1 at code 0, the weakest output so far, settles
+    # within 1 % at ss in about 0.4 ns + 0.7 ramps + 15 ps/fF.
+    variable window_base 5e-10
+    variable window_ramps 1.5
+    variable window_per_farad 2.5e4
     variable start 1e-10
-    variable options "klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16"
-    variable max_step 1e-11
+    variable options "klu method=gear reltol=1e-4 trtol=1 abstol=1e-12 vntol=1e-7 chgtol=1e-16"
+    variable max_step 5e-11
+    # estimated worker seconds of one part of a job
+    variable part_cost 6.0
+    # Each measured source has an integrator of its current: a capacitor (F)
+    # charged by a B source, with a resistor (ohm) that carries the operating
+    # point's current, so that the simulator itself integrates the charge.
+    # Summing sampled currents afterwards moved an internal energy by 2 to 8 %
+    # at a 50 ps maximum step.
+    variable integrator {1e-9 1e5}
     # Before an enable edge the floating output is pulled to the other rail
     # through this conductance (S) and let go 40 ps before the edge. Nodes
     # that off devices isolate relax for nanoseconds after the output moves,
@@ -415,7 +429,8 @@ proc ::tundra::char::start_of {mode} {
 }
 
 # Deck of one job. Every number that changes from point to point is a
-# parameter, so the session steps through its grid with alterparam. The
+# parameter, so the session steps through its grid by setting the sources
+# from it (point_commands). The
 # moving pin rises first and then falls, except in the three-state modes:
 #   enable   the moving input starts at level `rest`, and `output` floats at
 #            the operating point and is then held at rail `rail` until
@@ -452,6 +467,11 @@ proc ::tundra::char::deck {description corner header netlist {moving {}} {mode p
         lappend nodes [string tolower $port]
     }
     lappend lines "xdut $nodes $name" "vvdd vdd 0 {vdd}" "vvss vss 0 0"
+    set measured [list vdd]
+    if {$moving ne ""} {
+        lappend measured [string tolower $moving]
+    }
+    lappend lines {*}[integrators $measured]
     set swing "pwl(0 0 {start} 0 {start+ramp} {vdd} {start+window} {vdd} {start+window+ramp} 0)"
     foreach pin [dict get $description inputs] {
         set node [string tolower $pin]
@@ -487,9 +507,42 @@ proc ::tundra::char::deck {description corner header netlist {moving {}} {mode p
     return "[join $lines \n]\n"
 }
 
-# Window of one edge: long enough for the slowest load to settle
+# Integrator lines of the sources v<NAME> for each NAME
+proc ::tundra::char::integrators {names} {
+    variable integrator
+    lassign $integrator farads ohms
+    set lines {}
+    foreach name $names {
+        lappend lines "bcharge_$name charge_$name 0 i=i(v$name)" "ccharge_$name charge_$name 0 $farads" \
+            "rcharge_$name charge_$name 0 $ohms"
+    }
+    return $lines
+}
+
+# Charge into the positive terminal of source v<NAME> from t0 to t1, in C,
+# read from its integrator. The resistor carries the operating point's
+# current, which is added back.
+proc ::tundra::char::charge {wave name t0 t1} {
+    variable integrator
+    set farads [lindex $integrator 0]
+    set times [dict get $wave time]
+    foreach vector [list v(charge_$name) i(v$name)] {
+        if {![dict exists $wave $vector]} {
+            fail "the waveform has no $vector"
+        }
+    }
+    set integral [dict get $wave v(charge_$name)]
+    set change [expr {[::tundra::measure::value_at $times $integral $t1] - [::tundra::measure::value_at $times $integral $t0]}]
+    expr {-$farads * $change + [lindex [dict get $wave i(v$name)] 0] * ($t1 - $t0)}
+}
+
+# Window of one edge: the input's ramp, then the output's delay and its
+# settling, which grow with the ramp and the load
 proc ::tundra::char::window {ramp load} {
-    return [expr {1e-9 + 3.0 * $ramp + 40e-9 * $load * 1e12}]
+    variable window_base
+    variable window_ramps
+    variable window_per_farad
+    expr {$window_base + $window_ramps * $ramp + $window_per_farad * $load}
 }
 
 # Points of an arc job: every state at every slew and load, in that order
@@ -605,8 +658,6 @@ proc ::tundra::char::measure_arc {wave arc state params vdd} {
     set input v($from)
     set output v($to)
     set times [dict get $wave time]
-    set supply [dict get $wave i(vvdd)]
-    set source [dict get $wave i(v$from)]
 
     set result [dict create]
     foreach {edge begin input_direction} [list first $start rise second [expr {$start + $window}] fall] {
@@ -622,11 +673,11 @@ proc ::tundra::char::measure_arc {wave arc state params vdd} {
         }
         ::tundra::measure::settled $wave $output [expr {$after ? $vdd : 0.0}] $vdd $finish $settle_share
 
-        set energy [drawn $times $supply $begin $finish $vdd]
+        set energy [drawn $wave $begin $finish $vdd]
         if {$output_direction eq "rise"} {
             set energy [expr {$energy - $load * $vdd * $vdd}]
         }
-        set charge [::tundra::measure::integral $times $source $begin $finish]
+        set charge [charge $wave $from $begin $finish]
         set capacitance [expr {($input_direction eq "rise" ? -$charge : $charge) / $vdd}]
 
         dict set result $output_direction [dict create \
@@ -640,8 +691,10 @@ proc ::tundra::char::measure_arc {wave arc state params vdd} {
 
 # What vdd gives from t0 to t1 less the leakage, taken as the mean of the
 # supply currents at both ends, in J
-proc ::tundra::char::drawn {times supply t0 t1 vdd} {
-    set drawn [expr {-$vdd * [::tundra::measure::integral $times $supply $t0 $t1]}]
+proc ::tundra::char::drawn {wave t0 t1 vdd} {
+    set times [dict get $wave time]
+    set supply [dict get $wave i(vvdd)]
+    set drawn [expr {-$vdd * [charge $wave vdd $t0 $t1]}]
     set leak_before [expr {-$vdd * [::tundra::measure::value_at $times $supply $t0]}]
     set leak_after [expr {-$vdd * [::tundra::measure::value_at $times $supply $t1]}]
     return [expr {$drawn - 0.5 * ($leak_before + $leak_after) * ($t1 - $t0)}]
@@ -660,8 +713,6 @@ proc ::tundra::char::measure_enable {wave arc state params vdd {edges 2}} {
     set window [dict get $params window]
     set load [dict get $params load]
     set times [dict get $wave time]
-    set supply [dict get $wave i(vvdd)]
-    set source [dict get $wave i(v$from)]
     set value [dict get $state value]
     set output_direction [expr {$value ? "rise" : "fall"}]
     set enable_direction [expr {[dict get $state enable] ? "rise" : "fall"}]
@@ -674,7 +725,7 @@ proc ::tundra::char::measure_enable {wave arc state params vdd {edges 2}} {
     set windows [list enable $start $enable_direction disable [expr {$start + $window}] $disable_direction]
     foreach {edge begin input_direction} [lrange $windows 0 [expr {3 * $edges - 1}]] {
         set finish [expr {$begin + $window}]
-        set energy [drawn $times $supply $begin $finish $vdd]
+        set energy [drawn $wave $begin $finish $vdd]
         if {$edge eq "enable"} {
             set measured [::tundra::measure::edge $wave v($from) v($to) $input_direction $output_direction $vdd $begin $thresholds]
             if {[dict get $measured input_at] > $finish} {
@@ -700,7 +751,7 @@ proc ::tundra::char::measure_enable {wave arc state params vdd {edges 2}} {
             }
             dict set result disable_energy [expr {$energy * 1e12}]
         }
-        set charge [::tundra::measure::integral $times $source $begin $finish]
+        set charge [charge $wave $from $begin $finish]
         dict set result capacitance_$input_direction [expr {($input_direction eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
     }
     return $result
@@ -747,10 +798,9 @@ proc ::tundra::char::measure_capacitance {wave pin params vdd} {
     set node [string tolower $pin]
     set window [dict get $params window]
     set times [dict get $wave time]
-    set source [dict get $wave i(v$node)]
     set result [dict create]
     foreach {begin direction} [list $start rise [expr {$start + $window}] fall] {
-        set charge [::tundra::measure::integral $times $source $begin [expr {$begin + $window}]]
+        set charge [charge $wave $node $begin [expr {$begin + $window}]]
         dict set result capacitance_$direction [expr {($direction eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
     }
     return $result
@@ -941,6 +991,66 @@ proc ::tundra::char::state_when {state} {
     return [join $terms &]
 }
 
+# What a session needs to step a deck from point to point without a reset:
+# the defaults of its parameters, and each source or capacitor whose value is
+# an expression of them, as the deck writes it
+proc ::tundra::char::stepping {deck} {
+    set defaults [dict create]
+    set sources {}
+    foreach line [split $deck \n] {
+        if {[string match .param* $line]} {
+            foreach {- name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+                dict set defaults $name $value
+            }
+        } elseif {[regexp {^([vc]\w*)\s+\S+\s+\S+\s+pwl\((.*)\)$} $line -> name body]} {
+            lappend sources [list $name pwl [regexp -all -inline {\S+} $body]]
+        } elseif {[regexp {^([vc]\w*)\s+\S+\s+\S+\s+(\{[^\}]*\})$} $line -> name value]} {
+            lappend sources [list $name value [list $value]]
+        }
+    }
+    dict create defaults $defaults sources $sources
+}
+
+# Value of one of the deck's expressions, such as {start+window+ramp}
+proc ::tundra::char::expression_value {text values} {
+    set expression [string trim $text "{}"]
+    foreach name [regexp -all -inline {\m[A-Za-z_]\w*} $expression] {
+        if {![dict exists $values $name]} {
+            fail "'$text' names $name, which has no value"
+        }
+    }
+    array set value $values
+    regsub -all {\m([A-Za-z_]\w*)} $expression {$value(\1)} expression
+    if {[catch {expr $expression} result]} {
+        fail "'$text' cannot be evaluated: $result"
+    }
+    return $result
+}
+
+# ngspice commands that set every stepped source to a point's parameters.
+# alter needs no reset, which would read the whole deck again for every
+# point, and each analysis starts from its own operating point.
+proc ::tundra::char::point_commands {stepping params} {
+    set defaults [dict get $stepping defaults]
+    dict for {name value} $params {
+        if {![dict exists $defaults $name]} {
+            fail "parameter $name is not in the deck"
+        }
+    }
+    set values [dict merge $defaults $params]
+    set commands {}
+    foreach source [dict get $stepping sources] {
+        lassign $source name kind expressions
+        set numbers [lmap expression $expressions {format %.15g [expression_value $expression $values]}]
+        if {$kind eq "pwl"} {
+            lappend commands "alter @$name\[pwl\] = \[ [join $numbers] \]"
+        } else {
+            lappend commands "alter $name = [lindex $numbers 0]"
+        }
+    }
+    return $commands
+}
+
 # Runs one job in a worker's folder with one ngspice session, and returns its
 # results and the number of analyses
 proc ::tundra::char::run_job {folder job} {
@@ -953,7 +1063,9 @@ proc ::tundra::char::run_job {folder job} {
     set deck [file join $folder $id.sp]
     ::tundra::write_file $deck [dict get $job deck]
     set vdd [dict get $job vdd]
+    set stepping [stepping [dict get $job deck]]
     set session [::tundra::session::open $folder $deck]
+    dict set session stepping $stepping
     set results [dict create]
     set runs 0
     set status [catch {
@@ -965,12 +1077,13 @@ proc ::tundra::char::run_job {folder job} {
         } else {
             if {$type eq "capacitance"} {
                 set pin [string tolower [dict get $job pin]]
-                set vectors [list v($pin) i(v$pin)]
+                set vectors [list v($pin) i(v$pin) v(charge_$pin)]
             } else {
                 set arc [dict get $job arc]
                 set from [string tolower [dict get $arc from]]
                 set to [string tolower [dict get $arc to]]
-                set vectors [expr {$type eq "disable" ? [list v($from) i(vclamp_$to)] : [list v($from) v($to) i(vvdd) i(v$from)]}]
+                set vectors [expr {$type eq "disable" ? [list v($from) i(vclamp_$to)] \
+                    : [list v($from) v($to) i(vvdd) i(v$from) v(charge_vdd) v(charge_$from)]}]
             }
             set wave_path [file join $folder $id.wave]
             foreach point [dict get $job points] {
@@ -981,10 +1094,7 @@ proc ::tundra::char::run_job {folder job} {
                         dict set params level_[string tolower $pin] $value
                     }
                 }
-                set commands {}
-                dict for {name value} $params {
-                    lappend commands "alterparam $name=$value"
-                }
+                set commands [point_commands $stepping $params]
                 if {[dict exists $point edges]} {
                     set edges [dict get $point edges]
                 } else {
@@ -992,8 +1102,8 @@ proc ::tundra::char::run_job {folder job} {
                 }
                 set stop [expr {[start_of $type] + $edges * [dict get $params window] + 1e-11}]
                 file delete $wave_path
-                lappend commands reset "tran 1e-12 $stop 0 $max_step" \
-                    "wrdata [file tail $wave_path] [join $vectors { }]"
+                lappend commands "tran 1e-12 $stop 0 $max_step" \
+                    "wrdata [file tail $wave_path] [join $vectors { }]" "destroy all"
                 ::tundra::session::run $session [join $commands \n]
                 incr runs
                 if {$type eq "capacitance"} {
@@ -1034,17 +1144,16 @@ proc ::tundra::char::run_leakage {session job} {
     set vdd [dict get $job vdd]
     set results {}
     foreach point [dict get $job points] {
-        set commands {}
+        set commands [point_commands [dict get $session stepping] [dict get $point params]]
         set voltages [dict create vvdd $vdd]
         dict for {name value} [dict get $point params] {
-            lappend commands "alterparam $name=$value"
             dict set voltages v[string range $name 6 end] [expr {$value * $vdd}]
         }
         set currents {}
         foreach source [dict keys $voltages] {
             lappend currents i($source)
         }
-        lappend commands reset op "print [join $currents { }]"
+        lappend commands op "print [join $currents { }]" "destroy all"
         set lines [::tundra::session::run $session [join $commands \n]]
         if {[catch {leakage_from $lines $voltages} power]} {
             fail "$id at [state_when [dict get $point state]]: $power"
@@ -1110,6 +1219,61 @@ proc ::tundra::char::jobs {description corner header netlist grid} {
         deck [deck $description $corner $header $netlist] \
         points [leakage_points $description]]
     return $jobs
+}
+
+# Estimated cost of a job in seconds of one worker, from the transients it
+# runs and the time that each simulates. It only orders and cuts the jobs.
+proc ::tundra::char::job_cost {job} {
+    variable start
+    variable brackets
+    set type [dict get $job type]
+    set cost 0.0
+    foreach point [dict get $job points] {
+        if {$type eq "leakage"} {
+            set cost [expr {$cost + 0.05}]
+            continue
+        }
+        set params [dict get $point params]
+        if {$type eq "constraint"} {
+            set period [dict get $params period]
+            lassign [dict get $brackets setup] safe unsafe
+            set runs [expr {3 + [halvings [expr {$safe * $period}] [expr {$unsafe * $period}]]}]
+            set cost [expr {$cost + $runs * (0.5 + 0.03e9 * 1.5 * $period)}]
+            continue
+        }
+        set edges [expr {[dict exists $point edges] ? [dict get $point edges] : ($type eq "disable" ? 1 : 2)}]
+        set simulated [expr {$start + $edges * [dict get $params window]}]
+        set cost [expr {$cost + 0.2 + 0.08 * $edges + 0.03e9 * $simulated}]
+    }
+    return $cost
+}
+
+# A job cut into parts of consecutive points, each of at most part_cost
+# where its points allow, so that no worker is left with a long job at the
+# end. The parts do not depend on the number of workers, so a run gives the
+# same figures on any machine. Leakage runs stay whole.
+proc ::tundra::char::parts {job} {
+    variable part_cost
+    if {[dict get $job type] in {leakage held}} {
+        return [list $job]
+    }
+    set parts {}
+    set points {}
+    set cost 0.0
+    foreach point [dict get $job points] {
+        set one [job_cost [dict replace $job points [list $point]]]
+        if {[llength $points] && $cost + $one > $part_cost} {
+            lappend parts [dict replace $job points $points]
+            set points {}
+            set cost 0.0
+        }
+        lappend points $point
+        set cost [expr {$cost + $one}]
+    }
+    if {[llength $points]} {
+        lappend parts [dict replace $job points $points]
+    }
+    return $parts
 }
 
 proc ::tundra::char::job_results {results id where} {
@@ -1296,7 +1460,8 @@ proc ::tundra::char::sequence_deck {description corner header netlist} {
         }
         lappend lines ".param ramp_$node=1e-10 [join $levels]"
     }
-    lappend lines ".include \"$netlist\"" "xdut [string tolower $ports] $name" "vvdd vdd 0 {vdd}" "vvss vss 0 0"
+    lappend lines ".include \"$netlist\"" "xdut [string tolower $ports] $name" "vvdd vdd 0 {vdd}" "vvss vss 0 0" \
+        {*}[integrators [concat vdd [string tolower [dict get $description inputs]]]]
     foreach pin [dict get $description inputs] {
         set node [string tolower $pin]
         set points [list 0 "{level_${node}_0*vdd}"]
@@ -1629,12 +1794,9 @@ proc ::tundra::char::transient {session folder id params stop vectors {step {}}}
         set step $max_step
     }
     set wave_path [file join $folder $id.wave]
-    set commands {}
-    dict for {name value} $params {
-        lappend commands "alterparam $name=$value"
-    }
+    set commands [point_commands [dict get $session stepping] $params]
     file delete $wave_path
-    lappend commands reset "tran 1e-12 $stop 0 $step" "wrdata [file tail $wave_path] [join $vectors { }]"
+    lappend commands "tran 1e-12 $stop 0 $step" "wrdata [file tail $wave_path] [join $vectors { }]" "destroy all"
     ::tundra::session::run $session [join $commands \n]
     incr transients
     ::tundra::measure::read_wrdata $wave_path $vectors
@@ -1660,13 +1822,13 @@ proc ::tundra::char::run_flip_flop_job {session folder job} {
             clock {
                 set arc [dict get $job arc]
                 set clock [string tolower [dict get $arc from]]
-                set vectors [list v($clock) v([string tolower [dict get $arc to]]) i(vvdd) i(v$clock)]
+                set vectors [list v($clock) v([string tolower [dict get $arc to]]) i(vvdd) i(v$clock) v(charge_vdd) v(charge_$clock)]
                 set key [list [dict get $point state] [dict get $point slew] [dict get $point load]]
                 set where "state [dict get $point state], slew [dict get $point slew], load [dict get $point load]"
             }
             pin {
                 set node [string tolower [dict get $job pin]]
-                set vectors [list v($node) i(v$node) i(vvdd)]
+                set vectors [list v($node) i(v$node) i(vvdd) v(charge_vdd) v(charge_$node)]
                 set key [list [dict get $point state] [dict get $point slew]]
                 set where "state [state_when [dict get $point state]], slew [dict get $point slew]"
             }
@@ -1715,8 +1877,6 @@ proc ::tundra::char::measure_clock {wave arc state params vdd} {
     set window [dict get $params window]
     set load [dict get $params load]
     set times [dict get $wave time]
-    set supply [dict get $wave i(vvdd)]
-    set source [dict get $wave i(v$clock)]
     set low [dict get $state low]
 
     # the first edge loaded the level that the low data gives
@@ -1736,7 +1896,7 @@ proc ::tundra::char::measure_clock {wave arc state params vdd} {
             fail "$to crosses half vdd after its window ends"
         }
         ::tundra::measure::settled $wave v($to) [expr {$level ? $vdd : 0.0}] $vdd $finish $settle_share
-        set energy [drawn $times $supply $begin $finish $vdd]
+        set energy [drawn $wave $begin $finish $vdd]
         if {$direction eq "rise"} {
             set energy [expr {$energy - $load * $vdd * $vdd}]
         }
@@ -1744,12 +1904,12 @@ proc ::tundra::char::measure_clock {wave arc state params vdd} {
             delay [expr {[dict get $measured delay] * 1e9}] \
             slew [expr {[dict get $measured slew] * 1e9}] \
             energy [expr {$energy * 1e12}]]
-        lappend rises [expr {-[::tundra::measure::integral $times $source $begin $finish] / $vdd * 1e12}]
+        lappend rises [expr {-[charge $wave $clock $begin $finish] / $vdd * 1e12}]
     }
     set falls {}
     foreach slot {1 4} {
         set begin [expr {$start + $slot * $window}]
-        lappend falls [expr {[::tundra::measure::integral $times $source $begin [expr {$begin + $window}]] / $vdd * 1e12}]
+        lappend falls [expr {[charge $wave $clock $begin [expr {$begin + $window}]] / $vdd * 1e12}]
     }
     dict set result capacitance_rise [tcl::mathfunc::max {*}$rises]
     dict set result capacitance_fall [tcl::mathfunc::max {*}$falls]
@@ -1765,8 +1925,6 @@ proc ::tundra::char::measure_pin {wave pin point vdd} {
     set params [dict get $point params]
     set window [dict get $params window]
     set times [dict get $wave time]
-    set supply [dict get $wave i(vvdd)]
-    set source [dict get $wave i(v$node)]
     set result [dict create]
     foreach {slot direction} [dict get $point measured] {
         set begin [expr {$start + $slot * $window}]
@@ -1780,8 +1938,8 @@ proc ::tundra::char::measure_pin {wave pin point vdd} {
             }
             ::tundra::measure::settled $wave $name [expr {$level ? $vdd : 0.0}] $vdd $finish $settle_share
         }
-        set charge [::tundra::measure::integral $times $source $begin $finish]
-        dict set result energy_$direction [expr {[drawn $times $supply $begin $finish $vdd] * 1e12}]
+        set charge [charge $wave $node $begin $finish]
+        dict set result energy_$direction [expr {[drawn $wave $begin $finish $vdd] * 1e12}]
         dict set result capacitance_$direction [expr {($direction eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
     }
     foreach direction [dict get $point carried] {

@@ -11,6 +11,7 @@ file mkdir $folder
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
 
 while {[gets stdin path] >= 0} {
+    set begun [clock milliseconds]
     if {[catch {
         set channel [open $path]
         set job [read $channel]
@@ -20,7 +21,7 @@ while {[gets stdin path] >= 0} {
     } message]} {
         puts [list failed $path $message]
     } else {
-        puts [list done $path]
+        puts [list done $path [expr {([clock milliseconds] - $begun) / 1000.0}]]
     }
     flush stdout
 }

@@ -90,7 +90,7 @@ proc ::pool::answer {channel} {
     if {$verdict eq "failed"} {
         lappend failures "[dict get $job id]: [lindex $line 2]"
     } else {
-        {*}$on_done $job
+        {*}$on_done $job [lindex $line 2]
     }
     give $channel
     settle
@@ -121,6 +121,7 @@ namespace eval ::main {
     variable remaining {}
     variable started {}
     variable ended {}
+    variable times {}
 }
 
 proc ::main::usage {} {
@@ -142,17 +143,26 @@ proc ::main::area {lef name} {
     return [expr {$width * $height}]
 }
 
-# Called by the pool as each job ends
-proc ::main::collect {job} {
+# Called by the pool as each job ends. The parts of one job add up to its
+# results.
+proc ::main::collect {job seconds} {
     variable results
     variable remaining
     variable started
     variable ended
+    variable times
     set channel [open [dict get $job path].result]
     set result [read $channel]
     close $channel
     set key [list [dict get $job cell] [dict get $job corner]]
-    dict set results $key [dict get $job id] $result
+    set id [dict get $job id]
+    if {[dict exists $results $key $id]} {
+        set done [dict get $results $key $id]
+        dict set result results [dict merge [dict get $done results] [dict get $result results]]
+        dict set result runs [expr {[dict get $done runs] + [dict get $result runs]}]
+    }
+    dict set results $key $id $result
+    lappend times [list [file rootname [file tail [dict get $job path]]] $seconds [dict get $job cost] [dict get $job job type]]
     dict incr remaining $key -1
     dict set ended [dict get $job cell] [clock milliseconds]
     if {[dict get $remaining $key] == 0} {
@@ -161,7 +171,7 @@ proc ::main::collect {job} {
         dict for {id done} [dict get $results $key] {
             incr runs [dict get $done runs]
         }
-        puts [format "characterise: %s at %s done, %d jobs, %d analyses, %.1f s" \
+        puts [format "characterise: %s at %s done, %d jobs, %d analyses, %.1f s after the start" \
             [dict get $job cell] [dict get $job corner] [dict size [dict get $results $key]] $runs $seconds]
         flush stdout
     }
@@ -218,11 +228,23 @@ proc ::main::run {argv} {
             file delete -force $folder
             file mkdir $folder
             foreach job [::tundra::char::jobs $description $corner $header $netlist $grid] {
-                lappend jobs [dict create path [file join $folder [dict get $job id].job] cell $name \
-                    corner [dict get $corner name] id [dict get $job id] job $job]
+                set parts [::tundra::char::parts $job]
+                set number 0
+                foreach part $parts {
+                    set file [dict get $job id]
+                    if {[llength $parts] > 1} {
+                        append file _part[incr number]
+                    }
+                    lappend jobs [dict create path [file join $folder $file.job] cell $name \
+                        corner [dict get $corner name] id [dict get $job id] job $part \
+                        cost [::tundra::char::job_cost $part]]
+                }
             }
         }
     }
+
+    # longest first, so that the short ones fill the gaps at the end
+    set jobs [lsort -decreasing -command ::main::by_cost $jobs]
     foreach job $jobs {
         ::tundra::write_file [dict get $job path] [dict get $job job]
         dict incr remaining [list [dict get $job cell] [dict get $job corner]]
@@ -231,6 +253,8 @@ proc ::main::run {argv} {
         }
     }
 
+    puts [format "characterise: %d jobs on %d workers" [llength $jobs] $workers]
+    flush stdout
     set failures [::pool::run $jobs $workers $runs_folder ::main::collect]
     if {[llength $failures]} {
         ::tundra::char::fail "characterisation failed:\n  [join $failures "\n  "]"
@@ -257,7 +281,12 @@ proc ::main::run {argv} {
     write_report [dict get $options --report] $workers $report $wall
 }
 
+proc ::main::by_cost {first second} {
+    expr {[dict get $first cost] < [dict get $second cost] ? -1 : ([dict get $first cost] > [dict get $second cost] ? 1 : 0)}
+}
+
 proc ::main::write_report {path workers rows wall} {
+    variable times
     if {[catch {exec nproc} cores]} {
         set cores unknown
     }
@@ -276,6 +305,22 @@ proc ::main::write_report {path workers rows wall} {
         incr analyses $total
     }
     lappend lines "analyses $analyses" [format "wall %.1f s" $wall]
+    set busy 0.0
+    foreach row $times {
+        set busy [expr {$busy + [lindex $row 1]}]
+    }
+    lappend lines [format "jobs %d, %.1f s in workers" [llength $times] $busy]
+    set types [dict create]
+    foreach row $times {
+        dict lappend types [lindex $row 3] [lindex $row 1]
+    }
+    foreach type [lsort [dict keys $types]] {
+        set seconds [dict get $types $type]
+        lappend lines [format "type %s: %d jobs, %.1f s" $type [llength $seconds] [tcl::mathop::+ {*}$seconds]]
+    }
+    foreach row [lrange [lsort -real -decreasing -index 1 $times] 0 4] {
+        lappend lines [format "longest %s %.1f s (estimate %.1f)" {*}[lrange $row 0 2]]
+    }
     ::tundra::write_file $path "[join $lines \n]\n"
     puts [format "characterise: %d analyses on %d workers in %.1f s" $analyses $workers $wall]
 }

@@ -10,10 +10,6 @@ va a 0 pwl(0 0 0.2n 0 1.2n {vdd} 8.2n {vdd} 9.2n 0)
 cload y 0 50f
 .option klu method=gear reltol=1e-5 abstol=1e-12 vntol=1e-7 chgtol=1e-16
 .tran 1p 16.2n 0 1p
-.meas tran rise_delay trig v(a) val={0.5*vdd} rise=1 targ v(y) val={0.5*vdd} rise=1
-.meas tran fall_delay trig v(a) val={0.5*vdd} fall=1 targ v(y) val={0.5*vdd} fall=1
-.meas tran rise_slew trig v(y) val={0.2*vdd} rise=1 targ v(y) val={0.8*vdd} rise=1
-.meas tran fall_slew trig v(y) val={0.8*vdd} fall=1 targ v(y) val={0.2*vdd} fall=1
 .meas tran rise_charge integ i(vvdd) from=0.2n to=8.2n
 .meas tran fall_charge integ i(vvdd) from=8.2n to=16.2n
 .meas tran rise_input integ i(va) from=0.2n to=8.2n
