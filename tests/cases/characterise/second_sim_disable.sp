@@ -1,5 +1,5 @@
 * second simulation of the tri-state inverter's release of Y at 40 ps, measured by ngspice itself
-* HEADER and NETLIST are filled in by tests/characterise.test
+* the models and the netlist are filled in by tests/characterise.test
 HEADER
 .include "NETLIST"
 xdut a en y vdd vss tsinv_x1
