@@ -110,8 +110,9 @@ for {set index 0} {$index < [llength $files]} {incr index} {
 }
 set queue [lmap item [lsort -real -decreasing -index 1 $queue] {lindex $item 0}]
 
-# Each file's folder, build/test/NAME, is its working folder and its
-# tcltest -tmpdir, so no two files share a scratch path.
+# Each file's folder, build/test/NAME, is its tcltest -tmpdir, so no two
+# files share a scratch path. The working folder stays the project's root,
+# because tundra/characterise.tcl reads signoff/tundra.limits.toml from there.
 proc start {index} {
     global files names folder started output status running
     set file [lindex $files $index]
@@ -120,9 +121,7 @@ proc start {index} {
     file mkdir $work
     set started($index) [clock milliseconds]
     set output($index) ""
-    cd $work
     set failed [catch {open |[list [info nameofexecutable] $file -verbose pfs -tmpdir $work 2>@1] r} channel]
-    cd $::root
     if {$failed} {
         set output($index) "all.tcl: cannot start $file: $channel"
         finish $index 1

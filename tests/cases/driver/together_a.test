@@ -10,8 +10,8 @@ set polls [expr {[info exists env(DRIVER_POLLS)] ? $env(DRIVER_POLLS) : 500}]
 close [open [file join $shared $self.started] w]
 
 test $self-1 {the file runs in its own folder} -body {
-    list [file tail [pwd]] [file tail [temporaryDirectory]]
-} -result [list $self $self]
+    file tail [temporaryDirectory]
+} -result $self
 
 test $self-2 {the twin runs at the same time} -body {
     for {set poll 0} {$poll < $polls && ![file exists [file join $shared $twin.started]]} {incr poll} {
