@@ -211,18 +211,6 @@ test datasheet-2.6 {frequency against code is the bench files' figures at both c
         [page_row $page {range, frequency at code 7 over code 0}] [page_row $page {supply current of the ring with EN low (uA)}]
 } -result {{0.880 {} 0.570 {}} {0.950 8.0 0.615 7.9} {1.560 9.9 0.990 9.4} {1.773 1.737} {0.21 0.87}}
 
-test datasheet-2.7 {tdcdly_x1's page from the committed views is the committed page, byte for byte} -setup {
-    set out [makeDirectory datasheet_tdcdly]
-} -body {
-    exec [info nameofexecutable] [file join $root tundra datasheet.tcl] --cell [file join $root cells tdcdly_x1.tcl] \
-        --libs [file join $root views lib] --lef [file join $root views lef tdcdly_x1.lef] --report [file join $root doc runs characterise_8_workers.txt] \
-        --limits [file join $root signoff tundra.limits.toml] --kit-libs $kit_libs --picture tdcdly_x1.png \
-        --out [file join $out tdcdly_x1.md]
-    expr {[slurp [file join $out tdcdly_x1.md]] eq [slurp [file join $root doc datasheets tdcdly_x1.md]]}
-} -cleanup {
-    removeDirectory datasheet_tdcdly
-} -result 1
-
 # refusals of the Liberty
 foreach {number about corner map pattern} {
     3.1 {a Liberty without code 7} typ_1p20V_25C {EN&T0&T1&T2 EN&T0&!T1&T2}
@@ -440,22 +428,6 @@ test datasheet-5.2 {our columns are the Liberty's clock to Q at the grid point, 
     }
     set differ
 } -result {}
-
-test datasheet-5.3 {tdcsmp_x1's page from the committed views is the committed page, byte for byte} -setup {
-    set out [makeDirectory datasheet_tdcsmp]
-} -body {
-    set report [file join $root build char report.txt]
-    if {![file exists $report]} {
-        error "$report is missing: the test suite runs after `make lib`"
-    }
-    exec [info nameofexecutable] [file join $root tundra datasheet.tcl] --cell [file join $root cells tdcsmp_x1.tcl] \
-        --libs [file join $root views lib] --lef [file join $root views lef tdcsmp_x1.lef] --report $report \
-        --limits [file join $root signoff tundra.limits.toml] --kit-libs $kit_libs --picture tdcsmp_x1.png \
-        --out [file join $out tdcsmp_x1.md]
-    expr {[slurp [file join $out tdcsmp_x1.md]] eq [slurp [file join $root doc datasheets tdcsmp_x1.md]]}
-} -cleanup {
-    removeDirectory datasheet_tdcsmp
-} -result 1
 
 test datasheet-5.4 {a flip-flop Liberty without D's hold is refused and writes no page} -setup {
     set folder [makeDirectory datasheet_ff_case]

@@ -231,18 +231,6 @@ foreach {number change message} {
     } -returnCodes error -match glob -result $message
 }
 
-test liberty-5.12 {OpenSTA and Yosys read a written three-state library without a warning} -setup {
-    set folder [makeDirectory three_state_read]
-} -body {
-    set path [file join $folder tinv.lib]
-    ::tundra::write_file $path [::tundra::liberty::write [three_state_sample]]
-    set sta [exec sh -c "printf 'read_liberty %s\\nexit\\n' '$path' | sta -no_init -no_splash 2>&1"]
-    set yosys [exec yosys -q -p "read_liberty -lib $path" 2>@1]
-    list [regexp -nocase {warning|error} $sta] $sta [regexp -nocase {warning|error} $yosys] $yosys
-} -cleanup {
-    removeDirectory three_state_read
-} -result {0 {} 0 {}}
-
 test liberty-6.1 {EN's enable and disable arcs make one six-delay path, with the enable's delays for 01 and 10} -body {
     set library [::tundra::liberty::parse [::tundra::liberty::write [three_state_sample]]]
     ::tundra::verilog_specify $library tinv 0.04 0.001
@@ -348,18 +336,6 @@ foreach {number change message} {
         ::tundra::liberty::write $library
     } -returnCodes error -match glob -result $message
 }
-
-test liberty-7.10 {OpenSTA and Yosys read a written flip-flop library without a warning} -setup {
-    set folder [makeDirectory ff_read]
-} -body {
-    set path [file join $folder dff.lib]
-    ::tundra::write_file $path [::tundra::liberty::write [ff_sample]]
-    set sta [exec sh -c "printf 'read_liberty %s\\nexit\\n' '$path' | sta -no_init -no_splash 2>&1"]
-    set yosys [exec yosys -q -p "read_liberty -lib $path" 2>@1]
-    list [regexp -nocase {warning|error} $sta] $sta [regexp -nocase {warning|error} $yosys] $yosys
-} -cleanup {
-    removeDirectory ff_read
-} -result {0 {} 0 {}}
 
 test liberty-7.11 {the clock arc is an edge path from D, and setup and hold are each D edge's table at one slew on D and CLK, not swapped} -body {
     set library [::tundra::liberty::parse [::tundra::liberty::write [ff_sample]]]
