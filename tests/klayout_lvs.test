@@ -5,10 +5,9 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases klayout_lvs]
-set work [file join $root build test klayout_lvs-[pid]]
 set gds [file join $root build gds tdcdly_x1.gds]
 set netlist [file join $root views spice tdcdly_x1.spice]
-file mkdir $work
+set work [makeDirectory klayout_lvs]
 
 # Returns the script's exit status and what it printed
 proc klayout_lvs {args} {
@@ -24,13 +23,32 @@ proc klayout_lvs {args} {
     return [list $status $output]
 }
 
-# One deck run per name on the built GDS, kept for the report cases
-proc lvs {name netlist} {
+# The four deck runs on the built GDS start together, and each case that
+# reads one waits for it. A run is kept for the report cases.
+proc start_lvs {name netlist} {
+    set command [list $::env(PYTHON_EXE) [file join $::root tundra klayout_lvs.py] --gds $::gds --netlist $netlist \
+        --cell tdcdly_x1 --out [file join $::work $name]]
+    set ::decks($name) [open |[list {*}$command 2>@1] r]
+}
+
+proc lvs {name} {
     if {![info exists ::runs($name)]} {
-        set ::runs($name) [klayout_lvs --gds $::gds --netlist $netlist --cell tdcdly_x1 \
-            --out [file join $::work $name]]
+        set output [read $::decks($name)]
+        set status 0
+        if {[catch {close $::decks($name)} message result]} {
+            if {[lindex [dict get $result -errorcode] 0] ne "CHILDSTATUS"} {
+                return -options $result $message
+            }
+            set status [lindex [dict get $result -errorcode] 2]
+        }
+        set ::runs($name) [list $status [string trimright $output \n]]
     }
     return $::runs($name)
+}
+
+start_lvs match $netlist
+foreach name {width gate pins} {
+    start_lvs $name [file join $cases $name.spice]
 }
 
 proc report {name} {
@@ -53,19 +71,19 @@ proc read_file {path} {
 
 # Deck runs
 test klayout_lvs-1.1 {the built tdcdly_x1 matches its xschem netlist} -body {
-    list {*}[lvs match $netlist] [read_file [file join $work match tdcdly_x1.verdict]]
+    list {*}[lvs match] [read_file [file join $work match tdcdly_x1.verdict]]
 } -result [list 0 {klayout_lvs: tdcdly_x1 match} "tdcdly_x1 match\n"]
 
 test klayout_lvs-1.2 {a wider MN2 in the netlist fails} -body {
-    lvs width [file join $cases width.spice]
+    lvs width
 } -match glob -result {1 {klayout_lvs: tdcdly_x1 FAIL: mismatch: *device */N2: match with warning*}}
 
 test klayout_lvs-1.3 {the gate of MN2 on another net fails} -body {
-    lvs gate [file join $cases gate.spice]
+    lvs gate
 } -match glob -result {1 {klayout_lvs: tdcdly_x1 FAIL: mismatch: *device */N2: mismatch*}}
 
 test klayout_lvs-1.4 {pins A and Y swapped in the netlist fail} -body {
-    list {*}[lvs pins [file join $cases pins.spice]] [read_file [file join $work pins tdcdly_x1.verdict]]
+    list {*}[lvs pins] [read_file [file join $work pins tdcdly_x1.verdict]]
 } -match glob -result {1 {*FAIL: mismatch: Port mismatch 'A' vs. 'Y'*} {tdcdly_x1 FAIL mismatch: Port mismatch*}}
 
 # Inputs
@@ -92,12 +110,12 @@ test klayout_lvs-2.5 {a netlist without the cell's subcircuit fails} -body {
 
 # Reports read without a deck run
 test klayout_lvs-3.1 {the report of the matching run reads as a match} -body {
-    lvs match $netlist
+    lvs match
     klayout_lvs --report [report match] --cell tdcdly_x1
 } -result {0 {klayout_lvs: tdcdly_x1 match}}
 
 test klayout_lvs-3.2 {the report of the swapped pins fails on its port check alone} -body {
-    lvs pins [file join $cases pins.spice]
+    lvs pins
     klayout_lvs --report [report pins] --cell tdcdly_x1
 } -result {1 {klayout_lvs: tdcdly_x1 FAIL: mismatch: Port mismatch 'A' vs. 'Y'; Port mismatch 'Y' vs. 'A'}}
 
@@ -110,14 +128,14 @@ test klayout_lvs-3.4 {an empty report fails} -body {
 } -match glob -result {1 {*FAIL: report */empty.lvsdb is empty}}
 
 test klayout_lvs-3.5 {a report cut in half fails} -body {
-    lvs match $netlist
+    lvs match
     set text [read_file [report match]]
     set half [write_file [file join $work half.lvsdb] [string range $text 0 [expr {[string length $text] / 2}]]]
     klayout_lvs --report $half --cell tdcdly_x1
 } -match glob -result {1 {*FAIL: cannot read report */half.lvsdb: *}}
 
 test klayout_lvs-3.6 {a report without its cross-reference section fails} -body {
-    lvs match $netlist
+    lvs match
     set text [read_file [report match]]
     set cut [write_file [file join $work no_xref.lvsdb] [string range $text 0 [string first "\nZ(\n" $text]]]
     klayout_lvs --report $cut --cell tdcdly_x1
@@ -127,5 +145,4 @@ test klayout_lvs-3.7 {a text file that is not a report fails} -body {
     klayout_lvs --report [write_file [file join $work text.lvsdb] "tdcdly_x1 match\n"] --cell tdcdly_x1
 } -match glob -result {1 {*FAIL: report */text.lvsdb is not a KLayout LVS database}}
 
-file delete -force $work
 cleanupTests

@@ -7,14 +7,13 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases sizing]
 set driver [file join $root benches sizing tdcsmp_x1.tcl]
-set work [file join $root build test sizing]
 set limits [file join $root signoff tundra.limits.toml]
 set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set extracted [file join $root build extracted tdcsmp_x1.spice]
 set env(PDK) ihp-sg13g2
 set env(OMP_NUM_THREADS) 1
 source $driver
-file mkdir $work
+set work [makeDirectory sizing]
 
 proc slurp {path} {
     set channel [open $path]
@@ -345,12 +344,20 @@ proc run_folder {name} {
     return $folder
 }
 
-proc run_deck {folder name text} {
+# A second deck runs beside the bench: start_deck launches ngspice in the
+# folder, and deck_result waits for it and returns its exit status and measures
+proc start_deck {folder name text} {
     ::tundra::write_file [file join $folder $name] $text
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $name 2>@1} output]
+    set channel [open |[list ngspice -b $name 2>@1] r]
     cd $here
+    return $channel
+}
+
+proc deck_result {channel} {
+    set output [read $channel]
+    set status [catch {close $channel}]
     set measured {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
@@ -358,6 +365,10 @@ proc run_deck {folder name text} {
         }
     }
     return [list $status $measured]
+}
+
+proc corner_header {name} {
+    ::tundra::corners::header [::tundra::corners::find [::tundra::corners::read $::limits] $name] $::models
 }
 
 proc open_bench {folder corner_name} {
@@ -380,65 +391,78 @@ test sizing-6.1 {CLK capacitance of the extracted cell at tt against a constant 
     if {![file exists $extracted]} {
         error "$extracted is missing: the test suite runs after `make lib`"
     }
+    set decks {}
+    set bench {}
+    foreach level {0 1} {
+        foreach {direction sign} {rise 1 fall -1} {
+            dict set decks $level $direction [start_deck $folder current_d${level}_$direction.sp [string map [list \
+                HEADER [corner_header typ_1p20V_25C] NETLIST $extracted \
+                NODES [::ffbench::port_nodes [::ffbench::subckt_ports $extracted tdcsmp_x1]] SUBCKT tdcsmp_x1 \
+                LEVEL $level SIGN $sign CURRENT 3e-6 STOP 5.5n] [slurp [file join $cases constant_current.sp]]]]
+        }
+    }
     open_bench $folder typ_1p20V_25C
-    set result {}
     set status [catch {
         foreach level {0 1} {
-            set bench [::ffbench::simulate [dict create kind capacitance clock_slew 40.0 level $level]]
-            foreach {direction sign} {rise 1 fall -1} {
-                set corner [::tundra::corners::find [::tundra::corners::read $limits] typ_1p20V_25C]
-                lassign [run_deck $folder current.sp [string map [list HEADER [::tundra::corners::header $corner $models] \
-                    NETLIST $extracted NODES [::ffbench::port_nodes [::ffbench::subckt_ports $extracted tdcsmp_x1]] \
-                    SUBCKT tdcsmp_x1 LEVEL $level SIGN $sign CURRENT 3e-6 STOP 5.5n] [slurp [file join $cases constant_current.sp]]]] \
-                    code measured
-                foreach name {t_end clk_start q_level} {
-                    if {![dict exists $measured $name]} {
-                        error "ngspice printed no $name (exit $code)"
-                    }
-                }
-                set swing [expr {abs(($sign + 1) / 2 * 1.2 - [dict get $measured clk_start])}]
-                set current [expr {3e-6 * ([dict get $measured t_end] - 2.1005e-9) / $swing}]
-                if {![within [dict get $bench $direction] $current 0.03] || abs([dict get $measured q_level] - $level * 1.2) > 0.12} {
-                    lappend result "D $level $direction: bench [format %.3f [expr {[dict get $bench $direction] * 1e15}]] fF, current [format %.3f [expr {$current * 1e15}]] fF, Q [dict get $measured q_level] V"
-                }
-            }
+            dict set bench $level [::ffbench::simulate [dict create kind capacitance clock_slew 40.0 level $level]]
         }
     } message]
     ::tundra::session::close $::ffbench::session
+    set runs [dict map {level channels} $decks {dict map {direction channel} $channels {deck_result $channel}}]
     if {$status} {
         error $message
+    }
+    set result {}
+    foreach level {0 1} {
+        foreach {direction sign} {rise 1 fall -1} {
+            lassign [dict get $runs $level $direction] code measured
+            foreach name {t_end clk_start q_level} {
+                if {![dict exists $measured $name]} {
+                    error "ngspice printed no $name for D $level $direction (exit $code)"
+                }
+            }
+            set swing [expr {abs(($sign + 1) / 2 * 1.2 - [dict get $measured clk_start])}]
+            set current [expr {3e-6 * ([dict get $measured t_end] - 2.1005e-9) / $swing}]
+            set measured_bench [dict get $bench $level $direction]
+            if {![within $measured_bench $current 0.03] || abs([dict get $measured q_level] - $level * 1.2) > 0.12} {
+                lappend result "D $level $direction: bench [format %.3f [expr {$measured_bench * 1e15}]] fF, current [format %.3f [expr {$current * 1e15}]] fF, Q [dict get $measured q_level] V"
+            }
+        }
     }
     set result
 } -result {}
 
 # A second deck clocks the cell every 4 ns with D toggling a quarter period
 # ahead of each edge, and ngspice's own measures give both clock-to-Q delays
-# and the energy of four cycles. Q rising and falling differ by 20 % here.
+# and the energy of two cycles, one with Q falling and one with Q rising.
+# Q rising and falling differ by 20 % here.
 test sizing-6.2 {clock to Q and energy of the extracted cell at tt against ngspice's own measures, within 1 %} -setup {
     set folder [run_folder second]
+    set cycles $::ffbench::energy_cycles
+    set ::ffbench::energy_cycles 2
 } -body {
     if {![file exists $extracted]} {
         error "$extracted is missing: the test suite runs after `make lib`"
     }
+    set deck [start_deck $folder second.sp [string map [list HEADER [corner_header typ_1p20V_25C] NETLIST $extracted] \
+        [slurp [file join $cases second_sim.sp]]]]
     open_bench $folder typ_1p20V_25C
     set status [catch {
         set bench [dict create rise [::ffbench::clock_to_q ::ffbench::simulate 40.0 1] fall [::ffbench::clock_to_q ::ffbench::simulate 40.0 0] \
             energy [dict get [::ffbench::simulate {kind energy clock_slew 40.0}] energy]]
     } message]
     ::tundra::session::close $::ffbench::session
+    lassign [deck_result $deck] code measured
     if {$status} {
         error $message
     }
-    set corner [::tundra::corners::find [::tundra::corners::read $limits] typ_1p20V_25C]
-    lassign [run_deck $folder second.sp [string map [list HEADER [::tundra::corners::header $corner $models] NETLIST $extracted] \
-        [slurp [file join $cases second_sim.sp]]]] code measured
     foreach name {rise_delay fall_delay charge} {
         if {![dict exists $measured $name]} {
             error "ngspice printed no $name (exit $code)"
         }
     }
     set second [dict create rise [dict get $measured rise_delay] fall [dict get $measured fall_delay] \
-        energy [expr {-1.2 * [dict get $measured charge] / 4}]]
+        energy [expr {-1.2 * [dict get $measured charge] / 2}]]
     set result {}
     foreach name {rise fall energy} {
         if {![within [dict get $bench $name] [dict get $second $name] 0.01]} {
@@ -446,6 +470,8 @@ test sizing-6.2 {clock to Q and energy of the extracted cell at tt against ngspi
         }
     }
     set result
+} -cleanup {
+    set ::ffbench::energy_cycles $cycles
 } -result {}
 
 # D's and CLK's 50 % crossings in the bench's own deck fall where the point
@@ -493,12 +519,15 @@ test sizing-6.4 {the decision point of D rising at tt against a second deck, wit
     if {$status} {
         error $message
     }
-    set corner [::tundra::corners::find [::tundra::corners::read $limits] typ_1p20V_25C]
-    set result {}
+    set runs {}
     foreach {offset level} {-1 1 1 0} {
         set tau [format %.3f [expr {$decision * 1e12 + $offset}]]
-        lassign [run_deck $folder decision.sp [string map [list HEADER [::tundra::corners::header $corner $models] \
-            NETLIST $extracted TAU $tau STEP 10p] [slurp [file join $cases decision.sp]]]] code measured
+        lappend runs $tau $level [start_deck $folder decision_$offset.sp [string map [list HEADER [corner_header typ_1p20V_25C] \
+            NETLIST $extracted TAU $tau STEP 10p] [slurp [file join $cases decision.sp]]]]
+    }
+    set result {}
+    foreach {tau level channel} $runs {
+        lassign [deck_result $channel] code measured
         foreach name {q_end q_before} {
             if {![dict exists $measured $name]} {
                 error "ngspice printed no $name at $tau ps (exit $code)"

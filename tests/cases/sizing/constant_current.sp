@@ -1,5 +1,5 @@
 * CLK capacitance by a constant current, measured by ngspice itself
-* HEADER, NETLIST, NODES, SUBCKT, LEVEL and SIGN are filled in by tests/sizing.test
+* tests/sizing.test fills in the corner, the netlist, the level of D and the direction
 HEADER
 .param level=LEVEL sign=SIGN current=CURRENT
 .include "NETLIST"
@@ -24,4 +24,8 @@ iclk 0 clk pwl(0 0 2.1n 0 2.101n {sign*current})
 .meas tran t_end when v(clk)={(1+sign)/2*vdd} cross=LAST
 .meas tran q_level find v(q) at=2.1n
 .meas tran clk_start find v(clk) at=2.1n
+* ngspice built with OpenMP runs two threads unless told otherwise
+.control
+set num_threads=1
+.endc
 .end

@@ -1,5 +1,5 @@
-* second simulation of tdcsmp_x1: where Q ends with D rising TAU ps from CLK's 50 % crossing
-* HEADER, NETLIST and TAU are filled in by tests/sizing.test
+* second simulation of tdcsmp_x1: where Q ends with D rising tau ps from CLK's 50 % crossing
+* tests/sizing.test fills in the corner, the netlist, tau and the step
 HEADER
 .param tau=TAU
 .include "NETLIST"
@@ -14,4 +14,7 @@ cload q 0 3f
 .tran 1p 4.06n 0 STEP
 .meas tran q_end find v(q) at=4.06n
 .meas tran q_before find v(q) at=2.77n
+.control
+set num_threads=1
+.endc
 .end
