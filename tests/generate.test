@@ -113,8 +113,9 @@ proc magic_and_lvs {out cell} {
         TUNDRA_MAG=[file join $out mag] TUNDRA_GDS=[file join $out gds] TUNDRA_LEF=[file join $out lef] \
         magic -dnull -noconsole -rcfile $rc [file join $::root tundra magic_build.tcl]} magic
     cd $here
-    file mkdir [file join $out spice] [file join $::env(HOME) .xschem]
-    exec xschem --rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc] -n -s -q -x \
+    # xschem keeps its settings in HOME/.xschem, so each run gets a HOME of its own
+    file mkdir [file join $out spice] [file join $out home .xschem]
+    exec env HOME=[file join $out home] xschem --rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc] -n -s -q -x \
         -o [file join $out spice] --tcl {set lvs_netlist 1; set top_subckt 1; set undo_type memory} \
         [file join $out xschem $cell.sch] >& /dev/null
     catch {exec $::env(PYTHON_EXE) [file join $::root tundra klayout_lvs.py] --gds [file join $out gds $cell.gds] \

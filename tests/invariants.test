@@ -2,13 +2,12 @@ package require tcltest; namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases invariants]
-set work [file join $root build test invariants-[pid]]
-file mkdir $work
+set work [makeDirectory invariants]
 source [file join $root tundra invariants.tcl]
 
 set checks {size class symmetry site rails ties nwell psd pins}
 
-# GDS of a shapes file, built once per shapes file and cell name
+# GDS of a shapes file, all of them built by one run of make_gds.py before the cases
 proc gds {shapes {cell tundra_case}} {
     set out [file join $::work $shapes-$cell.gds]
     if {![file exists $out]} {
@@ -17,8 +16,16 @@ proc gds {shapes {cell tundra_case}} {
     return $out
 }
 
-# Runs the script on one case and returns its exit status and failed checks.
-# Options override the template, GDS path or cell name.
+set triples {}
+foreach path [lsort [glob -directory $cases *.shapes]] {
+    set shapes [file rootname [file tail $path]]
+    lappend triples $path [file join $work $shapes-tundra_case.gds] tundra_case
+}
+lappend triples [file join $cases good.shapes] [file join $work good-other_case.gds] other_case
+exec $env(PYTHON_EXE) [file join $cases make_gds.py] {*}$triples
+
+# Runs the script on one case and returns its exit status and failed checks,
+# once for each command. Options override the template, GDS path or cell name.
 proc invariants {lef shapes args} {
     set options [dict merge [list \
         -template [file join $::root tundra template.tcl] \
@@ -27,12 +34,17 @@ proc invariants {lef shapes args} {
     set command [list $::env(PYTHON_EXE) [file join $::root tundra invariants.py] \
         --template [dict get $options -template] --lef [file join $::cases $lef.lef] \
         --gds [dict get $options -gds] --cell [dict get $options -cell]]
-    set status 0
-    if {[catch {exec {*}$command 2>@1} ::output result]} {
-        if {[lindex [dict get $result -errorcode] 0] ne "CHILDSTATUS"} {
-            return -options $result $::output
+    if {[info exists ::runs($command)]} {
+        lassign $::runs($command) status ::output
+    } else {
+        set status 0
+        if {[catch {exec {*}$command 2>@1} ::output result]} {
+            if {[lindex [dict get $result -errorcode] 0] ne "CHILDSTATUS"} {
+                return -options $result $::output
+            }
+            set status [lindex [dict get $result -errorcode] 2]
         }
-        set status [lindex [dict get $result -errorcode] 2]
+        set ::runs($command) [list $status $::output]
     }
 
     set reported {}
@@ -217,5 +229,4 @@ test invariants-wrapper-no-python {check needs PYTHON_EXE} {
     list $status [dict get $options -errorcode] [string match "*PYTHON_EXE is not set*" $message]
 } {1 {TUNDRA INVARIANT SETUP} 1}
 
-file delete -force $work
 cleanupTests

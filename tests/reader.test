@@ -24,14 +24,6 @@ proc name_of {path} {
     return [dict get [::tundra::reader::read_cell $path] name]
 }
 
-# An empty folder of our own in the system's temporary directory
-proc scratch_folder {} {
-    close [file tempfile path]
-    file delete $path
-    file mkdir $path
-    return $path
-}
-
 # good cells
 test reader-good-tdcdly {the committed tdcdly cell} -body {
     set cell [::tundra::reader::read_cell [file join $root cells tdcdly_x1.tcl]]
@@ -78,12 +70,12 @@ test reader-absent {a missing file} -body {
     refused [file join $cases absent tdcdly_x1.tcl] "no such file"
 } -result {{TUNDRA REFUSED} {}}
 test reader-unreadable {a folder in place of the file} -setup {
-    set scratch [scratch_folder]
+    set scratch [makeDirectory unreadable]
     file mkdir [file join $scratch tdcdly_x1.tcl]
 } -body {
     refused [file join $scratch tdcdly_x1.tcl] "cannot be read"
 } -cleanup {
-    file delete -force $scratch
+    removeDirectory unreadable
 } -result {{TUNDRA REFUSED} {}}
 test reader-not-list {an unbalanced brace} -body {
     refused [file join $cases not_list tdcdly_x1.tcl] "not a Tcl list"
@@ -153,20 +145,20 @@ proc check_cell {folder args} {
     return [list $code [string trim $output] [string trim $messages]]
 }
 test reader-check-cell-refuses {check_cell stops on a bad file and writes nothing} -setup {
-    set scratch [scratch_folder]
+    set scratch [makeDirectory check_cell_refuses]
     set bad [file join $cases repeated_key pfd_rd2_x1.tcl]
 } -body {
     list [check_cell $scratch [file join $root cells tdcdly_x1.tcl] $bad] \
         [glob -nocomplain -directory $scratch *]
 } -cleanup {
-    file delete -force $scratch
+    removeDirectory check_cell_refuses
 } -result [list [list 1 "tdcdly_x1 ok" "check_cell: [file join $cases repeated_key pfd_rd2_x1.tcl]: key reset_stages is given twice"] {}]
 test reader-check-cell-good {check_cell passes good cells} -setup {
-    set scratch [scratch_folder]
+    set scratch [makeDirectory check_cell_good]
 } -body {
     check_cell $scratch [file join $cases good pfd_rd2_x1.tcl] [file join $cases good dcotrim_b3_x1.tcl]
 } -cleanup {
-    file delete -force $scratch
+    removeDirectory check_cell_good
 } -result [list 0 "pfd_rd2_x1 ok\ndcotrim_b3_x1 ok" ""]
 
 cleanupTests

@@ -499,8 +499,10 @@ test sizing-6.3 {D crosses half VDD 100 ps ahead of CLK in a setup point} -setup
 
 # The bench's decision point of D rising, at a 10 ps step for speed, against
 # a second deck at the same step that moves D 1 ps either side of it: Q must
-# end high before it and low after. The two edges' points lie 14 ps apart
-# on this cell, so a swapped edge or sign fails.
+# end high before it and low after. At this step D falling's point lies
+# 1.45 ps before D rising's (-49.39 and -47.94 ps), so a swapped edge puts
+# the later deck on the wrong side, and a swapped sign fails by far. The
+# search keeps its 0.1 ps resolution to hold that margin.
 test sizing-6.4 {the decision point of D rising at tt against a second deck, within 1 ps} -setup {
     set folder [run_folder decision]
     set step $::ffbench::max_step

@@ -1,4 +1,4 @@
-"""Write a GDS cell from a shapes file of 'LAYER/DATATYPE x1 y1 x2 y2' lines in um."""
+"""Write GDS cells from shapes files of 'LAYER/DATATYPE x1 y1 x2 y2' lines in um, one per triple of arguments."""
 
 import re
 import sys
@@ -9,12 +9,7 @@ NUMBER = r"-?\d+(?:\.\d+)?"
 LINE = re.compile(r"(\d+)/(\d+)" + (r"\s+(%s)" % NUMBER) * 4)
 
 
-def main():
-    if len(sys.argv) != 4:
-        sys.stderr.write("usage: make_gds.py SHAPES OUT.gds CELL\n")
-        return 2
-    shapes, out, name = sys.argv[1:]
-
+def write_gds(shapes, out, name):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
@@ -31,6 +26,18 @@ def main():
             x1, y1, x2, y2 = (float(value) for value in match.groups()[2:])
             cell.shapes(layout.layer(layer, datatype)).insert(db.DBox(x1, y1, x2, y2))
     layout.write(out)
+    return 0
+
+
+def main():
+    arguments = sys.argv[1:]
+    if not arguments or len(arguments) % 3:
+        sys.stderr.write("usage: make_gds.py SHAPES OUT.gds CELL [SHAPES OUT.gds CELL ...]\n")
+        return 2
+    for index in range(0, len(arguments), 3):
+        status = write_gds(*arguments[index:index + 3])
+        if status:
+            return status
     return 0
 
 
