@@ -18,7 +18,8 @@ sclk drive clk gate 0 switch
 * the current starts at 2.1 ns and pushes CLK to the other rail
 iclk 0 clk pwl(0 0 2.1n 0 2.101n {sign*current})
 .option klu method=gear reltol=1e-5 abstol=1e-14 vntol=1e-7 chgtol=1e-18
-.tran 0.1p STOP 0 2p
+* CLK moves by under 1 mV a ps, so a 10 ps step gives the 2 ps step's t_end to 1e-5
+.tran 1p STOP 0 10p
 .meas tran t20 when v(clk)={0.2*vdd} cross=LAST
 .meas tran t80 when v(clk)={0.8*vdd} cross=LAST
 .meas tran t_end when v(clk)={(1+sign)/2*vdd} cross=LAST
