@@ -24,28 +24,37 @@ foreach path [lsort [glob -directory $cases *.shapes]] {
 lappend triples [file join $cases good.shapes] [file join $work good-other_case.gds] other_case
 exec $env(PYTHON_EXE) [file join $cases make_gds.py] {*}$triples
 
+# One Python runs the script for every case, so that klayout.db is loaded
+# once. The wrapper cases at the end run it as its own process.
+set checker [open |[list $env(PYTHON_EXE) [file join $cases run_checks.py] [file join $root tundra invariants.py] 2>@1] r+]
+fconfigure $checker -buffering line
+
+proc run_checks {arguments} {
+    puts $::checker [join $arguments \t]
+    set lines {}
+    while {[gets $::checker line] >= 0} {
+        if {[regexp {^== exit (\d+)$} $line -> status]} {
+            return [list $status [join $lines \n]]
+        }
+        lappend lines $line
+    }
+    error "run_checks.py stopped: [join $lines \n]"
+}
+
 # Runs the script on one case and returns its exit status and failed checks,
-# once for each command. Options override the template, GDS path or cell name.
+# once for each set of arguments. Options override the template, GDS path or
+# cell name.
 proc invariants {lef shapes args} {
     set options [dict merge [list \
         -template [file join $::root tundra template.tcl] \
         -gds [gds $shapes] \
         -cell tundra_case] $args]
-    set command [list $::env(PYTHON_EXE) [file join $::root tundra invariants.py] \
-        --template [dict get $options -template] --lef [file join $::cases $lef.lef] \
+    set arguments [list --template [dict get $options -template] --lef [file join $::cases $lef.lef] \
         --gds [dict get $options -gds] --cell [dict get $options -cell]]
-    if {[info exists ::runs($command)]} {
-        lassign $::runs($command) status ::output
-    } else {
-        set status 0
-        if {[catch {exec {*}$command 2>@1} ::output result]} {
-            if {[lindex [dict get $result -errorcode] 0] ne "CHILDSTATUS"} {
-                return -options $result $::output
-            }
-            set status [lindex [dict get $result -errorcode] 2]
-        }
-        set ::runs($command) [list $status $::output]
+    if {![info exists ::runs($arguments)]} {
+        set ::runs($arguments) [run_checks $arguments]
     }
+    lassign $::runs($arguments) status ::output
 
     set reported {}
     set failed {}
@@ -229,4 +238,5 @@ test invariants-wrapper-no-python {check needs PYTHON_EXE} {
     list $status [dict get $options -errorcode] [string match "*PYTHON_EXE is not set*" $message]
 } {1 {TUNDRA INVARIANT SETUP} 1}
 
+close $checker
 cleanupTests
