@@ -13,7 +13,7 @@ make views   # copy the built views, Liberty and datasheets into views/ and doc/
 tclsh tundra/check_cell.tcl cells/NAME.tcl   # read a cell's dict and report what is wrong with it
 ```
 
-`make test` is what CI runs (`.ci/run`). It prints the wall time of each step, and CI then prints `signoff/pending`. The tcltest suite ends with a line `N passed, N failed`; a failing case that `signoff/pending` lists as `tests:NAME` is counted but does not fail the run.
+`make test` is what CI runs (`.ci/run`). It prints the wall time of each step, and CI then prints `signoff/pending`. The tcltest suite ends with a line `N passed, N failed`; a failing case that `signoff/pending` lists as `tests:NAME` is counted but does not fail the run. `tclsh tests/all.tcl` runs the test files side by side, as many at once as `nproc` reports (fewer with `-jobs N` or `TUNDRA_TEST_JOBS`), each with `build/test/NAME` as its tcltest scratch folder, and prints the files' lines in a fixed order. `tclsh tests/all.tcl tests/NAME.test` runs one file.
 
 ## Layout
 
