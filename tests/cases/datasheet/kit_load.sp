@@ -1,5 +1,5 @@
 * sg13g2_einvn_2 from its kit netlist at 40 ps input slew and 3 fF, measured by ngspice itself
-* HEADER and KIT are filled in by tests/datasheet.test
+* tests/datasheet.test fills in the corner and the kit's netlist
 HEADER
 .include "KIT"
 xkit z a 0 vdd 0 sg13g2_einvn_2
