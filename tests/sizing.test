@@ -384,7 +384,9 @@ proc open_bench {folder corner_name} {
 # node follows, must move CLK from rail to rail in C VDD / I. It agrees with
 # the bench to 0.2 %. Between 20 and 80 % alone the same deck reads the
 # clock inverter's Miller charge over part of the swing, 6.0 to 7.9 fF by
-# the current on this cell, so that span is not compared.
+# the current on this cell, so that span is not compared. All four states
+# give 3.08 fF within 0.2 %, so the case catches a wrong scale but cannot
+# tell a swapped edge or level of D.
 test sizing-6.1 {CLK capacitance of the extracted cell at tt against a constant current, within 3 %} -setup {
     set folder [run_folder capacitance]
 } -body {
@@ -423,9 +425,9 @@ test sizing-6.1 {CLK capacitance of the extracted cell at tt against a constant 
             }
             set swing [expr {abs(($sign + 1) / 2 * 1.2 - [dict get $measured clk_start])}]
             set current [expr {3e-6 * ([dict get $measured t_end] - 2.1005e-9) / $swing}]
-            set measured_bench [dict get $bench $level $direction]
-            if {![within $measured_bench $current 0.03] || abs([dict get $measured q_level] - $level * 1.2) > 0.12} {
-                lappend result "D $level $direction: bench [format %.3f [expr {$measured_bench * 1e15}]] fF, current [format %.3f [expr {$current * 1e15}]] fF, Q [dict get $measured q_level] V"
+            set figure [dict get $bench $level $direction]
+            if {![within $figure $current 0.03] || abs([dict get $measured q_level] - $level * 1.2) > 0.12} {
+                lappend result "D $level $direction: bench [format %.3f [expr {$figure * 1e15}]] fF, current [format %.3f [expr {$current * 1e15}]] fF, Q [dict get $measured q_level] V"
             }
         }
     }
@@ -435,7 +437,7 @@ test sizing-6.1 {CLK capacitance of the extracted cell at tt against a constant 
 # A second deck clocks the cell every 4 ns with D toggling a quarter period
 # ahead of each edge, and ngspice's own measures give both clock-to-Q delays
 # and the energy of two cycles, one with Q falling and one with Q rising.
-# Q rising and falling differ by 20 % here.
+# Q rises in 162 ps and falls in 206 ps here, so swapped edges fail.
 test sizing-6.2 {clock to Q and energy of the extracted cell at tt against ngspice's own measures, within 1 %} -setup {
     set folder [run_folder second]
     set cycles $::ffbench::energy_cycles
