@@ -87,7 +87,8 @@ foreach file $files {
     lappend names $name
 }
 
-# ngspice and KLayout runs must not spread over the cores that other files use
+# One thread for any OpenMP tool that a file starts. ngspice ignores this
+# and runs two threads unless its deck or session says set num_threads=1.
 set env(OMP_NUM_THREADS) 1
 
 # Slowest first, by the seconds of the last run, so that a long file does
