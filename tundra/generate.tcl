@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tundra/generate.tcl ?--topology FILE? OUT_DIR cells/NAME.tcl ...
-# Writes OUT_DIR/{xschem,magic}/NAME.* and OUT_DIR/lef/tundra_site.lef.
+# Usage: tclsh tundra/generate.tcl ?--topology FILE? OUT_DIR ?cells/NAME.tcl ...?
+# Writes OUT_DIR/{xschem,magic}/NAME.* and OUT_DIR/lef/tundra_site.lef, the
+# site LEF alone when no cell is given.
 # --topology takes a dict whose devices and plan replace the kind's, to try
 # a stick plan before it goes into the kind's file.
 
@@ -12,8 +13,8 @@ if {[lindex $argv 0] eq "--topology"} {
     set variant [lindex $argv 1]
     set argv [lrange $argv 2 end]
 }
-if {[llength $argv] < 2} {
-    puts stderr "usage: generate.tcl ?--topology FILE? OUT_DIR CELL.tcl ..."
+if {[llength $argv] < 1} {
+    puts stderr "usage: generate.tcl ?--topology FILE? OUT_DIR ?CELL.tcl ...?"
     exit 1
 }
 set out [lindex $argv 0]
