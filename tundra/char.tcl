@@ -1224,7 +1224,6 @@ proc ::tundra::char::jobs {description corner header netlist grid} {
 # Estimated cost of a job in seconds of one worker, from the transients it
 # runs and the time that each simulates. It only orders and cuts the jobs.
 proc ::tundra::char::job_cost {job} {
-    variable start
     variable brackets
     set type [dict get $job type]
     set cost 0.0
@@ -1242,7 +1241,11 @@ proc ::tundra::char::job_cost {job} {
             continue
         }
         set edges [expr {[dict exists $point edges] ? [dict get $point edges] : ($type eq "disable" ? 1 : 2)}]
-        set simulated [expr {$start + $edges * [dict get $params window]}]
+        set simulated [expr {[start_of $type] + $edges * [dict get $params window]}]
+        # an enable run first pulls its output to the other rail and lets go
+        if {$type eq "enable"} {
+            incr edges 2
+        }
         set cost [expr {$cost + 0.2 + 0.08 * $edges + 0.03e9 * $simulated}]
     }
     return $cost
@@ -1274,6 +1277,22 @@ proc ::tundra::char::parts {job} {
         lappend parts [dict replace $job points $points]
     }
     return $parts
+}
+
+# One job's result from its parts' results, keyed by part number and merged
+# in that order, whatever order they finished in
+proc ::tundra::char::merged_parts {numbered} {
+    set merged ""
+    foreach number [lsort -integer [dict keys $numbered]] {
+        set result [dict get $numbered $number]
+        if {$merged eq ""} {
+            set merged $result
+            continue
+        }
+        dict set merged results [dict merge [dict get $merged results] [dict get $result results]]
+        dict set merged runs [expr {[dict get $merged runs] + [dict get $result runs]}]
+    }
+    return $merged
 }
 
 proc ::tundra::char::job_results {results id where} {

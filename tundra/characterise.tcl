@@ -117,6 +117,7 @@ namespace eval ::main {
         --runs build/char
         --report build/char/report.txt
     }
+    variable parts {}
     variable results {}
     variable remaining {}
     variable started {}
@@ -143,10 +144,11 @@ proc ::main::area {lef name} {
     return [expr {$width * $height}]
 }
 
-# Called by the pool as each job ends. The parts of one job add up to its
-# results.
+# Called by the pool as each job ends. A job's parts are kept by number and
+# merged in that order, so the figures come out in the same order whatever
+# order the parts finish in.
 proc ::main::collect {job seconds} {
-    variable results
+    variable parts
     variable remaining
     variable started
     variable ended
@@ -155,30 +157,27 @@ proc ::main::collect {job seconds} {
     set result [read $channel]
     close $channel
     set key [list [dict get $job cell] [dict get $job corner]]
-    set id [dict get $job id]
-    if {[dict exists $results $key $id]} {
-        set done [dict get $results $key $id]
-        dict set result results [dict merge [dict get $done results] [dict get $result results]]
-        dict set result runs [expr {[dict get $done runs] + [dict get $result runs]}]
-    }
-    dict set results $key $id $result
+    dict set parts $key [dict get $job id] [dict get $job part] $result
     lappend times [list [file rootname [file tail [dict get $job path]]] $seconds [dict get $job cost] [dict get $job job type]]
     dict incr remaining $key -1
     dict set ended [dict get $job cell] [clock milliseconds]
     if {[dict get $remaining $key] == 0} {
         set seconds [expr {([clock milliseconds] - [dict get $started [dict get $job cell]]) / 1000.0}]
         set runs 0
-        dict for {id done} [dict get $results $key] {
-            incr runs [dict get $done runs]
+        dict for {id numbered} [dict get $parts $key] {
+            dict for {number done} $numbered {
+                incr runs [dict get $done runs]
+            }
         }
         puts [format "characterise: %s at %s done, %d jobs, %d analyses, %.1f s after the start" \
-            [dict get $job cell] [dict get $job corner] [dict size [dict get $results $key]] $runs $seconds]
+            [dict get $job cell] [dict get $job corner] [dict size [dict get $parts $key]] $runs $seconds]
         flush stdout
     }
 }
 
 proc ::main::run {argv} {
     variable options
+    variable parts
     variable results
     variable remaining
     variable started
@@ -228,16 +227,17 @@ proc ::main::run {argv} {
             file delete -force $folder
             file mkdir $folder
             foreach job [::tundra::char::jobs $description $corner $header $netlist $grid] {
-                set parts [::tundra::char::parts $job]
+                set pieces [::tundra::char::parts $job]
                 set number 0
-                foreach part $parts {
+                foreach piece $pieces {
+                    incr number
                     set file [dict get $job id]
-                    if {[llength $parts] > 1} {
-                        append file _part[incr number]
+                    if {[llength $pieces] > 1} {
+                        append file _part$number
                     }
                     lappend jobs [dict create path [file join $folder $file.job] cell $name \
-                        corner [dict get $corner name] id [dict get $job id] job $part \
-                        cost [::tundra::char::job_cost $part]]
+                        corner [dict get $corner name] id [dict get $job id] part $number job $piece \
+                        cost [::tundra::char::job_cost $piece]]
                 }
             }
         }
@@ -258,6 +258,11 @@ proc ::main::run {argv} {
     set failures [::pool::run $jobs $workers $runs_folder ::main::collect]
     if {[llength $failures]} {
         ::tundra::char::fail "characterisation failed:\n  [join $failures "\n  "]"
+    }
+    dict for {key jobs_of_key} $parts {
+        dict for {id numbered} $jobs_of_key {
+            dict set results $key $id [::tundra::char::merged_parts $numbered]
+        }
     }
     set wall [expr {([clock milliseconds] - $begun) / 1000.0}]
 

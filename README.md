@@ -13,7 +13,7 @@ make views   # copy the built views, Liberty and datasheets into views/ and doc/
 tclsh tundra/check_cell.tcl cells/NAME.tcl   # read a cell's dict and report what is wrong with it
 ```
 
-`make test` is what CI runs (`.ci/run`). It prints the wall time of each step, and CI then prints `signoff/pending`. The tcltest suite ends with a line `N passed, N failed`; a failing case that `signoff/pending` lists as `tests:NAME` is counted but does not fail the run. `tclsh tests/all.tcl` runs the test files side by side, as many at once as `nproc` reports (fewer with `-jobs N` or `TUNDRA_TEST_JOBS`), each with `build/test/NAME` as its tcltest scratch folder, and prints the files' lines in a fixed order. `tclsh tests/all.tcl tests/NAME.test` runs one file.
+`make test` is what CI runs (`.ci/run`). It prints the wall time of each step, and CI then prints `signoff/pending`. Each step runs its targets side by side (`JOBS`, by default the `nproc` count), so the DCO ring bench runs beside the characteriser. The tcltest suite ends with a line `N passed, N failed`; a failing case that `signoff/pending` lists as `tests:NAME` is counted but does not fail the run. `tclsh tests/all.tcl` runs the test files side by side, as many at once as `nproc` reports (fewer with `-jobs N` or `TUNDRA_TEST_JOBS`), each with `build/test/NAME` as its tcltest scratch folder, and prints the files' lines in a fixed order. `tclsh tests/all.tcl tests/NAME.test` runs one file.
 
 ## Layout
 
@@ -25,7 +25,7 @@ tclsh tundra/generate.tcl --topology my_plan.tcl build/try cells/tdcsmp_x1.tcl
 
 ## Characterisation
 
-`make lib` extracts each cell's layout with `signoff extract` (Magic, RC) and characterises that netlist with `tundra/characterise.tcl` at the two corners of the locked limits. A pool of workers (`WORKERS`, by default one for each core that `nproc` reports) shares the cores. Each worker has its own run folder under `build/char/` and keeps one ngspice session for a whole arc, stepping through the grid with `alterparam`, so the models load once per arc. ngspice runs one thread with seed 1, a 10 ps maximum step and reltol 1e-4, and the model sections, temperature and supply are those of signoff's own decks. Each cell and corner prints a progress line, and `build/char/report.txt` gives the analyses and wall time of each cell. The flip-flop tdcsmp_x1 also gets setup and hold, bisected on a 3 x 3 grid of D and CLK slews. A cell named in the Makefile's `UNCHARACTERISED` (empty today) gets no Liberty, datasheet or specify delays, and must stand in `signoff/pending` for them.
+`make lib` extracts each cell's layout with `signoff extract` (Magic, RC) and characterises that netlist with `tundra/characterise.tcl` at the two corners of the locked limits. A pool of workers (`WORKERS`, by default one for each core that `nproc` reports) shares the cores. Each arc's job is cut into parts of a few seconds, started longest first, and each worker has its own run folder under `build/char/`. A part keeps one ngspice session, so the models load once, and steps from point to point with `alter`. ngspice runs one thread with seed 1, gear, reltol 1e-4 and trtol 1 at a 50 ps maximum step, settings that `doc/runs/char_convergence.tcl` compares with a tight run. The model sections, temperature and supply are those of signoff's own decks. Each cell and corner prints a progress line, and `build/char/report.txt` gives the analyses and wall time of each cell, the workers' time by kind of job and the longest parts. The flip-flop tdcsmp_x1 also gets setup and hold, bisected on a 3 x 3 grid of D and CLK slews. A cell named in the Makefile's `UNCHARACTERISED` (empty today) gets no Liberty, datasheet or specify delays, and must stand in `signoff/pending` for them.
 
 The grid has five input slews (15 to 600 ps, 20 to 80 %) and five loads (1 to 50 fF for x1), and max_transition is the largest slew. Delays are taken at 50 % of VDD. Energy is what the supplies give beyond leakage and, on a rising output, the load's CV2. Pin capacitance is the charge over the swing at 40 ps and 3 fF, and leakage is the power of every source at each input state. Where side inputs can sensitise an arc in several ways, each table entry is taken from the slowest state. The typical Liberty gives the Verilog specify delays at 40 ps and 3 fF, and both Liberty files give the datasheet in `doc/datasheets/`.
 
