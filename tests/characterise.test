@@ -282,10 +282,7 @@ test characterise-3.3 {a driver that never lets go fails its disable job and nam
 } -returnCodes error -match glob -result {tsinv_x1_typ_1p20V_25C_arc2_disable at state 0, slew 0: y is still driven with * A when its window ends}
 
 # tdcsmp_x1's setup and hold at the first grid point, 15 ps on D and CLK,
-# in a deck of its own whose delays ngspice measures, with reltol 1e-5 and
-# trtol 1 at a 10 ps maximum step. The characteriser's own settings, looser
-# than these, came within 0.3 ps of a 1 ps step on these constraints in its
-# convergence study (doc/runs/char_convergence.txt). Each
+# in a deck of its own at a 1 ps step whose delays ngspice measures. Each
 # constraint must work 2 ps past its table value and be disturbed 2 ps short
 # of it, by the definition that the Liberty header states: Q ends within
 # 10 % of vdd of its new level, at most 10 % later than with D settled. Here
@@ -298,7 +295,7 @@ set ff_typical [file join $root views lib typ_1p20V_25C tdcsmp_x1.lib]
 proc ff_case {name old new last first second} {
     set edge [expr {$new ? "rise" : "fall"}]
     list "alterparam old=$old" "alterparam new=$new" "alterparam last=$last" "alterparam first=$first" "alterparam second=$second" \
-        reset "tran 1p 3.6n 0 10p" "meas tran ${name}_at when v(q)=0.6 $edge=last" "meas tran ${name}_q find v(q) at=3.59n"
+        reset "tran 1p 3.6n 0 1p" "meas tran ${name}_at when v(q)=0.6 $edge=last" "meas tran ${name}_q find v(q) at=3.59n"
 }
 
 test characterise-4.1 {setup and hold of the typical Liberty at 15 ps hold in a second simulation: the cell works 2 ps past each and is disturbed 2 ps short} -setup {

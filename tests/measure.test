@@ -114,12 +114,12 @@ test measure-5.1 {an arc point's figures against the hand calculation} -setup {
     set arc {from A to Y}
     set state {side {} low 0 high 1}
     set point [::tundra::char::measure_arc $wave $arc $state {window 1e-9 load 1e-14} 1.2]
-    # rise energy: 1.2 V x 0.1 pC less 10 fF x 1.44 V2; fall energy: 1.2 V x 0.075 pC.
-    # The 10 uA that flows throughout is leakage and is taken off. A takes
-    # 2.4 fC over 1.2 V both ways: 2 fF.
+    # rise energy: 1.2 V x (0.1 pC and 10 uA over the 1 ns window) less 10 fF
+    # x 1.44 V2; fall energy: 1.2 V x (0.075 pC and 0.01 pC). The 10 uA that
+    # flows throughout stays in. A takes 2.4 fC over 1.2 V both ways: 2 fF.
     list [near [dict get $point rise delay] 0.25] [near [dict get $point rise slew] 0.12] \
         [near [dict get $point fall delay] 0.30] [near [dict get $point fall slew] 0.18] \
-        [near [dict get $point rise energy] [expr {0.12 - 0.0144}] 1e-6] [near [dict get $point fall energy] 0.09 1e-6] \
+        [near [dict get $point rise energy] [expr {0.132 - 0.0144}] 1e-6] [near [dict get $point fall energy] 0.102 1e-6] \
         [near [dict get $point capacitance_rise] 0.002 1e-6] [near [dict get $point capacitance_fall] 0.002 1e-6]
 } -cleanup {
     set ::tundra::char::start $saved
@@ -168,11 +168,12 @@ test measure-7.1 {an enable point's figures against the hand calculation} -setup
 } -body {
     set wave [::tundra::measure::read_wrdata [file join $cases enable.wave] $enable_names]
     set point [::tundra::char::measure_enable $wave $enable_arc $high_state {window 1e-9 load 1e-14} 1.2]
-    # delay 1.30 - 1.05 ns, slew 1.36 - 1.24 ns; enable energy 1.2 V x 0.1 pC
-    # less 10 fF x 1.44 V2, disable energy 1.2 V x 0.02 pC; EN takes 2.4 fC
-    # rising and gives back 1.2 fC falling over 1.2 V
+    # delay 1.30 - 1.05 ns, slew 1.36 - 1.24 ns; enable energy 1.2 V x (0.1 pC
+    # and 10 uA over 1 ns) less 10 fF x 1.44 V2, disable energy 1.2 V x (0.02
+    # pC and 0.01 pC); EN takes 2.4 fC rising and gives back 1.2 fC falling
+    # over 1.2 V
     list [dict keys $point] [near [dict get $point rise delay] 0.25] [near [dict get $point rise slew] 0.12] \
-        [near [dict get $point rise energy] [expr {0.12 - 0.0144}] 1e-6] [near [dict get $point disable_energy] 0.024 1e-6] \
+        [near [dict get $point rise energy] [expr {0.132 - 0.0144}] 1e-6] [near [dict get $point disable_energy] 0.036 1e-6] \
         [near [dict get $point capacitance_rise] 0.002 1e-6] [near [dict get $point capacitance_fall] 0.001 1e-6]
 } -cleanup {
     set ::tundra::char::enable_start $saved

@@ -636,7 +636,11 @@ proc ::tundra::char::capacitance_points {description pin grid} {
         if {$output && ![evaluate [dict get $description three_states $pin] $side]} {
             continue
         }
-        set params [dict create ramp $ramp load $load window [window $ramp $load]]
+        # an output driven by its own source carries no load, but the others do
+        set params [dict create ramp $ramp window [window $ramp $load]]
+        if {!$output || [llength [dict get $description outputs]] > 1} {
+            dict set params load $load
+        }
         dict for {other value} $side {
             dict set params level_[string tolower $other] $value
         }
@@ -689,15 +693,9 @@ proc ::tundra::char::measure_arc {wave arc state params vdd} {
     return $result
 }
 
-# What vdd gives from t0 to t1 less the leakage, taken as the mean of the
-# supply currents at both ends, in J
+# What vdd gives from t0 to t1, in J
 proc ::tundra::char::drawn {wave t0 t1 vdd} {
-    set times [dict get $wave time]
-    set supply [dict get $wave i(vvdd)]
-    set drawn [expr {-$vdd * [charge $wave vdd $t0 $t1]}]
-    set leak_before [expr {-$vdd * [::tundra::measure::value_at $times $supply $t0]}]
-    set leak_after [expr {-$vdd * [::tundra::measure::value_at $times $supply $t1]}]
-    return [expr {$drawn - 0.5 * ($leak_before + $leak_after) * ($t1 - $t0)}]
+    expr {-$vdd * [charge $wave vdd $t0 $t1]}
 }
 
 # Measurements of one point of an enable job. The first edge enables the
@@ -1006,6 +1004,8 @@ proc ::tundra::char::stepping {deck} {
             lappend sources [list $name pwl [regexp -all -inline {\S+} $body]]
         } elseif {[regexp {^([vc]\w*)\s+\S+\s+\S+\s+(\{[^\}]*\})$} $line -> name value]} {
             lappend sources [list $name value [list $value]]
+        } elseif {[string first \{ $line] >= 0 && ![regexp {^[*.]} $line]} {
+            fail "deck line '$line' holds a parameter that cannot be stepped"
         }
     }
     dict create defaults $defaults sources $sources
@@ -1032,9 +1032,18 @@ proc ::tundra::char::expression_value {text values} {
 # point, and each analysis starts from its own operating point.
 proc ::tundra::char::point_commands {stepping params} {
     set defaults [dict get $stepping defaults]
+    set read {}
+    foreach source [dict get $stepping sources] {
+        foreach expression [lindex $source 2] {
+            lappend read {*}[regexp -all -inline {\m[A-Za-z_]\w*} $expression]
+        }
+    }
     dict for {name value} $params {
         if {![dict exists $defaults $name]} {
             fail "parameter $name is not in the deck"
+        }
+        if {$name ni $read} {
+            fail "parameter $name is read by no source of the deck"
         }
     }
     set values [dict merge $defaults $params]
@@ -1043,6 +1052,11 @@ proc ::tundra::char::point_commands {stepping params} {
         lassign $source name kind expressions
         set numbers [lmap expression $expressions {format %.15g [expression_value $expression $values]}]
         if {$kind eq "pwl"} {
+            foreach {time -} [lrange $numbers 2 end] {previous -} $numbers {
+                if {$time ne "" && $time <= $previous} {
+                    fail "$name: its time points do not increase at $time s"
+                }
+            }
             lappend commands "alter @$name\[pwl\] = \[ [join $numbers] \]"
         } else {
             lappend commands "alter $name = [lindex $numbers 0]"

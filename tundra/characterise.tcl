@@ -121,7 +121,6 @@ namespace eval ::main {
     variable results {}
     variable remaining {}
     variable started {}
-    variable ended {}
     variable times {}
 }
 
@@ -151,16 +150,14 @@ proc ::main::collect {job seconds} {
     variable parts
     variable remaining
     variable started
-    variable ended
     variable times
     set channel [open [dict get $job path].result]
     set result [read $channel]
     close $channel
     set key [list [dict get $job cell] [dict get $job corner]]
     dict set parts $key [dict get $job id] [dict get $job part] $result
-    lappend times [list [file rootname [file tail [dict get $job path]]] $seconds [dict get $job cost] [dict get $job job type]]
+    lappend times [list [file rootname [file tail [dict get $job path]]] $seconds [dict get $job cost] [dict get $job job type] [dict get $job cell]]
     dict incr remaining $key -1
-    dict set ended [dict get $job cell] [clock milliseconds]
     if {[dict get $remaining $key] == 0} {
         set seconds [expr {([clock milliseconds] - [dict get $started [dict get $job cell]]) / 1000.0}]
         set runs 0
@@ -181,7 +178,7 @@ proc ::main::run {argv} {
     variable results
     variable remaining
     variable started
-    variable ended
+    variable times
     set cells {}
     for {set k 0} {$k < [llength $argv]} {incr k} {
         set word [lindex $argv $k]
@@ -280,7 +277,12 @@ proc ::main::run {argv} {
             }
             lappend counts [dict get $corner name] $runs
         }
-        set seconds [expr {([dict get $ended $name] - [dict get $started $name]) / 1000.0}]
+        set seconds 0.0
+        foreach row $times {
+            if {[lindex $row 4] eq $name} {
+                set seconds [expr {$seconds + [lindex $row 1]}]
+            }
+        }
         lappend report [list $name $counts $seconds]
     }
     write_report [dict get $options --report] $workers $report $wall
@@ -306,7 +308,7 @@ proc ::main::write_report {path workers rows wall} {
             lappend parts "$corner $runs"
             incr total $runs
         }
-        lappend lines [format "cell %s analyses %d (%s) wall %.1f s" $name $total [join $parts {, }] $seconds]
+        lappend lines [format "cell %s analyses %d (%s) in workers %.1f s" $name $total [join $parts {, }] $seconds]
         incr analyses $total
     }
     lappend lines "analyses $analyses" [format "wall %.1f s" $wall]

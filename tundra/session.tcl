@@ -11,6 +11,7 @@ namespace eval ::tundra::session {
         {(?i)\mfailed\M}
         {(?i)singular matrix}
         {(?i)no convergence}
+        {(?i)non-increasing}
     }
 }
 

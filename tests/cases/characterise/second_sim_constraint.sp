@@ -12,7 +12,7 @@ vvss vss 0 0
 vclk clk 0 pwl(0 0 0.1n 0 0.125n {vdd} 1.3n {vdd} 1.325n 0 2.4875n 0 2.5125n {vdd})
 vd d 0 pwl(0 {old*vdd} {first-12.5p} {old*vdd} {first+12.5p} {new*vdd} {second-12.5p} {new*vdd} {second+12.5p} {last*vdd})
 cload q 0 3f
-.option klu method=gear reltol=1e-5 trtol=1 abstol=1e-12 vntol=1e-7 chgtol=1e-16
+.option klu method=gear reltol=1e-5 abstol=1e-12 vntol=1e-7 chgtol=1e-16
 .control
 set num_threads=1
 CASES
