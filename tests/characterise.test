@@ -295,7 +295,7 @@ set ff_typical [file join $root views lib typ_1p20V_25C tdcsmp_x1.lib]
 proc ff_case {name old new last first second} {
     set edge [expr {$new ? "rise" : "fall"}]
     list "alterparam old=$old" "alterparam new=$new" "alterparam last=$last" "alterparam first=$first" "alterparam second=$second" \
-        reset "tran 1p 3.6n 0 1p" "meas tran ${name}_at when v(q)=0.6 $edge=last" "meas tran ${name}_q find v(q) at=3.59n"
+        reset "tran 1p 2.1n 0 1p" "meas tran ${name}_at when v(q)=0.6 $edge=last" "meas tran ${name}_q find v(q) at=2.09n"
 }
 
 test characterise-4.1 {setup and hold of the typical Liberty at 15 ps hold in a second simulation: the cell works 2 ps past each and is disturbed 2 ps short} -setup {
@@ -320,24 +320,33 @@ test characterise-4.1 {setup and hold of the typical Liberty at 15 ps hold in a 
         }
     }
 
-    # D settled 0.9 ns before the edge, then each constraint 2 ps past and short
-    set lines [concat [ff_case ref_rise 0 1 1 1.6n 5n] [ff_case ref_fall 1 0 0 1.6n 5n]]
+    # D settled 0.6 ns before the edge, then each constraint 2 ps past and
+    # short; setup and hold in two decks that run side by side
+    set groups [dict create setup [ff_case ref_rise 0 1 1 0.9n 3n] hold [ff_case ref_fall 1 0 0 0.9n 3n]]
     foreach {side shift} {in 2e-12 out -2e-12} {
         foreach {edge old new} {rise 0 1 fall 1 0} {
-            lappend lines {*}[ff_case setup_${edge}_$side $old $new $new [expr {2.5e-9 - [dict get $bounds setup_$edge] - $shift}] 5n]
+            dict lappend groups setup {*}[ff_case setup_${edge}_$side $old $new $new [expr {1.5e-9 - [dict get $bounds setup_$edge] - $shift}] 3n]
         }
         foreach {edge old new} {rise 1 0 fall 0 1} {
-            lappend lines {*}[ff_case hold_${edge}_$side $old $new $old 1.6n [expr {2.5e-9 + [dict get $bounds hold_$edge] + $shift}]]
+            dict lappend groups hold {*}[ff_case hold_${edge}_$side $old $new $old 0.9n [expr {1.5e-9 + [dict get $bounds hold_$edge] + $shift}]]
         }
     }
     set corner [::tundra::corners::find [::tundra::corners::read $limits] typ_1p20V_25C]
-    set deck [string map [list HEADER [::tundra::corners::header $corner $models] NETLIST $ff_netlist CASES [join $lines \n]] \
-        [slurp [file join $cases second_sim_constraint.sp]]]
-    ::tundra::write_file [file join $folder second_sim_constraint.sp] $deck
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b second_sim_constraint.sp 2>@1} output]
-    cd $here
+    set runs {}
+    dict for {group lines} $groups {
+        set deck [string map [list HEADER [::tundra::corners::header $corner $models] NETLIST $ff_netlist CASES [join $lines \n]] \
+            [slurp [file join $cases second_sim_constraint.sp]]]
+        ::tundra::write_file [file join $folder $group.sp] $deck
+        lappend runs [open |[list sh -c "cd '$folder' && exec ngspice -b $group.sp 2>&1"]]
+    }
+    set output {}
+    set status 0
+    foreach channel $runs {
+        append output [read $channel]
+        if {[catch {close $channel}]} {
+            set status 1
+        }
+    }
     set measured {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
@@ -354,14 +363,14 @@ test characterise-4.1 {setup and hold of the typical Liberty at 15 ps hold in a 
     set verdicts {}
     foreach kind {setup hold} {
         foreach {edge new} [expr {$kind eq "setup" ? {rise 1 fall 0} : {rise 0 fall 1}}] {
-            set reference [expr {[dict get $measured ref_[expr {$new ? "rise" : "fall"}]_at] - 2.5e-9}]
+            set reference [expr {[dict get $measured ref_[expr {$new ? "rise" : "fall"}]_at] - 1.5e-9}]
             foreach side {in out} {
                 set name ${kind}_${edge}_$side
                 if {![dict exists $measured ${name}_q]} {
                     error "ngspice printed no ${name}_q (exit $status)"
                 }
                 set captured [expr {abs([dict get $measured ${name}_q] - $new * 1.2) <= 0.12}]
-                set late [expr {![dict exists $measured ${name}_at] || [dict get $measured ${name}_at] - 2.5e-9 > 1.1 * $reference}]
+                set late [expr {![dict exists $measured ${name}_at] || [dict get $measured ${name}_at] - 1.5e-9 > 1.1 * $reference}]
                 lappend verdicts $name [expr {$captured && !$late ? "works" : "disturbed"}]
             }
         }
