@@ -251,23 +251,23 @@ Characterisation
 
 The characteriser, ``tundra/characterise.tcl``, simulates the netlist that ``signoff extract`` writes from the layout (Magic, RC), which is also the netlist that signoff's own decks simulate. Each corner's ngspice header has the same model sections, seed, temperature and supply as those decks. A fixed pool of workers shares the cores, each with its own run folder and one ngspice thread. A job is one arc at one corner, the leakage of a cell at one corner, or a part of a flip-flop's figures (below).
 
-Jobs are cut into parts of consecutive grid points, each estimated at a few seconds of one worker, so that no worker is left with a long job while the others wait. The estimate counts each point's transients and the time they simulate, and the pool starts the longest parts first. The cut does not depend on the number of workers, so a run on 2 cores gives the same figures as one on 8. A part's worker keeps one ngspice session, so the models load once per part. It steps from point to point by setting every source and load whose value is an expression of the deck's parameters with ``alter``, which needs no ``reset``. A reset reads the whole deck again and cost about a third of each transient of dcotrim_b3_x1. Every analysis still starts from its own operating point.
+Jobs are cut into parts of consecutive grid points, each estimated at a few seconds of one worker, so that no worker is left with a long job while the others wait. The estimate counts each point's transients and the time they simulate, and the pool starts the longest parts first. The cut does not depend on the number of workers, so a run on 2 cores gives the same figures as one on 8. A part's worker keeps one ngspice session, so the models load once per part. It steps from point to point by setting every source and load whose value is an expression of the deck's parameters with ``alter``, which needs no ``reset``, the command that reads the whole deck again. Every analysis still starts from its own operating point. A deck line with a parameter that cannot be stepped this way, a point parameter that no source reads, and a source whose time points do not increase are refused by name.
 
 Every transient runs with gear integration, reltol 1e-4, trtol 1 and chgtol 1e-16 at a 50 ps maximum step, and the Liberty header states them. The flip-flop's leakage runs are the exception, with a step of a hundredth of their 10 us settling. trtol 1 tightens ngspice's error control where the waveforms bend, while the flat parts between edges take the long step. In the study's runs it cost 0.63 s of CPU an analysis against 0.47 s with the default of 7. The settings come from a convergence study, ``doc/runs/char_convergence.tcl``, whose report ``doc/runs/char_convergence.txt`` compares them with a tight run (gear, reltol 1e-5, 1 ps maximum step) at the nominal point and at the grid's corners of each kind of figure: delay, slew, energy, pin capacitance, enable and disable delay, clock to output, setup and hold. Every figure stays within 1 % or 0.5 ps of the tight run. With the default trtol, the slew of tdcsmp_x1's Q at ss and the slew and energy of tdcdly_x1 at 600 ps and 50 fF do not.
 
-Each grid point is one transient: the input rises, the output settles, the input falls and the output settles again, so one run gives both edges. Waveforms come back through ``wrdata`` and are measured in Tcl (``tundra/measure.tcl``). The charge of the supply and of the moving input comes from integrators in the deck, a B source of each source's current into 1 nF with 100 kOhm to carry the operating point's current, so the simulator integrates it with its own steps. Summing the sampled currents afterwards moved internal energies by 2 to 8 % at a 50 ps step.
+Each grid point is one transient: the input rises, the output settles, the input falls and the output settles again, so one run gives both edges. Waveforms come back through ``wrdata`` and are measured in Tcl (``tundra/measure.tcl``). The charge of the supply and of the moving input comes from integrators in the deck, a B source of each source's current into 1 nF with 100 kOhm to carry the operating point's current, so the simulator integrates it with its own steps rather than the coarse samples of a 50 ps step.
 
 ====================  ==================================================================
 figure                definition
 ====================  ==================================================================
 delay                 50 % of VDD at the input to 50 % at the output
 slew                  20 % to 80 % of VDD at the output, and 20 % to 80 % of the input ramp, which is straight
-energy                what VDD gives over the edge's window, less leakage over the window and, on a rising output, the load's CV2
+energy                what VDD gives over the edge's window, less the load's CV2 on a rising output
 pin capacitance       charge over swing from the input's source at 40 ps and 3 fF (x1), the larger of rise and fall over the side states
 leakage               the power of every source at an operating point, for each input state
 ====================  ==================================================================
 
-The index grid for x1 has input slews of 15, 40, 100, 250 and 600 ps and loads of 1, 3, 8, 20 and 50 fF. One tdcdly_x1 and one tdcsmp_x1 load a tap with about 3 fF, and the largest load covers a routed net in the block. x2 cells double the loads. max_transition is the largest slew and max_capacitance the largest load. Each output edge's window lasts 0.5 ns plus 1.5 input ramps plus 25 ps per fF of load, and the output must sit within 1 % of VDD of its rail when the window ends, or the job fails and names the point. dcotrim_b3_x1 at code 0, the weakest output so far, settles within 1 % at ss in about 0.4 ns plus 0.7 ramps plus 15 ps per fF.
+The index grid for x1 has input slews of 15, 40, 100, 250 and 600 ps and loads of 1, 3, 8, 20 and 50 fF. One tdcdly_x1 and one tdcsmp_x1 load a tap with about 3 fF, and the largest load covers a routed net in the block. x2 cells double the loads. max_transition is the largest slew and max_capacitance the largest load. Each output edge's window lasts 0.5 ns plus 1.5 input ramps plus 25 ps per fF of load, and the output must sit within 1 % of VDD of its rail when the window ends, or the job fails and names the point. Leakage is not taken off the energy. At the slow corner the supply current at a window's end still carries the tail of its edge, which is no leakage, while the cells' leakage of 1 to 2 nA adds at most about 0.01 fJ over a window. Energies depend on how long the window lets inner nodes settle, so they are figures of this window. With every window doubled, the convergence study's ``window_x2`` run moves dcotrim_b3_x1's rising and enable energies at ss by up to 1.4 % and its small falling energies (about -1 to -2.7 fJ) by up to 4 %, and no delay, slew, capacitance or clock to output by more than 1 %.
 
 Where a side input can sensitise an arc in more than one state, every state is simulated, and each table entry takes the delay, slew and energy of the slowest state at that point. An arc with a ``when`` is a job of its own, so a cell can be timed at one state. A delay may be negative, where a slow input lets the output cross half VDD before the input does (the DCO stage's enable at 600 ps and 1 fF), but the Liberty writer refuses one earlier than the input's ramp begins.
 

@@ -13,8 +13,7 @@ namespace eval ::tundra::char {
     # an output must be within this share of vdd of its rail when its window ends
     variable settle_share 0.01
     # Window of an edge: base (s) + ramps * the input's ramp + per_farad (s/F)
-    # * the load. dcotrim_b3_x1 at code 0, the weakest output so far, settles
-    # within 1 % at ss in about 0.4 ns + 0.7 ramps + 15 ps/fF.
+    # * the load. An output that has not settled when its window ends fails.
     variable window_base 5e-10
     variable window_ramps 1.5
     variable window_per_farad 2.5e4
@@ -25,9 +24,8 @@ namespace eval ::tundra::char {
     variable part_cost 6.0
     # Each measured source has an integrator of its current: a capacitor (F)
     # charged by a B source, with a resistor (ohm) that carries the operating
-    # point's current, so that the simulator itself integrates the charge.
-    # Summing sampled currents afterwards moved an internal energy by 2 to 8 %
-    # at a 50 ps maximum step.
+    # point's current, so that the simulator integrates the charge with its
+    # own steps and not from samples 50 ps apart.
     variable integrator {1e-9 1e5}
     # Before an enable edge the floating output is pulled to the other rail
     # through this conductance (S) and let go 40 ps before the edge. Nodes

@@ -27,7 +27,7 @@ tclsh tundra/generate.tcl --topology my_plan.tcl build/try cells/tdcsmp_x1.tcl
 
 `make lib` extracts each cell's layout with `signoff extract` (Magic, RC) and characterises that netlist with `tundra/characterise.tcl` at the two corners of the locked limits. A pool of workers (`WORKERS`, by default one for each core that `nproc` reports) shares the cores. Each arc's job is cut into parts of a few seconds, started longest first, and each worker has its own run folder under `build/char/`. A part keeps one ngspice session, so the models load once, and steps from point to point with `alter`. ngspice runs one thread with seed 1, gear, reltol 1e-4 and trtol 1 at a 50 ps maximum step, settings that `doc/runs/char_convergence.tcl` compares with a tight run. The model sections, temperature and supply are those of signoff's own decks. Each cell and corner prints a progress line, and `build/char/report.txt` gives the analyses and wall time of each cell, the workers' time by kind of job and the longest parts. The flip-flop tdcsmp_x1 also gets setup and hold, bisected on a 3 x 3 grid of D and CLK slews. A cell named in the Makefile's `UNCHARACTERISED` (empty today) gets no Liberty, datasheet or specify delays, and must stand in `signoff/pending` for them.
 
-The grid has five input slews (15 to 600 ps, 20 to 80 %) and five loads (1 to 50 fF for x1), and max_transition is the largest slew. Delays are taken at 50 % of VDD. Energy is what the supplies give beyond leakage and, on a rising output, the load's CV2. Pin capacitance is the charge over the swing at 40 ps and 3 fF, and leakage is the power of every source at each input state. Where side inputs can sensitise an arc in several ways, each table entry is taken from the slowest state. The typical Liberty gives the Verilog specify delays at 40 ps and 3 fF, and both Liberty files give the datasheet in `doc/datasheets/`.
+The grid has five input slews (15 to 600 ps, 20 to 80 %) and five loads (1 to 50 fF for x1), and max_transition is the largest slew. Delays are taken at 50 % of VDD. Energy is what the supply gives over the edge's window, less the load's CV2 on a rising output. Pin capacitance is the charge over the swing at 40 ps and 3 fF, and leakage is the power of every source at each input state. Where side inputs can sensitise an arc in several ways, each table entry is taken from the slowest state. The typical Liberty gives the Verilog specify delays at 40 ps and 3 fF, and both Liberty files give the datasheet in `doc/datasheets/`.
 
 `make bench` runs the DCO ring bench, `benches/dco_ring_x1.sp`, with `signoff sim` on the extracted cells at both corners and keeps its figures in `build/bench/` for the datasheet. Sign-off also runs the TDC line bench, `benches/tdc_line.sp`, which judges the tap spread of 18 tdcdly_x1 with a tdcsmp_x1 on every tap. `python3 benches/sizing/dcotrim_b3_x1.py` repeats the schematic runs that sized the DCO stage. `make sizing` measures the extracted tdcsmp_x1 beside the kit's extracted sg13g2_dfrbpq_1 at both corners and writes `doc/runs/tdcsmp_x1_sizing.txt`. It took 15 minutes on two cores and is not part of `make test`.
 
