@@ -34,6 +34,8 @@ set cases {
     tdcsmp_x1     setup_D_fall_0 {slew 0}                 {D 15 ps, CLK 15 ps}
     tdcsmp_x1     hold_D_rise_0  {slew 0}                 {D 15 ps, CLK 15 ps}
     tdcsmp_x1     hold_D_fall_0  {slew 0}                 {D 15 ps, CLK 15 ps}
+    tdcsmp_x1     setup_D_rise_4 {slew 4}                 {D 600 ps, CLK 600 ps}
+    tdcsmp_x1     hold_D_fall_4  {slew 4}                 {D 600 ps, CLK 600 ps}
 }
 set settings {chosen trtol_7 tight window_x2}
 
@@ -43,7 +45,8 @@ proc usage {} {
 }
 
 # Options, maximum step and window scale of a setting, from the
-# characteriser's own
+# characteriser's own. Constraint searches have options of their own, which
+# every setting but the tight one leaves as they are.
 proc setting {name} {
     set options $::tundra::char::options
     set step $::tundra::char::max_step
@@ -124,6 +127,9 @@ proc figures {type result} {
 # CPU seconds of its ngspice session
 proc run_one {cell id match corner_name setting_name extracted folder} {
     lassign [setting $setting_name] ::tundra::char::options ::tundra::char::max_step scale
+    if {$setting_name eq "tight"} {
+        set ::tundra::char::constraint_options $::tundra::char::options
+    }
     foreach name {window_base window_ramps window_per_farad} {
         set ::tundra::char::$name [expr {$scale * [set ::tundra::char::$name]}]
     }
@@ -238,6 +244,7 @@ proc write_report {path results corners} {
         lassign [setting $name] options step scale
         lappend lines "# $name: $options, maximum step [format %g [expr {$step * 1e12}]] ps, windows times $scale"
     }
+    lappend lines "# setup and hold, every setting but tight: $::tundra::char::constraint_options"
     lappend lines \
         "# Each figure against the tight run, in ps, fJ and fF. limit: 1 % of the tight value, for a time at least 0.5 ps." \
         "# The verdicts judge chosen and trtol_7 against the tight run, and window_x2 against chosen." \

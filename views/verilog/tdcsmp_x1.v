@@ -8,10 +8,10 @@ module tdcsmp_x1 (D, CLK, Q);
     always @(posedge CLK) Q <= D;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.1621, 0.2057);
-        $setup(posedge D, posedge CLK, 0.0676);
+        (posedge CLK => (Q +: D)) = (0.1620, 0.2055);
+        $setup(posedge D, posedge CLK, 0.0677);
         $setup(negedge D, posedge CLK, 0.0740);
-        $hold(posedge CLK, posedge D, -0.0334);
-        $hold(posedge CLK, negedge D, -0.0143);
+        $hold(posedge CLK, posedge D, -0.0333);
+        $hold(posedge CLK, negedge D, -0.0141);
     endspecify
 endmodule

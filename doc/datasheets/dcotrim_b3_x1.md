@@ -10,10 +10,10 @@ Trimmable tri-state inverting stage of the DCO ring: Y = !A while EN is high, an
 | port | direction | function | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|---|
 | A | input |  | 15.9 | 15.3 |
-| EN | input |  | 10.2 | 9.84 |
-| T0 | input |  | 2.1 | 2.01 |
-| T1 | input |  | 2.05 | 1.98 |
-| T2 | input |  | 2.34 | 2.25 |
+| EN | input |  | 10.2 | 9.86 |
+| T0 | input |  | 2.11 | 2.02 |
+| T1 | input |  | 2.06 | 1.99 |
+| T2 | input |  | 2.35 | 2.25 |
 | Y | output | Y = !A, high impedance while !EN |  |  |
 | VDD, VSS | supply | | | |
 
@@ -23,23 +23,23 @@ The cell is 5.76 x 7.56 um (12 sites), 43.546 um2. Delays are from 50 % of the i
 
 | figure | dcotrim_b3_x1, typ_1p20V_25C | dcotrim_b3_x1, slow_1p08V_125C | sg13g2_einvn_2, typ_1p20V_25C | sg13g2_einvn_2, slow_1p08V_125C |
 |---|---|---|---|---|
-| A to Y delay at code 0, Y rising (ps) | 81.8 | 122.5 | 38.7 | 55.7 |
+| A to Y delay at code 0, Y rising (ps) | 81.6 | 122.1 | 38.7 | 55.7 |
 | A to Y delay at code 0, Y falling (ps) | 64.2 | 98.2 | 33.6 | 48.1 |
-| Y slew at code 0, rising (ps) | 71.7 | 108.1 | 30.2 | 43.2 |
-| Y slew at code 0, falling (ps) | 53.9 | 86.9 | 21.6 | 31.4 |
-| energy at code 0, Y rising (fJ) | 28.17 | 22.12 | 2.70 | 2.24 |
-| energy at code 0, Y falling (fJ) | -2.30 | -1.31 | 2.63 | 2.22 |
-| A to Y delay at code 7, Y rising (ps) | 64.3 | 96.0 | 38.7 | 55.7 |
+| Y slew at code 0, rising (ps) | 71.3 | 107.3 | 30.2 | 43.2 |
+| Y slew at code 0, falling (ps) | 53.9 | 86.8 | 21.6 | 31.4 |
+| energy at code 0, Y rising (fJ) | 28.08 | 22.01 | 2.70 | 2.24 |
+| energy at code 0, Y falling (fJ) | -2.32 | -1.32 | 2.63 | 2.22 |
+| A to Y delay at code 7, Y rising (ps) | 64.1 | 95.5 | 38.7 | 55.7 |
 | A to Y delay at code 7, Y falling (ps) | 48.7 | 72.7 | 33.6 | 48.1 |
-| Y slew at code 7, rising (ps) | 45.4 | 70.9 | 30.2 | 43.2 |
-| Y slew at code 7, falling (ps) | 27.9 | 46.5 | 21.6 | 31.4 |
-| energy at code 7, Y rising (fJ) | 26.60 | 21.00 | 2.70 | 2.24 |
+| Y slew at code 7, rising (ps) | 45.2 | 70.4 | 30.2 | 43.2 |
+| Y slew at code 7, falling (ps) | 27.9 | 46.3 | 21.6 | 31.4 |
+| energy at code 7, Y rising (fJ) | 26.59 | 20.95 | 2.70 | 2.24 |
 | energy at code 7, Y falling (fJ) | -3.58 | -2.18 | 2.63 | 2.22 |
-| EN to Y enable delay, Y rising (ps) | 116.5 | 183.2 |  |  |
-| EN to Y enable delay, Y falling (ps) | 42.6 | 58.0 |  |  |
+| EN to Y enable delay, Y rising (ps) | 116.7 | 183.4 |  |  |
+| EN to Y enable delay, Y falling (ps) | 42.8 | 58.1 |  |  |
 | leakage, mean of the input states (pW) | 303.3 | 1100.9 | 240.4 | 697.5 |
 
-Against sg13g2_einvn_2 at typ_1p20V_25C, the mean A to Y delay of dcotrim_b3_x1 is 2.02 times the kit cell's at code 0 and 1.56 times at code 7, and its internal energy per pair of edges 4.85 and 4.32 times.
+Against sg13g2_einvn_2 at typ_1p20V_25C, the mean A to Y delay of dcotrim_b3_x1 is 2.02 times the kit cell's at code 0 and 1.56 times at code 7, and its internal energy per pair of edges 4.84 and 4.32 times.
 
 ## Area against kit cells
 

@@ -9,7 +9,7 @@ Non-inverting delay element, the tap of the TDC line: two inverters, with Y = A.
 
 | port | direction | function | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|---|
-| A | input |  | 2.43 | 2.35 |
+| A | input |  | 2.44 | 2.36 |
 | Y | output | Y = A |  |  |
 | VDD, VSS | supply | | | |
 
@@ -21,11 +21,11 @@ The cell is 1.44 x 7.56 um (3 sites), 10.886 um2. Delays are from 50 % of the in
 |---|---|---|---|---|
 | area (um2) | 10.886 | 10.886 | 7.258 | 7.258 |
 | A to Y delay, Y rising (ps) | 63.4 | 93.2 | 64.7 | 94.8 |
-| A to Y delay, Y falling (ps) | 67.0 | 97.5 | 66.7 | 96.9 |
-| Y slew, rising (ps) | 22.9 | 35.8 | 23.6 | 36.1 |
-| Y slew, falling (ps) | 20.9 | 33.7 | 20.8 | 32.9 |
-| energy, Y rising (fJ) | 3.52 | 2.96 | 5.67 | 4.60 |
-| energy, Y falling (fJ) | 7.30 | 5.93 | 5.58 | 4.52 |
+| A to Y delay, Y falling (ps) | 67.0 | 97.7 | 66.7 | 96.9 |
+| Y slew, rising (ps) | 22.7 | 35.6 | 23.6 | 36.1 |
+| Y slew, falling (ps) | 20.7 | 33.4 | 20.8 | 32.9 |
+| energy, Y rising (fJ) | 3.53 | 2.97 | 5.67 | 4.60 |
+| energy, Y falling (fJ) | 7.31 | 5.94 | 5.58 | 4.52 |
 | leakage, mean of the input states (pW) | 96.7 | 503.1 | 110.3 | 531.7 |
 
 Against sg13g2_buf_1 at typ_1p20V_25C, tdcdly_x1 takes 1.50 times the area, its mean A to Y delay is 0.99 times the kit cell's and its internal energy per pair of edges 0.96 times.

@@ -9,8 +9,8 @@ TDC sampling flip-flop: static master-slave, Q takes D at the rising edge of CLK
 
 | port | direction | function | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|---|
-| D | input |  | 2.34 | 2.26 |
-| CLK | input |  | 3.08 | 2.96 |
+| D | input |  | 2.35 | 2.27 |
+| CLK | input |  | 3.08 | 2.97 |
 | Q | output | Q takes D at the rising edge of CLK |  |  |
 | VDD, VSS | supply | | | |
 
@@ -21,24 +21,24 @@ The cell is 4.80 x 7.56 um (10 sites), 36.288 um2. Delays are from 50 % of the i
 | figure | tdcsmp_x1, typ_1p20V_25C | tdcsmp_x1, slow_1p08V_125C | sg13g2_dfrbpq_1, typ_1p20V_25C | sg13g2_dfrbpq_1, slow_1p08V_125C |
 |---|---|---|---|---|
 | area (um2) | 36.288 | 36.288 | 48.989 | 48.989 |
-| CLK to Q delay, Q rising (ps) | 162.1 | 253.3 | 172.4 | 262.9 |
-| CLK to Q delay, Q falling (ps) | 205.7 | 324.6 | 169.4 | 260.9 |
-| Q slew, rising (ps) | 31.3 | 48.8 | 24.8 | 38.4 |
-| Q slew, falling (ps) | 27.9 | 44.8 | 20.3 | 32.8 |
-| energy, Q rising (fJ) | 19.15 | 15.62 | 25.02 | 19.92 |
-| energy, Q falling (fJ) | 21.21 | 17.26 | 25.91 | 20.64 |
-| setup, D rising (ps) | 67.6 | 111.3 | 116.3 | 195.2 |
-| setup, D falling (ps) | 74.0 | 120.4 | 114.7 | 180.9 |
-| hold, D rising (ps) | -33.4 | -50.4 | -62.2 | -102.4 |
-| hold, D falling (ps) | -14.3 | -16.7 | -36.6 | -51.4 |
-| D capacitance (fF) | 2.34 | 2.26 | 1.42 | 1.35 |
-| CLK capacitance (fF) | 3.08 | 2.96 | 2.77 | 2.59 |
+| CLK to Q delay, Q rising (ps) | 162.0 | 253.1 | 172.4 | 262.9 |
+| CLK to Q delay, Q falling (ps) | 205.5 | 324.4 | 169.4 | 260.9 |
+| Q slew, rising (ps) | 31.0 | 48.3 | 24.8 | 38.4 |
+| Q slew, falling (ps) | 27.6 | 44.4 | 20.3 | 32.8 |
+| energy, Q rising (fJ) | 19.19 | 15.64 | 25.02 | 19.92 |
+| energy, Q falling (fJ) | 21.22 | 17.27 | 25.91 | 20.64 |
+| setup, D rising (ps) | 67.7 | 111.5 | 116.3 | 195.2 |
+| setup, D falling (ps) | 74.0 | 120.3 | 114.7 | 180.9 |
+| hold, D rising (ps) | -33.3 | -50.4 | -62.2 | -102.4 |
+| hold, D falling (ps) | -14.1 | -16.8 | -36.6 | -51.4 |
+| D capacitance (fF) | 2.35 | 2.27 | 1.42 | 1.35 |
+| CLK capacitance (fF) | 3.08 | 2.97 | 2.77 | 2.59 |
 | leakage, mean of the input and stored states (pW) | 340.1 | 1837.7 | 510.5 | 2384.3 |
 
 Against sg13g2_dfrbpq_1 at typ_1p20V_25C, tdcsmp_x1 takes 0.74 times the area, its mean CLK to Q delay is 1.08 times the kit cell's and its internal energy per pair of edges 0.79 times.
 
-Its setup plus hold window at typ_1p20V_25C is 34.3 ps with D rising (the kit cell's 54.1 ps) and 59.7 ps with D falling (the kit cell's 78.2 ps).
+Its setup plus hold window at typ_1p20V_25C is 34.4 ps with D rising (the kit cell's 54.1 ps) and 59.9 ps with D falling (the kit cell's 78.2 ps).
 
 ## How the figures were made
 
-The figures come from the characterisation run of `make lib`: tundra/characterise.tcl ran ngspice 45 with the kit's models on the RC netlist that `signoff extract` writes from the layout, 1282 analyses at 2 corners. Cell wiring is Magic's nominal R and C at both corners. The kit's figures are its own Liberty tables, interpolated.
+The figures come from the characterisation run of `make lib`: tundra/characterise.tcl ran ngspice 45 with the kit's models on the RC netlist that `signoff extract` writes from the layout, 1210 analyses at 2 corners. Cell wiring is Magic's nominal R and C at both corners. The kit's figures are its own Liberty tables, interpolated.
