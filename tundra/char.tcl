@@ -19,10 +19,6 @@ namespace eval ::tundra::char {
     variable window_per_farad 2.5e4
     variable start 1e-10
     variable options "klu method=gear reltol=1e-4 trtol=1 abstol=1e-12 vntol=1e-7 chgtol=1e-16"
-    # Setup and hold searches take about half the characterisation, and met
-    # the convergence study's limits at ngspice's default trtol of 7, which
-    # costs a third less, so they keep it.
-    variable constraint_options "klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16"
     variable max_step 5e-11
     # estimated worker seconds of one part of a job
     variable part_cost 6.0
@@ -1519,7 +1515,7 @@ proc ::tundra::char::sequence_deck {description corner header netlist} {
 # its 50 % crossing at `capture`. The data pin moves from its old to its new
 # level at `first` and to its last level at `second`, both 50 % crossings.
 proc ::tundra::char::constraint_deck {description corner header netlist pin} {
-    variable constraint_options
+    variable options
     set name [dict get $description name]
     set clock [dict get $description ff clocked_on]
     if {$pin ni [dict get $description ff data]} {
@@ -1549,7 +1545,7 @@ proc ::tundra::char::constraint_deck {description corner header netlist pin} {
         set output_node [string tolower $output]
         lappend lines "cload_$output_node $output_node 0 {load}"
     }
-    lappend lines ".option $constraint_options" ".end"
+    lappend lines ".option $options" ".end"
     return "[join $lines \n]\n"
 }
 
@@ -2236,7 +2232,6 @@ proc ::tundra::char::constraint_tables {states values} {
 
 # The Liberty data of a flip-flop at one corner from its jobs' results
 proc ::tundra::char::flip_flop_library {plan corner results} {
-    variable constraint_options
     variable constraint_slews
     variable resolution
     variable push_out
@@ -2319,7 +2314,7 @@ proc ::tundra::char::flip_flop_library {plan corner results} {
     set header [header_lines $name $corner]
     lappend header \
         "Flip-flop: every run first loads the state with one clock pulse. Clock to output is taken with the data settled before the edge, and the output must start at the other level. The clock's internal power is given for each level of the data and the output. With the data at the output's level both edges leave the output as it is. With the data at the other level the falling edge opens the master on it, and the rising edge is 0, because the output's arc carries the whole energy of the edge that moves it. The data pin's internal power is given with the clock low and high, the greatest over the stored levels." \
-        "Setup and hold: the data pin's 50 % crossing before (setup) or after (hold) the clock's, at the nominal load. A capture works while the output ends within [format %g [expr {$captured_share * 100}]] % of vdd of its new level and its clock to output is at most [format %g [expr {$push_out * 100}]] % longer than with the data settled [format %g $settled_share] of a run period before the edge. Each value is bisected to [format %g [expr {$resolution * 1e12}]] ps or finer and is the passing end of the last bracket, with $constraint_options. rise_constraint is the data pin rising: for setup the level captured is high, for hold the level held is low." \
+        "Setup and hold: the data pin's 50 % crossing before (setup) or after (hold) the clock's, at the nominal load. A capture works while the output ends within [format %g [expr {$captured_share * 100}]] % of vdd of its new level and its clock to output is at most [format %g [expr {$push_out * 100}]] % longer than with the data settled [format %g $settled_share] of a run period before the edge. Each value is bisected to [format %g [expr {$resolution * 1e12}]] ps or finer and is the passing end of the last bracket. rise_constraint is the data pin rising: for setup the level captured is high, for hold the level held is low." \
         "Leakage: the power that every source delivers [format %g [expr {$leakage_settle * 1e6}]] us after the last edge of a run that set the state, for each level of the inputs and the output."
     return [dict create name tundra_${name}_$corner_name corner $corner header $header \
         comment "tundra-pll $name, $corner_name, nominal cell wiring" \

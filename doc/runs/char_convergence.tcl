@@ -45,8 +45,7 @@ proc usage {} {
 }
 
 # Options, maximum step and window scale of a setting, from the
-# characteriser's own. Constraint searches have options of their own, which
-# every setting but the tight one leaves as they are.
+# characteriser's own
 proc setting {name} {
     set options $::tundra::char::options
     set step $::tundra::char::max_step
@@ -127,9 +126,6 @@ proc figures {type result} {
 # CPU seconds of its ngspice session
 proc run_one {cell id match corner_name setting_name extracted folder} {
     lassign [setting $setting_name] ::tundra::char::options ::tundra::char::max_step scale
-    if {$setting_name eq "tight"} {
-        set ::tundra::char::constraint_options $::tundra::char::options
-    }
     foreach name {window_base window_ramps window_per_farad} {
         set ::tundra::char::$name [expr {$scale * [set ::tundra::char::$name]}]
     }
@@ -244,7 +240,6 @@ proc write_report {path results corners} {
         lassign [setting $name] options step scale
         lappend lines "# $name: $options, maximum step [format %g [expr {$step * 1e12}]] ps, windows times $scale"
     }
-    lappend lines "# setup and hold, every setting but tight: $::tundra::char::constraint_options"
     lappend lines \
         "# Each figure against the tight run, in ps, fJ and fF. limit: 1 % of the tight value, for a time at least 0.5 ps." \
         "# The verdicts judge chosen and trtol_7 against the tight run, and window_x2 against chosen." \
