@@ -62,6 +62,7 @@ stop when v(done) > 0.5
 tran 1p 1u 0 20p
 delete all
 let half = v(vring)[0] / 2
+let settle = 3
 let cycles = 10
 let freq = vector(8)
 let start = 0.2n
@@ -75,8 +76,8 @@ while code < 8
   end
 
   * three cycles to settle after the code change, then ten timed
-  meas tran first when v(n1)=$&half rise=3 from=$&start to=$&change
-  let count = cycles + 3
+  meas tran first when v(n1)=$&half rise=$&settle from=$&start to=$&change
+  let count = cycles + settle
   meas tran last when v(n1)=$&half rise=$&count from=$&start to=$&change
   let freq[code] = cycles / (last - first)
 
