@@ -103,24 +103,107 @@ proc outside {values low high} {
     }
 }
 
-# Runs one bench of check.toml at the typical corner. Returns signoff's exit
-# status, what it printed, and the figures of the run's log.
-proc sim {bench} {
-    set out [file join $::work $bench]
-    set status [catch {exec signoff sim $::config $bench --corner $::typical {*}$::sim_flags --out $out 2>@1} output]
-    set log [file join $out spec $bench $::typical run.log]
-    set found [expr {[file exists $log] ? [printed $log] : {}}]
-    return [list $status $output $found]
+# Benches of check.toml run at the typical corner in the background while
+# the cases before them go on, some of them in one signoff sim that extracts
+# the cells once and runs its benches side by side. A case waits for its own
+# bench and gets signoff's exit status, what it printed and the figures of
+# the bench's log.
+proc start {benches jobs} {
+    set out [file join $::work [lindex $benches 0]]
+    set channel [open |[list signoff sim $::config {*}$benches -j $jobs --corner $::typical {*}$::sim_flags --out $out 2>@1] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel $benches $out]
+    set ::sim_output($channel) {}
 }
 
-# The bench deck with one edit, which must match exactly as often as given
-proc edited_deck {name pattern replacement count} {
+proc collect {channel benches out} {
+    append ::sim_output($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    foreach bench $benches {
+        set log [file join $out spec $bench $::typical run.log]
+        set found [expr {[file exists $log] ? [printed $log] : {}}]
+        set ::sim_log($bench) $log
+        set ::sim_results($bench) [list $status $::sim_output($channel) $found]
+    }
+}
+
+proc sim {bench} {
+    if {[info exists ::sim_failed($bench)]} {
+        error $::sim_failed($bench)
+    }
+    while {![info exists ::sim_results($bench)]} {
+        vwait ::sim_results($bench)
+    }
+    return $::sim_results($bench)
+}
+
+# The bench deck with edits, each of which must match exactly as often as given
+proc edited_deck {name edits} {
     set text [read_file $::deck]
-    set done [regsub -all -line $pattern $text $replacement text]
-    if {$done != $count} {
-        error "benches/dco_ring_x1.sp: '$pattern' matched $done times, not $count"
+    foreach {pattern replacement count} $edits {
+        set done [regsub -all -line $pattern $text $replacement text]
+        if {$done != $count} {
+            error "benches/dco_ring_x1.sp: '$pattern' matched $done times, not $count"
+        }
     }
     write_file [file join $::work $name.sp] $text
+}
+
+# Writes the decks of a group of benches and starts them. A deck that cannot
+# be made fails its own case and leaves the others to run.
+proc prepare {jobs decks} {
+    set benches {}
+    foreach {bench name edits} $decks {
+        if {$name eq ""} {
+            lappend benches $bench
+        } elseif {[catch {edited_deck $name [uplevel #0 $edits]} message]} {
+            set ::sim_failed($bench) $message
+        } else {
+            lappend benches $bench
+        }
+    }
+    if {[llength $benches]} {
+        start $benches $jobs
+    }
+}
+
+# A deck setting, as a number
+proc deck_value {pattern} {
+    if {![regexp -line $pattern [read_file $::deck] -> value]} {
+        error "benches/dco_ring_x1.sp: no line '$pattern'"
+    }
+    return $value
+}
+
+# Edits that make the smaller rings of the cases below. A ring of 1, 2 or 4
+# codes ends at that bit of the counter, and the deck's loops stop with it.
+proc codes {count} {
+    set bit [expr {int(log($count) / log(2))}]
+    list \
+        {\[tick bit3\]} "\[tick bit$bit\]" 1 \
+        {^while code < 8$} "while code < $count" 1 \
+        {^  if code < 7$} "  if code < [expr {$count - 1}]" 1 \
+        {^while code < 7$} "while code < [expr {$count - 1}]" 1 \
+        {freq\[7\]} "freq\[[expr {$count - 1}]\]" 1
+}
+
+# Three stages: stages 3 and 4 and their dummies go, stage 2 drives n5, and
+# the model ratio counts three stages
+set three_stages {
+    {^xs[34] .*\n} {} 2
+    {^xd[34] .*\n} {} 2
+    {^(xs2 n2 en t0 t1 t2) n3 } {\1 n5 } 1
+    { v\(n3\)=\{low\} v\(n4\)=\{high\}} {} 1
+    {\* 2 \* 5 \*} {* 2 * 3 *} 1
+}
+
+# no stopped ring, for the cases that read no off figure
+set no_off_run {
+    {^alterparam mid=1\n(?:(?!\.endc$).*\n)*} {} 1
 }
 
 # Figure files
@@ -171,6 +254,21 @@ test dco_ring-3.2 {the mid-rail part is taken where it is larger} -body {
     off_figure 0.0007
 } -result 0.0007
 
+# The runs of cases 5 to 7: the ring that must be void runs alone, because
+# signoff's exit status covers all the benches of one run.
+proc short_window {} {
+    set short [expr {[deck_value {^let settle = (\d+)$}] + [deck_value {^let cycles = (\d+)$}] - 1}]
+    concat [list {div_factor=\d+ high_cycles=\d+} "div_factor=$short high_cycles=1" 1] [codes 1] $::no_off_run
+}
+prepare 2 {
+    dco_ring_x1_second {} {}
+    dco_ring_x1_one_reader one_reader {concat {{^xd[2-5] .*\n} {} 4} [codes 1] $no_off_run}
+    dco_ring_x1_three_stages three_stages {concat $three_stages [codes 2]}
+}
+prepare 1 {
+    dco_ring_x1_short_window short_window short_window
+}
+
 # Figures of the Makefile's runs against hand calculations from their own
 # frequencies and stage delays
 foreach corner $corners {
@@ -210,18 +308,23 @@ foreach corner $corners {
     } -result {}
 }
 
-# A second simulation at the typical corner: code 3 from fixed trim levels,
-# each cell on its own supply, gear at 5 ps, figures in Hz, s and A. Code 6,
-# the code with T0 and T2 swapped, runs 23 % faster at tt on the schematic.
-test dco_ring-5.1 {code 3 and the off current agree with a second simulation within 1 %} -body {
-    set found [figures [file join $root build bench dco_ring_x1_$typical.txt]]
+# A second simulation at the typical corner: a three-stage ring at code 1
+# from fixed trim levels, each cell on its own supply, gear at 5 ps, figures
+# in Hz, s and A, against the bench deck cut to three stages and codes 0 and 1.
+# At code 1 a trim bit swapped with T0 gives code 2 or 4, 5.8 or 17 % faster
+# in the bench's ring at tt.
+test dco_ring-5.1 {code 1 and the off current of a three-stage ring agree with a second simulation within 1 %} -body {
+    lassign [sim dco_ring_x1_three_stages] status output found
+    if {$status} {
+        error "signoff sim of the three-stage ring failed:\n$output"
+    }
     lassign [sim dco_ring_x1_second] status output second
     if {$status} {
         error "signoff sim of the second simulation failed:\n$output"
     }
     set problems {}
     foreach {name reference scale} {
-        freq_code3_ghz freq_hz 1e-9 stage_delay_code3_ps stage_delay_s 1e12
+        freq_code1_ghz freq_hz 1e-9 stage_delay_code1_ps stage_delay_s 1e12
         off_mid_ua off_mid_a 1e6 off_balance_ua off_balance_a 1e6
     } {
         set value [expr {[figure $second $reference] * $scale}]
@@ -234,9 +337,9 @@ test dco_ring-5.1 {code 3 and the off current agree with a second simulation wit
 
 # The review's case: the reader alone on n1, the other four nand2_1 removed.
 # Only the stage that drives n1 is loaded more than the others, so only its
-# ratio leaves the window; the bench times that stage (stage 5).
+# ratio leaves the window; the bench times that stage (stage 5). Code 0
+# shows it, as every code gives about the same ratio.
 test dco_ring-6.1 {a ring whose reader on n1 is its only nand2_1 fails the model row} -body {
-    edited_deck one_reader {^xd[2-5] .*\n} {} 4
     lassign [sim dco_ring_x1_one_reader] status output one
     if {$status} {
         error "signoff sim of the one-reader ring failed:\n$output"
@@ -246,14 +349,14 @@ test dco_ring-6.1 {a ring whose reader on n1 is its only nand2_1 fails the model
     set ratios [dict get $one model_ratio]
     list [llength $ratios] [expr {[figure $one freq_code0_ghz] > [figure $full freq_code0_ghz]}] \
         [expr {[llength [outside $ratios $low $high]] > 0}]
-} -result {8 1 1}
+} -result {1 1 1}
 
-# A code window shorter than settling and timing, 12 cycles a code. ngspice
-# goes on and prints figures from stale values, so the run must be void.
+# A code window one rising edge shorter than settling and timing need, in a
+# ring of code 0 alone. ngspice goes on and prints figures from stale values,
+# so the run must be void.
 test dco_ring-7.1 {a ring that runs too few cycles in a code window voids the run} -body {
-    edited_deck short_window {div_factor=15} {div_factor=12} 1
     lassign [sim dco_ring_x1_short_window] status output found
-    set log [read_file [file join $work dco_ring_x1_short_window spec dco_ring_x1_short_window $typical run.log]]
+    set log [read_file $sim_log(dco_ring_x1_short_window)]
     list $status [regexp -line "^dco_ring_x1_short_window $typical: " $output] \
         [regexp -line "^dco_ring_x1_short_window $typical: \[a-z0-9_\]+=" $output] \
         [regexp -line {^ *meas tran last when .* failed!$} $log]

@@ -62,11 +62,12 @@ proc figure {found name} {
     dict get $found $name
 }
 
-# 16 judged taps of one edge, in ps
-proc taps {found edge} {
-    lmap tap {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
-        figure $found tap${tap}_${edge}_ps
+# The judged taps of one edge in ps, 16 unless given
+proc taps {found edge {count 16}} {
+    for {set tap 1} {$tap <= $count} {incr tap} {
+        lappend delays [figure $found tap${tap}_${edge}_ps]
     }
+    return $delays
 }
 
 proc mean {values} {
@@ -206,7 +207,39 @@ test tdc_line-4.4 {a log with the spread twice fails} -body {
     figure [printed [read_file [file join $cases twice.log]]] spread_pct
 } -returnCodes error -result {figure spread_pct printed 2 times}
 
-# The bench at tt and the line without its ends, two runs at once
+# Runs in the background while the cases before them go on. A case waits
+# for its own run and gets its exit status and output.
+proc start {name folder command} {
+    set here [pwd]
+    cd $folder
+    set channel [open |[concat $command [list 2>@1]] r]
+    cd $here
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $channel $name]
+    set ::run_output($name) {}
+}
+
+proc collect {channel name} {
+    append ::run_output($name) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    set ::run_finished($name) [list $status $::run_output($name)]
+}
+
+proc finished {name} {
+    if {[info exists ::run_failed($name)]} {
+        error $::run_failed($name)
+    }
+    while {![info exists ::run_finished($name)]} {
+        vwait ::run_finished($name)
+    }
+    return $::run_finished($name)
+}
+
+# The bench deck with edits, each of which must match exactly as often as given
 proc edited_deck {name edits} {
     set text [read_file $::deck]
     foreach {pattern replacement count} $edits {
@@ -218,45 +251,104 @@ proc edited_deck {name edits} {
     write_file [file join $::work $name.sp] $text
 }
 
-proc bench_runs {} {
-    if {[info exists ::bench_runs]} {
-        return $::bench_runs
-    }
-    edited_deck no_ends {
-        {^x1 .*\n} {} 1
-        {^xs1 .*\n} {} 1
-        {^x18 .*\n} {} 1
-        {^xs18 .*\n} {} 1
-        {^vedge n0 } {vedge n1 } 1
-        { v\(n0\)| v\(n18\)} {} 2
-    }
-    set runs {}
-    foreach bench {tdc_line tdc_line_no_ends} {
-        set out [file join $::work $bench]
-        dict set runs $bench channel [open |[list signoff sim $::config $bench --corner $::typical --out $out 2>@1] r]
-        dict set runs $bench log [file join $out spec $bench $::typical run.log]
-    }
-    set results {}
-    dict for {bench run} $runs {
-        set channel [dict get $run channel]
-        set output [read $channel]
-        set status [catch {close $channel}]
-        set log [dict get $run log]
-        if {![file exists $log]} {
-            error "signoff sim $bench wrote no run log (exit $status):\n$output"
-        }
-        dict set results $bench [list $status $output [printed [read_file $log]]]
-    }
-    set ::bench_runs $results
+# The bench's line cut to six stages, four judged taps between the driver and
+# the dummy, with the slew taken at judged tap 2, and its run cut to 2 ns
+set short_line {
+    {^xs?(?:[7-9]|1[0-8]) .*\n} {} 24
+    { v\(n(?:[7-9]|1[0-8])\)(?= |$)} {} 12
+    {^let taps = 16$} {let taps = 4} 1
+    {v\(n9\)=} {v(n3)=} 4
+    {^(tran 0\.1p) \S+ } {\1 2n } 1
 }
 
-test tdc_line-5.1 {the bench's spread and resolutions at tt follow from its 16 taps of each edge} -body {
-    lassign [dict get [bench_runs] tdc_line] status output found
-    if {$status} {
-        error "signoff sim tdc_line failed:\n$output"
+# the same line without its driver and dummy
+set no_ends {
+    {^x1 .*\n} {} 1
+    {^xs1 .*\n} {} 1
+    {^x6 .*\n} {} 1
+    {^xs6 .*\n} {} 1
+    {^vedge n0 } {vedge n1 } 1
+    { v\(n0\)| v\(n6\)} {} 2
+}
+
+# The short line with and without its ends, side by side in one signoff sim
+# that extracts the cells once
+proc bench_start {} {
+    if {[catch {
+        edited_deck short $::short_line
+        edited_deck no_ends [concat $::short_line $::no_ends]
+    } message]} {
+        set ::run_failed(benches) $message
+        return
     }
-    set rise [taps $found rise]
-    set fall [taps $found fall]
+    start benches $::root [list signoff sim $::config tdc_line_short tdc_line_no_ends -j 2 \
+        --corner $::typical --out [file join $::work benches]]
+}
+
+proc bench_run {bench} {
+    lassign [finished benches] status output
+    set log [file join $::work benches spec $bench $::typical run.log]
+    if {![file exists $log]} {
+        error "signoff sim $bench wrote no run log (exit $status):\n$output"
+    }
+    list $status $output [printed [read_file $log]]
+}
+
+# The second simulation: the tap between a driver and a load in a line of 5
+# tdcdly_x1 with a sampler on every output, plain ngspice on the netlists of
+# build/extracted at a 1 ps step, gear and reltol 1e-5, figures in s. It
+# stands for judged tap 2 of the short line, whose input also comes from a
+# stage that the driver feeds. At tt the tap's rise and fall differ by about
+# 0.7 ps, so 0.2 ps catches a swapped edge or a factor of 2, and the case says so.
+proc second_deck {netlists} {
+    lassign $netlists delay sampler
+    foreach netlist $netlists {
+        if {![file exists $netlist]} {
+            error "$netlist is missing: the test suite runs after `make lib`"
+        }
+    }
+    set corner [::tundra::corners::find [::tundra::corners::read $::limits] $::typical]
+    set text [string map [list HEADER [::tundra::corners::header $corner $::models] \
+        DELAY_NETLIST $delay SAMPLER_NETLIST $sampler STEP 1p] [read_file [file join $::cases second.sp]]]
+    set folder [file join $::work second]
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+    write_file [file join $folder second.sp] $text
+    return $folder
+}
+
+proc second_sim {} {
+    lassign [finished second] status output
+    write_file [file join $::work second second.log] $output
+    set measured {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict set measured $name $value
+        }
+    }
+    foreach name {rise_delay_s fall_delay_s} {
+        if {![dict exists $measured $name]} {
+            error "second.sp: ngspice printed no $name (exit $status)"
+        }
+    }
+    return $measured
+}
+
+# the runs of cases 5 and 6
+bench_start
+if {[catch {second_deck [list [file join $root build extracted tdcdly_x1.spice] [file join $root build extracted tdcsmp_x1.spice]]} message]} {
+    set run_failed(second) $message
+} else {
+    start second [file join $work second] {ngspice -b second.sp}
+}
+
+test tdc_line-5.1 {the bench deck's spread and resolutions at tt follow from the taps of each edge, on four judged taps} -body {
+    lassign [bench_run tdc_line_short] status output found
+    if {$status} {
+        error "signoff sim tdc_line_short failed:\n$output"
+    }
+    set rise [taps $found rise 4]
+    set fall [taps $found fall 4]
     set problems {}
     foreach {name value} [list spread_rise_pct [spread $rise] spread_fall_pct [spread $fall] \
             spread_pct [expr {max([spread $rise], [spread $fall])}] spread_pooled_pct [spread [concat $rise $fall]]] {
@@ -275,9 +367,9 @@ test tdc_line-5.1 {the bench's spread and resolutions at tt follow from its 16 t
 # The review's case: end taps run faster than inner ones, and the line
 # without its driver and dummy must show it. Its bench is not a row of the
 # locked limits, so the test holds its spread against the row's maximum.
-test tdc_line-5.2 {the line without its driver and dummy spreads more than the bench's line, beyond the row's maximum} -body {
-    lassign [dict get [bench_runs] tdc_line] status output found
-    lassign [dict get [bench_runs] tdc_line_no_ends] no_ends_status no_ends_output no_ends
+test tdc_line-5.2 {the line without its driver and dummy spreads more than the line with them, beyond the row's maximum} -body {
+    lassign [bench_run tdc_line_short] status output found
+    lassign [bench_run tdc_line_no_ends] no_ends_status no_ends_output no_ends
     if {$no_ends_status} {
         error "signoff sim tdc_line_no_ends failed:\n$no_ends_output"
     }
@@ -285,54 +377,16 @@ test tdc_line-5.2 {the line without its driver and dummy spreads more than the b
         [expr {[figure $no_ends spread_pct] > [row_max tdc_spread]}]
 } -result {1 1}
 
-# The second simulation: the tap between a driver and a load in a line of 5
-# tdcdly_x1 with a sampler on every output, plain ngspice on the netlists of
-# build/extracted at a 1 ps step, gear and reltol 1e-5, figures in s. At tt
-# the tap's rise and fall differ by about 0.7 ps, so 0.2 ps catches a swapped
-# edge or a factor of 2, and the case says so.
-proc second_sim {netlists} {
-    lassign $netlists delay sampler
-    foreach netlist $netlists {
-        if {![file exists $netlist]} {
-            error "$netlist is missing: the test suite runs after `make lib`"
-        }
-    }
-    set corner [::tundra::corners::find [::tundra::corners::read $::limits] $::typical]
-    set text [string map [list HEADER [::tundra::corners::header $corner $::models] \
-        DELAY_NETLIST $delay SAMPLER_NETLIST $sampler STEP 1p] [read_file [file join $::cases second.sp]]]
-    set folder [file join $::work second]
-    file mkdir $folder
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-    write_file [file join $folder second.sp] $text
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b second.sp 2>@1} output]
-    cd $here
-    write_file [file join $folder second.log] $output
-    set measured {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && [string is double -strict $value]} {
-            dict set measured $name $value
-        }
-    }
-    foreach name {rise_delay_s fall_delay_s} {
-        if {![dict exists $measured $name]} {
-            error "second.sp: ngspice printed no $name (exit $status)"
-        }
-    }
-    return $measured
-}
-
-test tdc_line-6.1 {tap 8 and the resolutions at tt agree with a second simulation within 0.2 ps} -body {
-    set second [second_sim [list [file join $root build extracted tdcdly_x1.spice] [file join $root build extracted tdcsmp_x1.spice]]]
-    lassign [dict get [bench_runs] tdc_line] status output found
+test tdc_line-6.1 {tap 2 and the resolutions at tt agree with a second simulation within 0.2 ps} -body {
+    set second [second_sim]
+    lassign [bench_run tdc_line_short] status output found
     if {$status} {
-        error "signoff sim tdc_line failed:\n$output"
+        error "signoff sim tdc_line_short failed:\n$output"
     }
     set problems {}
     foreach edge {rise fall} {
         set reference [expr {[dict get $second ${edge}_delay_s] * 1e12}]
-        foreach name [list tap8_${edge}_ps resolution_${edge}_ps] {
+        foreach name [list tap2_${edge}_ps resolution_${edge}_ps] {
             if {![near [figure $found $name] $reference 0.2]} {
                 lappend problems "$name [figure $found $name], second simulation $reference ps"
             }
@@ -345,7 +399,7 @@ test tdc_line-6.1 {tap 8 and the resolutions at tt agree with a second simulatio
 } -result {}
 
 test tdc_line-6.2 {the second simulation fails without its netlist} -body {
-    second_sim [list [file join $work nowhere tdcdly_x1.spice] [file join $root build extracted tdcsmp_x1.spice]]
+    second_deck [list [file join $work nowhere tdcdly_x1.spice] [file join $root build extracted tdcsmp_x1.spice]]
 } -returnCodes error -match glob -result {*nowhere/tdcdly_x1.spice is missing: the test suite runs after `make lib`}
 
 cleanupTests

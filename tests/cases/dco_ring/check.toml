@@ -3,6 +3,11 @@
 include = "signoff/tundra.toml"
 
 [[bench]]
+name = "dco_ring_x1_three_stages"
+deck = "build/test/dco_ring/three_stages.sp"
+cell = ["dcotrim_b3_x1"]
+
+[[bench]]
 name = "dco_ring_x1_second"
 deck = "tests/cases/dco_ring/second.sp"
 cell = ["dcotrim_b3_x1"]
