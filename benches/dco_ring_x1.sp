@@ -1,8 +1,12 @@
 Five-stage ring of dcotrim_b3_x1 through its eight trim codes, with one sg13g2_nand2_1 on every node
 
 * signoff adds the models, the temperature, seed 1, vdd and the cells.
-* Time step and tolerances: at most 20 ps, reltol 1e-3, trap. tests/dco_ring.test
-* compares code 3 with a second simulation at 5 ps, gear and reltol 1e-4.
+* Time step and tolerances: at most 15 ps, reltol 1e-3, trap, and at most 200 ps
+* while the ring is stopped. Against a run at 1 ps with gear and reltol 1e-5 this
+* moves a code's frequency by at most 0.21 % and freq_step_pct by at most 0.04
+* percentage points at either corner. At 20 ps the steps moved by up to 0.07
+* points at tt. tests/dco_ring.test compares code 1 of a three-stage ring cut
+* from this deck with a second simulation at 5 ps, gear and reltol 1e-4.
 .options reltol=1e-3 method=trap
 
 * mid = 0: nodes start low and high in turn, EN rises at 0.2 ns and the code
@@ -30,15 +34,17 @@ vdd vring 0 {vdd}
 ven en 0 pwl(0 0 0.2n 0 0.22n {on})
 .ic v(n1)={low} v(n2)={high} v(n3)={low} v(n4)={high} v(n5)={low}
 
-* Code counter. The code steps up every 15 rising edges of n1, so that every
-* code runs for 15 of its own cycles at any corner, and bit 3 ends the run.
-* With i_count = 2 the first step also comes after about 15 cycles. The
-* preset holds the code at 7 while mid = 1.
+* Code counter. The code steps up every 4 rising edges of n1, so that every
+* code runs for 4 of its own cycles at any corner, and bit 3 ends the run.
+* With i_count = 2 the first step comes one edge early, on the rise that ends
+* code 0's timed cycle. d_fdiv's output follows its count by 1 ns (its default
+* delay), so the code still changes after that rise. The preset holds the code
+* at 7 while mid = 1.
 aring [n1 held] [ring preset] sense
 .model sense adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 vheld held 0 {mid * vdd}
 adivide ring tick divide
-.model divide d_fdiv(div_factor=15 high_cycles=7 i_count=2)
+.model divide d_fdiv(div_factor=4 high_cycles=2 i_count=2)
 abit0 one tick preset zero bit0 carry0 toggle
 abit1 one carry0 preset zero bit1 carry1 toggle
 abit2 one carry1 preset zero bit2 carry2 toggle
@@ -59,11 +65,11 @@ save v(vring) v(n1) v(n5) v(step) v(done) i(vdd)
 
 * running ring, codes 0 to 7 in one transient
 stop when v(done) > 0.5
-tran 1p 1u 0 20p
+tran 1p 1u 0 15p
 delete all
 let half = v(vring)[0] / 2
-let settle = 3
-let cycles = 10
+let settle = 2
+let cycles = 1
 let freq = vector(8)
 let start = 0.2n
 let code = 0
@@ -75,7 +81,7 @@ while code < 8
     let change = time[length(time) - 1]
   end
 
-  * three cycles to settle after the code change, then ten timed
+  * the first whole cycle after the code change settles, the next is timed
   meas tran first when v(n1)=$&half rise=$&settle from=$&start to=$&change
   let count = cycles + settle
   meas tran last when v(n1)=$&half rise=$&count from=$&start to=$&change
@@ -117,7 +123,7 @@ echo "range = $&range"
 * stopped ring from mid-rail, mean of the first 10 ns
 alterparam mid=1
 reset
-tran 1p 10n 0 20p
+tran 1p 10n 0 200p
 meas tran mid_supply avg i(vdd) from=0 to=10n
 let off = -mid_supply * 1e6
 echo "off_mid_ua = $&off"

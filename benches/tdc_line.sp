@@ -1,9 +1,11 @@
 TDC line of 18 tdcdly_x1 with a tdcsmp_x1 on every tap, 16 judged taps between a driver and a dummy
 
 * signoff adds the models, the temperature, seed 1, vdd and the cells.
-* Time step and tolerances: at most 5 ps, reltol 1e-4, trap, KLU. Against a run
-* at 0.25 ps with gear and reltol 1e-5 this moves no tap by more than 0.11 ps
-* at tt. tests/tdc_line.test compares one tap with a second simulation at 1 ps.
+* Time step and tolerances: at most 6 ps, reltol 1e-4, trap, KLU. Against a run
+* at 1 ps with gear and reltol 1e-5 this moves spread_pct by at most 0.08
+* percentage points and no tap by more than 0.13 ps at either corner. At 7 ps
+* a tap moves by 0.27 ps at tt, more than the 0.2 ps within which
+* tests/tdc_line.test holds one tap against a second simulation at 1 ps.
 .options klu reltol=1e-4 method=trap
 
 * Stage k drives node nk. Stage 1 is the driver and stage 18 the dummy, so
@@ -62,7 +64,7 @@ vedge n0 0 pwl(0 0 0.5n 0 0.55n {vdd} 1.3n {vdd} 1.35n 0)
 .control
 set num_threads=1
 save v(vline) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15) v(n16) v(n17) v(n18)
-tran 0.1p 3.6n 0 5p
+tran 0.1p 3.6n 0 6p
 let half = v(vline)[0] / 2
 let low = v(vline)[0] * 0.2
 let high = v(vline)[0] * 0.8

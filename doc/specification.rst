@@ -202,7 +202,7 @@ The bottom row holds T1's inverter and finger, the three main fingers and the EN
 
 trim_bits 1 and 2 also generate, and pass Magic's DRC and the KLayout LVS check in ``tests/generate.test``. trim_bits 2 drops the T2 finger and its inverter and starts the top row at its Y node. trim_bits 1 is one row of 13 sites, with T0's inverter and finger in front of the main fingers. trim_bits 4 has no stick plan yet, and the generator refuses it by name. Its T3 leg needs twice the T2 finger, and a T finger sits at a row end beside its inverter, so five trim and EN inverters need more row ends than two rows give. The row ends that a break would add are cut off from the Y, EN and A wiring by the inverter straps, so the plan needs another arrangement. It stands in ``signoff/pending``.
 
-In the ring bench on the extracted cells (``make bench``, the run of this landing), the ring runs at 0.708 GHz at code 0 and 1.029 GHz at code 7 at tt, and at 0.437 and 0.639 GHz at ss. The smallest step is 3.83 % at tt and 4.25 % at ss, between codes 3 and 4, where the T2 leg takes over from T0 and T1. The range is 1.455 and 1.461. The datasheet, ``doc/datasheets/dcotrim_b3_x1.md``, gives the frequency at every code.
+In the ring bench on the extracted cells (``make bench``, the run of this landing), the ring runs at 0.708 GHz at code 0 and 1.031 GHz at code 7 at tt, and at 0.437 and 0.639 GHz at ss. The smallest step is 3.83 % at tt and 4.26 % at ss, between codes 3 and 4, where the T2 leg takes over from T0 and T1. The range is 1.456 and 1.462. The datasheet, ``doc/datasheets/dcotrim_b3_x1.md``, gives the frequency at every code.
 
 With EN low the ring nodes float, and leakage moves them over microseconds to milliseconds to a level set by the stage's own pull-up and pull-down leakage. A kit inverter reading such a node near mid-rail draws over 10 uA and has no defined output, so a ring is read only through sg13g2_nand2_1 gates whose other input is EN. While EN is low such a gate holds its output high and draws only leakage, wherever its input sits.
 
@@ -323,20 +323,20 @@ Benches
 
 The bench rows and their limits are the locked limits file's. The PFD transfer bench sweeps the phase error from 20 ps to 2 ns of either sign with REF at 100 MHz, fits W = g e + d to the UP minus DN width, and reports the slope g, the offset d and the dead zone, the largest error at which the offset-corrected width W - d is below half the error.
 
-The TDC line bench, ``benches/tdc_line.sp``, runs 18 tdcdly_x1 with a tdcsmp_x1 on every stage output. The first stage is the driver and the last, with its sampler, is the dummy, so each of the 16 judged taps is driven by a tdcdly_x1 and loaded by another one and a D pin. One CLK pulse at 0.1 ns leaves every slave holding a low Q, and CLK then stays low, so the masters follow their taps as they do before the sampling edge. A 0.8 ns pulse with 50 ps ramps enters the driver, and each tap is timed from input to output at half VDD on both edges. A TDC reads one polarity at a time and the row does not say which, so ``spread_pct`` is the worse of the two edges, each over its own 16 taps. Pooling all 32 delays would also count the rising-falling offset, which such a TDC never sees, so ``spread_pooled_pct`` is printed but judged by no row. The mean tap delay of each edge is the TDC's resolution. The step is at most 5 ps with reltol 1e-4 and trapezoidal integration, and at tt it moved no tap by more than 0.11 ps against a run at 0.25 ps with gear and reltol 1e-5. The table gives the sign-off run of this landing (``signoff run signoff/tundra.toml --only spec``), and its last row the same deck with a source on the first judged tap and a sampler alone on the last (``tests/tdc_line.test`` at tt, ``signoff sim`` of its deck at ss). In that line the first tap's rising delay is 5.2 ps (tt) and 15.5 ps (ss) short of the inner taps', and the last tap's 5.5 and 8.3 ps.
+The TDC line bench, ``benches/tdc_line.sp``, runs 18 tdcdly_x1 with a tdcsmp_x1 on every stage output. The first stage is the driver and the last, with its sampler, is the dummy, so each of the 16 judged taps is driven by a tdcdly_x1 and loaded by another one and a D pin. One CLK pulse at 0.1 ns leaves every slave holding a low Q, and CLK then stays low, so the masters follow their taps as they do before the sampling edge. A 0.8 ns pulse with 50 ps ramps enters the driver, and each tap is timed from input to output at half VDD on both edges. A TDC reads one polarity at a time and the row does not say which, so ``spread_pct`` is the worse of the two edges, each over its own 16 taps. Pooling all 32 delays would also count the rising-falling offset, which such a TDC never sees, so ``spread_pooled_pct`` is printed but judged by no row. The mean tap delay of each edge is the TDC's resolution. The step is at most 6 ps with reltol 1e-4 and trapezoidal integration. Against a run at 1 ps with gear and reltol 1e-5 this moves ``spread_pct`` by 0.06 percentage points at tt and 0.08 at ss, and no tap by more than 0.13 ps (Convergence of the DCO ring and TDC line benches, run trap_6p). A coarse step reads the spread high, because its error differs from tap to tap. The reference run gives 0.151 % at tt and 0.139 % at ss, and 10 ps moves the spread by more than a tenth of its limit. At 7 and 8 ps a tap moves by up to 0.28 ps at tt, more than the 0.2 ps within which ``tests/tdc_line.test`` holds a tap against its second simulation, so the step stays at 6 ps. The table gives ``signoff sim`` of the bench at each corner in this landing, and its last row the same deck with a source on the first judged tap and a sampler alone on the last (``signoff sim`` of that deck at both corners). In that line the first tap's rising delay is 5.2 ps (tt) and 15.6 ps (ss) short of tap 8's, and the last tap's 5.5 and 8.4 ps. ``tests/tdc_line.test`` runs both lines cut to four judged taps.
 
 =======================================  ===============  ===============
 figure                                   tt               ss
 =======================================  ===============  ===============
-``spread_pct`` (%)                       0.212            0.177
-spread, rising and falling taps (%)      0.212, 0.148     0.177, 0.145
-``spread_pooled_pct`` (%)                1.22             2.11
-``resolution_rise_ps`` (ps)              65.49            105.64
-``resolution_fall_ps`` (ps)              64.82            103.61
-spread without driver and dummy (%)      8.55             14.96
+``spread_pct`` (%)                       0.209            0.214
+spread, rising and falling taps (%)      0.209, 0.157     0.214, 0.146
+``spread_pooled_pct`` (%)                1.21             2.11
+``resolution_rise_ps`` (ps)              65.53            105.66
+``resolution_fall_ps`` (ps)              64.86            103.63
+spread without driver and dummy (%)      8.53             14.99
 =======================================  ===============  ===============
 
-The DCO ring bench, ``benches/dco_ring_x1.sp``, runs five dcotrim_b3_x1 stages with a nand2_1 on every node, as described above. EN is low while the nodes start alternately low and high, then rises at 0.2 ns. A small counter of ngspice's digital models steps the code every 15 rising edges of the reader's node, so every code gets 15 of its own cycles at either corner, and the run stops when the counter passes code 7. For each code the deck lets three cycles settle, takes the frequency from the mean period of the next ten, and times the stage that drives the reader's node, input to output at half VDD, over the same cycles. It prints the frequency and that stage delay at every code, ``model_ratio`` (f times 10 tau), ``freq_step_pct`` for the seven steps, ``range``, and the off figure with its two parts. The off run holds the code at 7, where every trim stack has one device off fewer than at code 0, and leaks most. The deck states its step, at most 20 ps with reltol 1e-3 and trapezoidal integration, and ``tests/dco_ring.test`` compares code 3 at tt with a second simulation at 5 ps, reltol 1e-4 and gear. The same test removes the four dummy readers and requires the model row to fail with the stage that drives the reader's node timed.
+The DCO ring bench, ``benches/dco_ring_x1.sp``, runs five dcotrim_b3_x1 stages with a nand2_1 on every node, as described above. EN is low while the nodes start alternately low and high, then rises at 0.2 ns. A small counter of ngspice's digital models steps the code every 4 rising edges of the reader's node, so every code gets 4 of its own cycles at either corner, and the run stops when the counter passes code 7. For each code the deck lets the first whole cycle after the change settle, takes the frequency from the next period, and times the stage that drives the reader's node, input to output at half VDD, over the same cycle. Code 0's window is one edge shorter, and the divider's output delay of 1 ns keeps its code change after the timed cycle. It prints the frequency and that stage delay at every code, ``model_ratio`` (f times 10 tau), ``freq_step_pct`` for the seven steps, ``range``, and the off figure with its two parts. The off run holds the code at 7, where every trim stack has one device off fewer than at code 0, and leaks most. The step is at most 15 ps with reltol 1e-3 and trapezoidal integration, and at most 200 ps while the ring is stopped. Against a run of the former ten timed cycles at 1 ps with gear and reltol 1e-5, this moves a code's frequency by at most 0.21 % and ``freq_step_pct`` by at most 0.04 percentage points (Convergence of the DCO ring and TDC line benches, run s2c1w4_15p_off). Timing one to ten cycles made no difference that the study could see, but the step sets the error, roughly in proportion to its square: the former 20 ps moved the steps by up to 0.07 percentage points at tt, more than a tenth of the row's minimum. ``tests/dco_ring.test`` cuts the deck to three stages and codes 0 and 1, and compares code 1 at tt with a second simulation at 5 ps, reltol 1e-4 and gear. The same test removes the four dummy readers from a run of code 0 and requires the model row to fail with the stage that drives the reader's node timed.
 
 CI and budgets
 ==============
