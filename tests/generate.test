@@ -31,6 +31,16 @@ test generate-1.4 {both cells of the first release generate together} -setup {
     removeDirectory generate_both
 } -result {lef/tundra_site.lef magic/tdcdly_x1.tcl magic/tdcsmp_x1.tcl xschem/tdcdly_x1.sch xschem/tdcsmp_x1.sch}
 
+test generate-1.5 {with no cell the site LEF alone is written, and with no folder the usage is printed} -setup {
+    set out [makeDirectory generate_site]
+} -body {
+    generate $out
+    list [lsort [glob -directory $out -tails */*]] \
+        [catch {exec [info nameofexecutable] [file join $::root tundra generate.tcl]} message] $message
+} -cleanup {
+    removeDirectory generate_site
+} -result {lef/tundra_site.lef 1 {usage: generate.tcl ?--topology FILE? OUT_DIR ?CELL.tcl ...?}}
+
 test generate-1.2 {a refused dict exits non-zero and writes nothing, not even for the good cell before it} -setup {
     set out [makeDirectory generate_bad]
 } -body {

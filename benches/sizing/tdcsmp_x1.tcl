@@ -22,6 +22,10 @@ namespace eval ::ffbench {
 
     # solver and search
     variable max_step 2e-12
+    # The bench keeps the options and edge window that its report was made
+    # with, which the characteriser has since left.
+    variable options "klu method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16"
+    variable window {1e-9 3.0 4e4}
     variable resolution 1e-13
     variable push_out 0.1
     # Q must sit within this share of VDD of a rail when a window ends
@@ -133,7 +137,7 @@ proc ::ffbench::deck {subckt nodes netlist header} {
         "vd d toggled pwl(0 {level_a*vdd} {first-ramp_data/2} {level_a*vdd} {first+ramp_data/2} {level_b*vdd} {second-ramp_data/2} {level_b*vdd} {second+ramp_data/2} {level_c*vdd})" \
         "vtoggle toggled 0 pulse(0 {toggle*vdd} {toggle_at-ramp_data/2} {ramp_data} {ramp_data} {period-ramp_data} {2*period})" \
         "cload q 0 {load}" \
-        ".option $::tundra::char::options" \
+        ".option $::ffbench::options" \
         ".end"
     return "[join $lines \n]\n"
 }
@@ -143,7 +147,7 @@ proc ::ffbench::deck {subckt nodes netlist header} {
 # Every run starts with CLK low and one clock pulse that loads Q with D's
 # first level. The second rising edge of CLK is the one measured, and D's
 # edges are placed against its 50 % crossing. An edge run stops as CLK
-# starts to fall again. The period is two of the characteriser's windows.
+# starts to fall again. The period is two windows of an edge.
 
 proc ::ffbench::ramp {slew} {
     lassign $::tundra::char::thresholds middle low high
@@ -153,8 +157,10 @@ proc ::ffbench::ramp {slew} {
 proc ::ffbench::edge_period {clock_slew} {
     variable data_slew
     variable load
+    variable window
+    lassign $window base ramps per_farad
     set ramp [expr {max([ramp $clock_slew], [ramp $data_slew])}]
-    expr {2.0 * [::tundra::char::window $ramp $load]}
+    expr {2.0 * ($base + $ramps * $ramp + $per_farad * $load)}
 }
 
 # Parameters of a point, the time of the measured clock edge and the stop
@@ -784,7 +790,7 @@ proc ::ffbench::table {paths command} {
         "  [dict get $first ngspice], one session and one thread for each cell and corner, seed 1." \
         "  The kit's models and library sections are those of the characteriser, at" \
         "  typ_1p20V_25C (mos_tt, 1.20 V, 25 C) and slow_1p08V_125C (mos_ss, 1.08 V, 125 C)." \
-        "  Options: $::tundra::char::options, maximum step [format %g [dict get $first max_step_ps]] ps." \
+        "  Options: $::ffbench::options, maximum step [format %g [dict get $first max_step_ps]] ps." \
         "  Netlists: [dict get $reports [list $ours [lindex $corner_names 0]] netlist] and" \
         "  [dict get $reports [list $kit [lindex $corner_names 0]] netlist], whose RESET_B is held at VDD by a source of its own." \
         "  D and CLK are straight ramps of [format %g $data_slew] ps from 20 to 80 % ([format %.1f [expr {$data_slew / 0.6}]] ps from 0 to 100 %), Q carries" \
