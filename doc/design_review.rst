@@ -20,7 +20,7 @@ First review
      - In a 16-tap line of two-inverter taps with a flip-flop on every tap, the two end taps ran 4.5 and 8.5 ps faster than the inner ones, a spread of 14.6 % against the 5 % limit.
      - high
      - The line is 18 tdcdly_x1, with a driver in front and a dummy tdcdly_x1 and tdcsmp_x1 behind, and only the 16 taps between them are judged, in the bench and in the block.
-     - The TDC line bench (``benches/tdc_line.sp``, row tdc_spread) judges the 16 inner taps of that line. In ``signoff run signoff/tundra.toml --only spec`` they spread 0.21 % at tt and 0.18 % at ss. Its end-tap test in ``tests/tdc_line.test`` runs the same line without driver and dummy and requires a spread above the 5 % limit (8.55 % at tt in that test's run). The block's line is not built yet.
+     - The TDC line bench (``benches/tdc_line.sp``, row tdc_spread) judges the 16 inner taps of that line. In the ``signoff run signoff/tundra.toml`` of the CI budget repair they spread 0.209 % at tt and 0.214 % at ss. Its end-tap test in ``tests/tdc_line.test`` runs the line cut to four judged taps, with and without driver and dummy, and requires the line without them to spread above the 5 % limit. The block's line is not built yet.
    * - 2
      - A legally placed cell whose Metal2 crosses the middle rail under a TopMetal1 stripe shorts to the Metal2 pad that the stripe's via stack leaves on VDD, and no router can mend it.
      - high
@@ -30,7 +30,7 @@ First review
      - About 8,000 transients at 0.5 to 1 s each fill 57 minutes on 2 cores before sign-off starts.
      - high
      - Setup and hold on 3 x 3 grids, one ngspice session per arc stepping with alterparam, budgets for 2 cores, and every CI step's wall time printed.
-     - ``.ci/run`` prints each step's time. The characteriser keeps one ngspice session per job and steps its grid with ``alterparam`` (``tundra/char.tcl``), and each run reports its analyses and wall time per cell. For tdcdly_x1 at both corners that is 54 analyses in 3.2 s on 8 workers and 3.0 s on 2 workers with 2 cores (``doc/runs``). tdcsmp_x1, with setup and hold bisected on 3 x 3 grids of D and CLK slews, takes 1,282 of the 2,888 analyses at both corners, and the whole characterisation took 301 s on 8 workers (``make`` in a working tree of the sampler's landing, ``build/char/report.txt``).
+     - ``.ci/run`` prints each step's time, and ``doc/runs/ci_steps.txt`` keeps them for the clean-clone runs on 8 and 2 cores. The characteriser keeps one ngspice session per part of a job and steps its grid with ``alter`` (``tundra/char.tcl``), and each run reports its analyses, its wall time and each cell's worker time (``doc/runs/characterise_8_workers.txt`` and ``characterise_2_workers.txt``, from those runs). The cost is finding 16 below.
    * - 4
      - With W = e + d and no dead zone, the first rule read exactly 2 abs(d) as dead zone, so an offset at its 1 ps limit failed the 2 ps dead-zone row.
      - medium
@@ -110,7 +110,7 @@ The first piece of work filled in the plan: the layout of tdcdly_x1, the LEF wit
      - The 2-core characterisation budget rested on an inverter. An RC-extracted sg13g2_dfrbp_1 transient costs 2.3 to 2.8 s at a 1 ps step and 0.48 s at 10 ps, where its clock-to-output delay moved by 0.14 ps, so about 8,000 transients would need 157 min on 2 cores at 1 ps.
      - high
      - The characteriser runs with a 10 ps maximum step and a stated reltol, with a step-halving test on one arc, and the budget allows about 5,000 transients at 0.48 s.
-     - The characteriser runs at a 10 ps maximum step with reltol 1e-4, both stated in each Liberty header, and ``tests/characterise.test`` case characterise-1.2 runs the typical arc of tdcdly_x1 again at 5 ps: no delay moved by more than 1 %, no slew by more than 3 % or 0.5 ps, no energy by more than 3 %. tdcdly_x1 takes 54 analyses and 3.2 s at both corners (``doc/runs``). The flip-flop-sized central cells are measured with their Liberty, pending as tundra:liberty:tdcsmp_x1/* and plan:cell:pfd_rd2_x1.
+     - The characteriser's settings come from a convergence study against a tight run (``doc/runs/char_convergence.txt``, finding 16 below), and each Liberty header states them. ``tests/characterise.test`` case characterise-1.2 runs the typical arc of tdcdly_x1 again at half the maximum step: no delay moved by more than 1 %, no slew by more than 3 % or 0.5 ps, no energy by more than 3 %. The flip-flop-sized tdcsmp_x1 and dcotrim_b3_x1 are characterised at both corners; their cost is finding 16. pfd_rd2_x1 is pending as plan:cell:pfd_rd2_x1.
    * - 2
      - ngspice has one maximum step per transient, so "0.1 ps near the edges" became a global step: 416 s for one point of the reference PFD, against 43 s at 1 ps and 6.4 s at 10 ps, where UP minus DN moved by 0.06 ps.
      - high
@@ -221,3 +221,63 @@ The drawn tdcsmp_x1 and the kit's sg13g2_dfrbpq_1 were extracted and simulated s
      - high
      - CLK drives one inverter, and a second inverter makes the other phase inside the cell. The cell grew to 10 sites and was sized again on its extracted netlist. In the bench (``doc/runs/tdcsmp_x1_sizing.txt``), CLK is 3.08 fF and the decision points are 1.6 ps apart at tt and 0.3 ps at ss. Q falling and the window of D falling miss their targets and stand in ``signoff/pending``.
      - The sizing bench, ``benches/sizing/tdcsmp_x1.tcl`` (``make sizing``, not run by CI), measures the extracted cell beside the extracted sg13g2_dfrbpq_1 at both corners and writes ``doc/runs/tdcsmp_x1_sizing.txt``. ``tests/sizing.test`` holds the driver's searches and picks, and compares its CLK capacitance, clock to Q, energy and decision point with second ngspice decks. Targets that the cell does not meet stand in ``signoff/pending``.
+
+Review of the DCO stage and the sampler: CI budgets
+===================================================
+
+With three cells drawn, CI already ran past the budgets that the plan sets for ten cells and the block. The repair changed how the characteriser steps, cuts and measures its jobs, so the change was reviewed as the plan was: a reviewer who had no part in it worked concrete cases against it with short ngspice runs on a copy of the tree. What held in that review: the full characterisation passed at both corners with every output settled and every setup and hold bracket straddling its limit, the figures did not depend on the order of points in a session or on the number of workers (tdcdly_x1's Liberty was byte for byte the same from 1, 2 and 3 workers), stepping with ``alter`` gave the figures of ``alterparam`` and ``reset`` to about 1e-8, and the integrators' charge agreed with ngspice's own ``meas integ`` at a 1 ps step within 0.3 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16
+     - ``.ci/run`` on clean clones of 08dd55d with an empty HOME took 1183 s for three cells on 8 cores (lib 468 s, signoff 219 s, tests 474 s, of which dco_ring.test took 280 s) and 2842 s pinned to two cores (lib 1886 s), as measured before this repair. At that rate seven more cells and the block would take CI past 60 minutes on 8 cores.
+     - high
+     - The characteriser cuts its jobs into parts that the pool starts longest first, steps its sources with ``alter`` instead of ``alterparam`` and ``reset``, sizes each edge's window from its ramp and load, reads charge from integrators in the deck, and runs gear with trtol 1 at a 50 ps step, settings from its convergence study. The DCO ring and TDC line decks take the fewest cycles and the coarsest step that their own study allows. Tests that repeated signoff's liberty, rebuilt and arcs checks were removed, the rest use the smallest decks that show their cases, and the test files run side by side. Each CI step runs its targets side by side, so the ring bench runs beside the characteriser.
+     - The step times that ``.ci/run`` prints, kept for the clean-clone runs of this repair in ``doc/runs/ci_steps.txt``. The lib step is still over its figure of 140 s (``doc/runs/ci_steps.txt`` says by how much and why).
+   * - 17
+     - Energies at the slow corner were cut short by the shorter window. tdcsmp_x1's Q rising energy at ss, 40 ps and 50 fF read 15.356 fJ against 15.863 fJ with every window four times as long. Q was within 0.14 % of VDD when the window ended, but the supply still drew 408 nA there against 9.8 nA at its start, and that tail was taken off as leakage.
+     - medium
+     - Energy is what the supply gives over the window, less the load's CV2 on a rising output. Leakage is no longer taken off, since the cells' 1 to 2 nA add at most about 0.01 fJ over a window. The convergence study gained a run with every window doubled.
+     - ``doc/runs/char_convergence.txt``, column window_x2: that point now reads 15.773 fJ, and 15.870 fJ with doubled windows. ``tests/measure.test`` cases measure-5.1 and 7.1 hold energies with a steady supply current against a hand calculation. dcotrim_b3_x1's energies at ss still move with the window, by up to 1.4 % on its rising and enable edges and 4 % on its small falling energies when the window doubles, because inner nodes settle for nanoseconds. The specification states this.
+   * - 18
+     - The delay and slew comparisons of characterise-1.1 and the clock-to-output comparison of characterise-4.1 were removed, and 4.1's deck went from a 1 ps to a 10 ps step.
+     - medium
+     - The comparisons stay removed, because signoff's arcs check simulates delays, slews and clock to output against the Liberty, and the project does not repeat its checks. 4.1's deck is back at 1 ps.
+     - signoff's arcs check, 155 items at both corners in each signoff run of this repair. ``tests/characterise.test`` case characterise-4.1 at a 1 ps step.
+   * - 19
+     - The convergence report was not committed with its driver, the driver exited 0 when a figure missed its limit, and the study held the window fixed, so it could not show finding 17.
+     - low
+     - The report is committed, generated on a clean commit. The driver exits 1 on a figure of the chosen settings outside its limit, and its window_x2 run doubles every window.
+     - ``doc/runs/char_convergence.txt``.
+   * - 20
+     - The specification and the README still described ``alterparam``, a 10 ps step and the old window.
+     - medium
+     - Both describe the parts, the stepping, the integrators, the settings and the window.
+     - None: documentation.
+   * - 21
+     - ``stepping`` skipped deck lines that it could not read. A PWL line with a trailing space, a resistor of value ``{r}`` and a B source with a parameter gave no ``alter``, so such a point would have run with the deck's default values without an error. No deck of the three cells had such a line.
+     - low
+     - A deck line that holds a parameter and is not stepped is refused by its line, and so is a point parameter that no stepped source reads.
+     - ``tests/char.test`` cases char-12.4 and 12.5, and char-12.7, which sets the sources of every point of every job of the library's cells at both corners, with each constraint at both ends of its search.
+   * - 22
+     - ngspice 45 only warns of PWL time points that do not increase and runs the transient. A hold run's D stays at its new level for a quarter of a period less the D ramp, 37.5 ps at a 600 ps slew, so a slew above about 690 ps would fold D's pulse silently.
+     - low
+     - ``point_commands`` refuses a source whose time points do not increase, and the session treats ngspice's warning as a fault.
+     - ``tests/char.test`` cases char-12.6 and 12.7.
+   * - 23
+     - The report's wall time per cell no longer meant anything: longest-first runs end every cell near the end, and tdcdly_x1 read 628.5 s for about 6 s of work.
+     - low
+     - The report gives each cell's worker time, the workers' time by kind of job and the longest parts.
+     - ``doc/runs/characterise_8_workers.txt`` and ``characterise_2_workers.txt``, from the clean-clone runs.
+   * - 24
+     - At ss the second edge of a dcotrim_b3_x1 point depends on the time since the first: at 15 ps and 1 fF with code 0, Y rising took 101.58, 101.98, 102.33 and 102.65 ps with the window once, twice, four and eight times as long, because inner nodes relax for nanoseconds after the first edge.
+     - low
+     - The window, and so the spacing of the two edges, is stated in the specification with what doubling it moves.
+     - ``doc/runs/char_convergence.txt``, column window_x2: no delay or slew moves by more than 1 %.

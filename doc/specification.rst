@@ -347,19 +347,21 @@ CI and budgets
 
 ``.ci/run`` installs the Debian packages it needs, runs ``make test`` (clean build with the template invariants, sign-off, tcltest) with each step's wall time, and prints ``signoff/pending``. Views, characterisation, block and sign-off run one after another, because each needs the one before it, so the total is the sum of the steps and must stay under 60 minutes on 2 cores.
 
-==========================================  ============  ============
-step                                        8 cores       2 cores
-==========================================  ============  ============
-views of 10 cells and their invariants      3 min         5 min
-characterisation, 2 corners                 8 min         20 min
-block                                       5 min         10 min
-KLayout LVS of 10 cells                     1 min         3 min
-signoff run                                 8 min         15 min
-tcltest                                     1 min         2 min
-total                                       26 min        55 min
-==========================================  ============  ============
+The budget is for ten cells and the block. The last two columns give the clean-clone runs of the CI budget repair with three cells and no block (``doc/runs/ci_steps.txt``, commit d83f631). The lib step there holds the characterisation and the DCO ring bench, which runs beside it.
 
-These are budgets, and each landing measures them, because ``.ci/run`` prints every step's time. Loading the kit's models costs about 0.23 s per ngspice session (review runs case2_cost and case2_sweep in ``benches/review``), so the characteriser keeps one session per arc. The cost of a transient depends on the cell and the time step: 0.13 to 0.19 s for sg13g2_inv_1 at a 1 ps step, but 2.3 to 2.8 s for an RC-extracted sg13g2_dfrbp_1 at 1 ps and 0.48 s at 10 ps, where its clock-to-output delay moved by 0.14 ps (design review of the first changes, finding 1). Five of the ten cells are flip-flop sized, so the characteriser runs with a 10 ps maximum step and a stated reltol, with a step-halving test on one arc. At 0.48 s a transient, 20 minutes on 2 cores allow about 5,000 transients, which is what the first release must fit in with setup and hold on 3 x 3 grids. The cost is measured again on the central cells at both corners and the budget is fixed from that. If the chain does not fit, the transients per arc are cut first, starting with the setup and hold bisection, which makes up about two thirds of them.
+==========================================  ============  ============  ================  ================
+step                                        8 cores       2 cores       3 cells, 8 cores  3 cells, 2 cores
+==========================================  ============  ============  ================  ================
+views of 10 cells and their invariants      3 min         5 min         1 s               3 s
+characterisation, 2 corners                 8 min         20 min        241 s             1030 s
+block                                       5 min         10 min        not built         not built
+KLayout LVS of 10 cells                     1 min         3 min         7 s               14 s
+signoff run                                 8 min         15 min        122 s             279 s
+tcltest                                     1 min         2 min         44 s              142 s
+total                                       26 min        55 min        416 s             1469 s
+==========================================  ============  ============  ================  ================
+
+These are budgets, and each landing measures them, because ``.ci/run`` prints every step's time. Loading the kit's models costs about 0.23 s per ngspice session (review runs case2_cost and case2_sweep in ``benches/review``), so the characteriser keeps one session per part of an arc. The three cells take 2,816 analyses at both corners and 1,887 s of worker time on 8 cores, about 0.67 s an analysis with its share of session start (``doc/runs/characterise_8_workers.txt``). Half of that is the setup and hold searches of tdcsmp_x1 (971 s), and a fifth dcotrim_b3_x1's enable arcs with 16 side states each (398 s). At that rate the characterisation of three cells already takes half of the ten cells' budget on 8 cores and 86 % of it on 2, so the transients must be cut before the other seven cells are characterised. The setup and hold search comes first: it takes about 15 transients a point to reach its 0.5 ps bracket from a quarter of a period.
 
 Phase 2
 =======
