@@ -197,10 +197,11 @@ proc tristate_jobs {netlist keep} {
     return $jobs
 }
 
-# runs a second-simulation deck and returns what its measures printed
-proc second_sim {folder name netlist names} {
-    set corner [::tundra::corners::find [::tundra::corners::read $::limits] typ_1p20V_25C]
-    set deck [string map [list HEADER [::tundra::corners::header $corner $::models] NETLIST $netlist] [slurp [file join $::cases $name]]]
+# runs a second-simulation deck and returns what its measures printed;
+# `fill` maps further words of the deck
+proc second_sim {folder name netlist names {corner_name typ_1p20V_25C} {fill {}}} {
+    set corner [::tundra::corners::find [::tundra::corners::read $::limits] $corner_name]
+    set deck [string map [list HEADER [::tundra::corners::header $corner $::models] NETLIST $netlist {*}$fill] [slurp [file join $::cases $name]]]
     ::tundra::write_file [file join $folder $name] $deck
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
@@ -280,6 +281,46 @@ test characterise-3.3 {a driver that never lets go fails its disable job and nam
 } -cleanup {
     removeDirectory stuck_job
 } -returnCodes error -match glob -result {tsinv_x1_typ_1p20V_25C_arc2_disable at state 0, slew 0: y is still driven with * A when its window ends}
+
+# dcotrim_b3_x1 lets go of Y at the slow corner, at the fastest EN edge and
+# in its slowest trim state (code 0, A low), in a deck of its own on the
+# extracted netlist. There the EN edge couples a short dip of Y's current
+# below 10 % of its enabled value about 12 ps before EN's half point, while
+# the enable devices still conduct; the current comes back above it and
+# falls through it for good over 100 ps later. The committed Liberty's 1 to
+# Z cell_fall at 15 ps must agree with that last fall within 5 % or 2 ps.
+set dcotrim [file join $root build extracted dcotrim_b3_x1.spice]
+set slow_dcotrim [file join $root views lib slow_1p08V_125C dcotrim_b3_x1.lib]
+
+test characterise-3.4 {dcotrim_b3_x1's slow-corner 1 to Z delay at a 15 ps EN edge agrees with the last fall of the current in a second deck} -setup {
+    set folder [run_folder second_release]
+} -body {
+    if {![file exists $dcotrim]} {
+        error "$dcotrim is missing: the test suite runs after `make lib`"
+    }
+    set nodes [lmap port [::tundra::char::subckt_ports $dcotrim dcotrim_b3_x1] {string tolower $port}]
+    set measured [second_sim $folder second_sim_release.sp $dcotrim {enabled half released} slow_1p08V_125C [list NODES $nodes]]
+    set theirs [expr {([dict get $measured released] - [dict get $measured half]) * 1e9}]
+
+    set library [::tundra::liberty::parse [slurp $slow_dcotrim]]
+    set pin [::tundra::liberty::child [::tundra::liberty::child $library cell dcotrim_b3_x1] pin Y]
+    set tables {}
+    foreach timing [::tundra::liberty::children $pin timing] {
+        if {[dict get $timing attributes timing_type] eq "three_state_disable"} {
+            lappend tables [::tundra::liberty::read_table [::tundra::liberty::child $timing cell_fall]]
+        }
+    }
+    if {[llength $tables] != 1} {
+        error "$slow_dcotrim: [llength $tables] three_state_disable arcs on Y, not 1"
+    }
+    set ours [::tundra::liberty::lookup [lindex $tables 0] 0.015 0.003]
+    if {abs($ours - $theirs) <= max(0.05 * $theirs, 0.002)} {
+        return agree
+    }
+    format "the Liberty gives %.4f ns, the second deck %.4f ns" $ours $theirs
+} -cleanup {
+    removeDirectory second_release
+} -result agree
 
 # tdcsmp_x1's setup and hold at the first grid point, 15 ps on D and CLK,
 # in a deck of its own at a 1 ps step whose delays ngspice measures. Each

@@ -317,6 +317,27 @@ test measure-8.5 {a driver still on when its window ends fails} -setup {
     set ::tundra::char::start $saved
 } -returnCodes error -match glob -result {y is still driven with 2.875e-05 A when its window ends}
 
+# disable_dip.wave: EN falls from 1.0 to 1.1 ns, through half vdd at 1.05
+# ns. The driver gives 100 uA until 1.0 ns, dips to -6 uA at 1.02 ns, so
+# that it first falls through 10 uA at 1.016981 ns, comes back to 135 uA at
+# 1.06 ns and 109 uA at 1.1 ns, and then falls to 5 uA at 1.26 ns, where it
+# stays. disable_dip_low.wave is the same current negated, of a driver that
+# pulls low.
+test measure-8.7 {a current that dips below 10 % and comes back is released at its last fall, against a hand calculation} -setup {
+    set saved $::tundra::char::start
+    set ::tundra::char::start 1e-9
+} -body {
+    set high [::tundra::measure::read_wrdata [file join $cases disable_dip.wave] $disable_names]
+    set low [::tundra::measure::read_wrdata [file join $cases disable_dip_low.wave] $disable_names]
+    set fall [::tundra::char::measure_disable $high $enable_arc $high_state {window 1e-9} 1.2]
+    set rise [::tundra::char::measure_disable $low $enable_arc {side {A 1} enable 1 value 0} {window 1e-9} 1.2]
+    # 10 uA is 99 / 104 of the way down the line from 109 uA at 1.1 ns to 5 uA at 1.26 ns
+    set last [expr {1.1 + 0.16 * 99.0 / 104.0 - 1.05}]
+    list [dict keys $fall] [near [dict get $fall fall delay] $last 1e-6] [dict keys $rise] [near [dict get $rise rise delay] $last 1e-6]
+} -cleanup {
+    set ::tundra::char::start $saved
+} -result {fall 1 rise 1}
+
 test measure-8.6 {a disable waveform without the clamp's current fails} -body {
     ::tundra::measure::read_wrdata [file join $cases disable.wave] {v(en) i(vvdd)}
 } -returnCodes error -match glob -result {*column 'i(vclamp_y)' where 'i(vvdd)' was asked for}
