@@ -281,3 +281,21 @@ With three cells drawn, CI already ran past the budgets that the plan sets for t
      - low
      - The window, and so the spacing of the two edges, is stated in the specification with what doubling it moves.
      - ``doc/runs/char_convergence.txt``, column window_x2: no delay or slew moves by more than 1 %.
+
+Faults found in the committed views
+===================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 25
+     - dcotrim_b3_x1's 1 to Z delay at ss and 15 ps read 133.7 ps against a 148.2 ps release: an EN-coupled dip took the first fall.
+     - high
+     - The release is the last fall through 10 %.
+     - ``tests/characterise.test`` case characterise-3.4, ``tests/measure.test`` case measure-8.7.

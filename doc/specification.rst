@@ -271,17 +271,17 @@ The index grid for x1 has input slews of 15, 40, 100, 250 and 600 ps and loads o
 
 Where a side input can sensitise an arc in more than one state, every state is simulated, and each table entry takes the delay, slew and energy of the slowest state at that point. An arc with a ``when`` is a job of its own, so a cell can be timed at one state. A delay may be negative, where a slow input lets the output cross half VDD before the input does (the DCO stage's enable at 600 ps and 1 fF), but the Liberty writer refuses one earlier than the input's ramp begins.
 
-A three-state output is given with its function and its ``three_state`` condition. An arc from a pin that turns the output on and off is a three-state arc, and every other arc skips the side states in which the output is disabled. For each side state, an enable job floats the output at the operating point, pulls it to the other rail through 10 mS from 20 ps, and lets go 40 ps before the enable pin starts to move at 0.5 ns, so nothing loads the edge. Delay, slew and energy are then taken as for other arcs, from the slowest state at each point. At the nominal load the same run also disables the output, and that edge's energy becomes the enable pin's internal power. A disable job clamps the output at half VDD through a source, and its delay runs from 50 % of the enable pin until the driver's current into that source has fallen to 10 %. It does not depend on the load, and its transitions are written as 0. Inputs that start no arc (the DCO stage's trim bits) and a three-state output with its driver off get a capacitance job: charge over swing at the nominal point, the greatest over the states of the other inputs.
+A three-state output is given with its function and its ``three_state`` condition. An arc from a pin that turns the output on and off is a three-state arc, and every other arc skips the side states in which the output is disabled. For each side state, an enable job floats the output at the operating point, pulls it to the other rail through 10 mS from 20 ps, and lets go 40 ps before the enable pin starts to move at 0.5 ns, so nothing loads the edge. Delay, slew and energy are then taken as for other arcs, from the slowest state at each point. At the nominal load the same run also disables the output, and that edge's energy becomes the enable pin's internal power. A disable job clamps the output at half VDD through a source, and its delay runs from 50 % of the enable pin until the driver's current into that source has fallen to 10 % of its enabled value and stays below it until the window ends. It does not depend on the load, and its transitions are written as 0. Inputs that start no arc (the DCO stage's trim bits) and a three-state output with its driver off get a capacitance job: charge over swing at the nominal point, the greatest over the states of the other inputs.
 
 ==================  ==================================================================
 figure              definition
 ==================  ==================================================================
 enable delay        50 % of the enable pin to 50 % of the output, which starts at the other rail
-disable delay       50 % of the enable pin until the output's driver current falls to 10 % of its enabled value, with the output clamped at half VDD; 0 to Z is cell_rise, 1 to Z cell_fall
+disable delay       50 % of the enable pin until the output's driver current falls to 10 % of its enabled value and stays below, with the output clamped at half VDD; 0 to Z is cell_rise, 1 to Z cell_fall
 output capacitance  charge over swing into a three-state output with its driver off
 ==================  ==================================================================
 
-signoff's arcs check simulates the enable arcs, starting the output at the other rail, but not the disable arcs (its note: "entry types that are not simulated: three_state_disable"). The disable measurement is held instead by ``tests/characterise.test``, which compares it at one point with a second, independent ngspice deck.
+signoff's arcs check simulates the enable arcs, starting the output at the other rail, but not the disable arcs (its note: "entry types that are not simulated: three_state_disable"). The disable measurement is held instead by ``tests/characterise.test``, which compares it with second, independent ngspice decks at two points: the stand-in tri-state inverter at 40 ps and the typical corner, and dcotrim_b3_x1's extracted netlist at the slow corner, 15 ps and code 0, where the EN edge couples a dip of the current below 10 % before the driver lets go.
 
 A flip-flop's kind gives an ``ff`` entry with its state, the clock pin and the next state (tdcsmp_x1: ``IQ IQN``, ``CLK``, ``D``). Its state cannot be set at an operating point, so every run first loads it with a clock pulse. The clock job captures D low, high and low again in one transient at each CLK slew and load and gives Q's rising_edge tables, whose energy is the whole energy of the clock edge. CLK and D each have a job at the nominal load in which Q keeps its level, and the greatest over its states gives the pin's capacitance. CLK's internal power is given for each level of D and Q, as the kit's flip-flops give it. With D equal to Q both edges are measured. With D at the other level, D moves while CLK is high and the falling edge that opens the master on it is measured, and the rising edge is written as 0 because Q's arc carries the whole energy of the edge that moves Q. D's internal power is given with CLK low and with CLK high, each the greatest over the stored levels. With CLK low the master follows D, and with CLK high only the input inverter switches, so the two differ by about a factor of five. Leakage is read 10 us after the last edge of a run that set D, CLK and Q, because nodes between off devices relax for microseconds. Setup and hold are taken for D rising and falling at 3 fF on a 3 x 3 grid of D slew and CLK slew, 15, 100 and 600 ps, one job for each kind and D edge at one CLK slew. A run loads the old level, clocks again one period (two windows) later and ends half a period after that edge. For setup D moves once, and for hold it settles at the new level 3/8 of a period before the edge and leaves it afterwards, so the hold of D rising keeps a 0. A capture works while Q ends within 10 % of VDD of its new level and its clock to Q is at most 10 % longer than with D settled, which each point measures first. The search starts a quarter period on either side of the edge (for hold an eighth before it), refuses a bracket whose ends do not straddle the limit, and halves it to below 0.5 ps, and the passing end is written. The Verilog model gets the edge path ``(posedge CLK => (Q +: D))`` and a ``$setup`` and a ``$hold`` check for each D edge, read at 40 ps on both pins, where the tables are interpolated between 15 and 100 ps. signoff's arcs check simulates one grid point of each constraint, and ``tests/characterise.test`` holds all four at the 15 ps point against a deck of its own. The datasheet sets the cell beside sg13g2_dfrbpq_1 with RESET_B high, the kit's smallest flip-flop with one output.
 

@@ -755,7 +755,9 @@ proc ::tundra::char::measure_enable {wave arc state params vdd {edges 2}} {
 
 # Measurements of one point of a disable job: the delay from half vdd at the
 # enable pin to the driver's current into the clamped output falling to
-# release_share of its enabled value. A 0 to Z edge is the rise, 1 to Z the fall.
+# release_share of its enabled value and staying below it until the window
+# ends: the last such fall of the signed current. A 0 to Z edge is the rise,
+# 1 to Z the fall.
 proc ::tundra::char::measure_disable {wave arc state params vdd} {
     variable thresholds
     variable release_share
@@ -784,7 +786,11 @@ proc ::tundra::char::measure_disable {wave arc state params vdd} {
     if {abs($left) > abs($level)} {
         fail "$to is still driven with [format %.4g $left] A when its window ends"
     }
-    set released [::tundra::measure::cross $times $current $level [expr {$value ? "fall" : "rise"}] $start]
+    # A fast enable edge can couple a dip below the level before the driver
+    # lets go, so the first crossing is not the release. The current is at
+    # its enabled value at the start and past the level at the end, so a
+    # last crossing exists and lies between them.
+    set released [::tundra::measure::cross_before $times $current $level [expr {$value ? "fall" : "rise"}] $finish]
     return [dict create [expr {$value ? "fall" : "rise"}] [dict create delay [expr {($released - $input_at) * 1e9}]]]
 }
 
@@ -1415,7 +1421,7 @@ proc ::tundra::char::library {plan corner results} {
     set header [header_lines $name $corner]
     if {[dict size [dict get $description three_states]]} {
         lappend header \
-            "Three-state outputs: an enable edge starts with the output pulled from its floating level to the other rail through [format %g [expr {$hold * 1e3}]] mS from 20 ps and let go 40 ps before the enable pin moves at [format %g [expr {$enable_start * 1e12}]] ps. A disable delay runs from 50 % of the enable pin until the driver's current into the output, clamped at half vdd, has fallen to [format %g [expr {$release_share * 100}]] % of its enabled value, so it does not depend on the load. The energy of a disable edge is the enable pin's internal power, the greatest over the side states at the nominal load. An output's capacitance is charge over swing with the output disabled."
+            "Three-state outputs: an enable edge starts with the output pulled from its floating level to the other rail through [format %g [expr {$hold * 1e3}]] mS from 20 ps and let go 40 ps before the enable pin moves at [format %g [expr {$enable_start * 1e12}]] ps. A disable delay runs from 50 % of the enable pin until the driver's current into the output, clamped at half vdd, has fallen to [format %g [expr {$release_share * 100}]] % of its enabled value and stays below it, so it does not depend on the load. The energy of a disable edge is the enable pin's internal power, the greatest over the side states at the nominal load. An output's capacitance is charge over swing with the output disabled."
     }
     return [dict create name tundra_${name}_$corner_name corner $corner header $header \
         comment "tundra-pll $name, $corner_name, nominal cell wiring" \

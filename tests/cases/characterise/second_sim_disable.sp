@@ -16,6 +16,6 @@ tran 1p 1.3n 0 1p
 meas tran enabled find i(vy) at=0.1n
 let level = 0.1 * enabled
 meas tran half when v(en)=0.6 fall=1
-meas tran released when i(vy)=$&level fall=1
+meas tran released when i(vy)=$&level fall=last
 .endc
 .end
