@@ -282,8 +282,8 @@ With three cells drawn, CI already ran past the budgets that the plan sets for t
      - The window, and so the spacing of the two edges, is stated in the specification with what doubling it moves.
      - ``doc/runs/char_convergence.txt``, column window_x2: no delay or slew moves by more than 1 %.
 
-Faults found in the committed views
-===================================
+Faults found in the committed views and documents
+=================================================
 
 .. list-table::
    :header-rows: 1
@@ -299,3 +299,8 @@ Faults found in the committed views
      - high
      - The release is the last fall through 10 %.
      - ``tests/characterise.test`` case characterise-3.4, ``tests/measure.test`` case measure-8.7.
+   * - 26
+     - The specification called pin capacitance the larger of rise and fall; the Liberty and datasheets give their mean. No document said that the TDC spread and decision points are nominal figures.
+     - low
+     - The specification now says both.
+     - None: documentation.

@@ -151,7 +151,7 @@ energy per cycle, D toggling (fJ)               48.2        52.0        39.2    
 area (um2)                                      36.288      48.989      36.288      48.989      at most 10 sites
 ==============================================  ==========  ==========  ==========  ==========  ====================
 
-Two targets are not met, and both stand in ``signoff/pending``. Q falling takes 1.27 times the kit's clock to Q at tt, and the window of D falling is 59 ps. Both follow from ckp coming one inverter after ckn. The slave passes a falling s only through its NMOS on ckp, and S's PMOS, which then pulls sb up, is at most 0.56 um under its gate contact on track 6. The master's PMOS on ckp is the last device to let go of m, so a D that falls just after the decision point still disturbs m until ckp rises. The kit's cell is single-height, 12.96 um wide, with both clock inverters at 0.74 and 1.12 um.
+The decision points are those of nominal devices. No bench runs the kit's mismatch models, which set them on silicon. Two targets are not met, and both stand in ``signoff/pending``. Q falling takes 1.27 times the kit's clock to Q at tt, and the window of D falling is 59 ps. Both follow from ckp coming one inverter after ckn. The slave passes a falling s only through its NMOS on ckp, and S's PMOS, which then pulls sb up, is at most 0.56 um under its gate contact on track 6. The master's PMOS on ckp is the last device to let go of m, so a D that falls just after the decision point still disturbs m until ckp rises. The kit's cell is single-height, 12.96 um wide, with both clock inverters at 0.74 and 1.12 um.
 
 Its datasheet, ``doc/datasheets/tdcsmp_x1.md``, gives the characterised figures at both corners beside sg13g2_dfrbpq_1, read from the kit's Liberty. That Liberty gives the kit cell 172.4 and 169.4 ps of clock to Q at tt, 40 ps and 3 fF, where the sizing bench's run of its extracted layout gives 150.6 and 161.3 ps, so the targets above are judged on the sizing bench, which runs both cells alike.
 
@@ -263,7 +263,7 @@ figure                definition
 delay                 50 % of VDD at the input to 50 % at the output
 slew                  20 % to 80 % of VDD at the output, and 20 % to 80 % of the input ramp, which is straight
 energy                what VDD gives over the edge's window, less the load's CV2 on a rising output
-pin capacitance       charge over swing from the input's source at 40 ps and 3 fF (x1), the larger of rise and fall over the side states
+pin capacitance       charge over swing from the input's source at 40 ps and 3 fF (x1), the greatest over the side states for rise and for fall (``rise_capacitance``, ``fall_capacitance``), with ``capacitance``, and the datasheet's figure, their mean
 leakage               the power of every source at an operating point, for each input state
 ====================  ==================================================================
 
@@ -327,7 +327,7 @@ Benches
 
 The bench rows and their limits are the locked limits file's. The PFD transfer bench sweeps the phase error from 20 ps to 2 ns of either sign with REF at 100 MHz, fits W = g e + d to the UP minus DN width, and reports the slope g, the offset d and the dead zone, the largest error at which the offset-corrected width W - d is below half the error.
 
-The TDC line bench, ``benches/tdc_line.sp``, runs 18 tdcdly_x1 with a tdcsmp_x1 on every stage output. The first stage is the driver and the last, with its sampler, is the dummy, so each of the 16 judged taps is driven by a tdcdly_x1 and loaded by another one and a D pin. One CLK pulse at 0.1 ns leaves every slave holding a low Q, and CLK then stays low, so the masters follow their taps as they do before the sampling edge. A 0.8 ns pulse with 50 ps ramps enters the driver, and each tap is timed from input to output at half VDD on both edges. A TDC reads one polarity at a time and the row does not say which, so ``spread_pct`` is the worse of the two edges, each over its own 16 taps. Pooling all 32 delays would also count the rising-falling offset, which such a TDC never sees, so ``spread_pooled_pct`` is printed but judged by no row. The mean tap delay of each edge is the TDC's resolution. The step is at most 6 ps with reltol 1e-4 and trapezoidal integration. Against a run at 1 ps with gear and reltol 1e-5 this moves ``spread_pct`` by 0.06 percentage points at tt and 0.08 at ss, and no tap by more than 0.13 ps (Convergence of the DCO ring and TDC line benches, run trap_6p). A coarse step reads the spread high, because its error differs from tap to tap. The reference run gives 0.151 % at tt and 0.139 % at ss, and 10 ps moves the spread by more than a tenth of its limit. At 7 and 8 ps a tap moves by up to 0.28 ps at tt, more than the 0.2 ps within which ``tests/tdc_line.test`` holds a tap against its second simulation, so the step stays at 6 ps. The table gives ``signoff sim`` of the bench at each corner in this landing, and its last row the same deck with a source on the first judged tap and a sampler alone on the last (``signoff sim`` of that deck at both corners). In that line the first tap's rising delay is 5.2 ps (tt) and 15.6 ps (ss) short of tap 8's, and the last tap's 5.5 and 8.4 ps. ``tests/tdc_line.test`` runs both lines cut to four judged taps.
+The TDC line bench, ``benches/tdc_line.sp``, runs 18 tdcdly_x1 with a tdcsmp_x1 on every stage output. The first stage is the driver and the last, with its sampler, is the dummy, so each of the 16 judged taps is driven by a tdcdly_x1 and loaded by another one and a D pin. One CLK pulse at 0.1 ns leaves every slave holding a low Q, and CLK then stays low, so the masters follow their taps as they do before the sampling edge. A 0.8 ns pulse with 50 ps ramps enters the driver, and each tap is timed from input to output at half VDD on both edges. A TDC reads one polarity at a time and the row does not say which, so ``spread_pct`` is the worse of the two edges, each over its own 16 taps. Pooling all 32 delays would also count the rising-falling offset, which such a TDC never sees, so ``spread_pooled_pct`` is printed but judged by no row. The mean tap delay of each edge is the TDC's resolution. The step is at most 6 ps with reltol 1e-4 and trapezoidal integration. Against a run at 1 ps with gear and reltol 1e-5 this moves ``spread_pct`` by 0.06 percentage points at tt and 0.08 at ss, and no tap by more than 0.13 ps (Convergence of the DCO ring and TDC line benches, run trap_6p). A coarse step reads the spread high, because its error differs from tap to tap. The reference run gives 0.151 % at tt and 0.139 % at ss, and 10 ps moves the spread by more than a tenth of its limit. At 7 and 8 ps a tap moves by up to 0.28 ps at tt, more than the 0.2 ps within which ``tests/tdc_line.test`` holds a tap against its second simulation, so the step stays at 6 ps. The table gives ``signoff sim`` of the bench at each corner in this landing, and its last row the same deck with a source on the first judged tap and a sampler alone on the last (``signoff sim`` of that deck at both corners). In that line the first tap's rising delay is 5.2 ps (tt) and 15.6 ps (ss) short of tap 8's, and the last tap's 5.5 and 8.4 ps. ``tests/tdc_line.test`` runs both lines cut to four judged taps. The bench's figures are those of nominal devices. No bench of the project runs the kit's mismatch models, which set a line's spread on silicon.
 
 =======================================  ===============  ===============
 figure                                   tt               ss

@@ -410,7 +410,7 @@ proc ::datasheet::ports_section {sheet} {
     set header "| port | direction | function |"
     set rule "|---|---|---|"
     foreach corner $corners {
-        append header " capacitance at [dict get $corner name] (fF) |"
+        append header " capacitance, mean of rise and fall, at [dict get $corner name] (fF) |"
         append rule "---|"
     }
     lappend lines $header $rule

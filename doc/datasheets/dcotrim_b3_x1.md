@@ -7,7 +7,7 @@ Trimmable tri-state inverting stage of the DCO ring: Y = !A while EN is high, an
 
 ## Ports
 
-| port | direction | function | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
+| port | direction | function | capacitance, mean of rise and fall, at typ_1p20V_25C (fF) | capacitance, mean of rise and fall, at slow_1p08V_125C (fF) |
 |---|---|---|---|---|
 | A | input |  | 15.9 | 15.3 |
 | EN | input |  | 10.2 | 9.86 |

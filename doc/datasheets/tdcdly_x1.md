@@ -7,7 +7,7 @@ Non-inverting delay element, the tap of the TDC line: two inverters, with Y = A.
 
 ## Ports
 
-| port | direction | function | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
+| port | direction | function | capacitance, mean of rise and fall, at typ_1p20V_25C (fF) | capacitance, mean of rise and fall, at slow_1p08V_125C (fF) |
 |---|---|---|---|---|
 | A | input |  | 2.44 | 2.36 |
 | Y | output | Y = A |  |  |

@@ -7,7 +7,7 @@ TDC sampling flip-flop: static master-slave, Q takes D at the rising edge of CLK
 
 ## Ports
 
-| port | direction | function | capacitance at typ_1p20V_25C (fF) | capacitance at slow_1p08V_125C (fF) |
+| port | direction | function | capacitance, mean of rise and fall, at typ_1p20V_25C (fF) | capacitance, mean of rise and fall, at slow_1p08V_125C (fF) |
 |---|---|---|---|---|
 | D | input |  | 2.35 | 2.27 |
 | CLK | input |  | 3.08 | 2.97 |
