@@ -298,7 +298,7 @@ Faults found in the committed views and documents
      - dcotrim_b3_x1's 1 to Z delay at ss and 15 ps read 133.7 ps against a 148.2 ps release: an EN-coupled dip took the first fall.
      - high
      - The release is the last fall through 10 %.
-     - ``tests/characterise.test`` case characterise-3.4, ``tests/measure.test`` case measure-8.7.
+     - ``tests/characterise.test`` characterise-3.4, ``tests/measure.test`` measure-8.7.
    * - 26
      - The specification called pin capacitance the larger of rise and fall; the Liberty and datasheets give their mean. No document said that the TDC spread and decision points are nominal figures.
      - low
